@@ -1,0 +1,1 @@
+"""PWM measurements, trim search and whole-loop testbenches of the camadsm modulator."""

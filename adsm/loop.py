@@ -1,0 +1,132 @@
+"""Whole-modulator testbenches: trim search at 27 C and 1.8 V, then the corner's own runs.
+
+    python3 -m adsm.loop dc      depth, depth_minus, fc_khz, power_uw, code
+    python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine
+"""
+
+import sys
+
+import numpy as np
+
+from . import pwm, sndr, spice, trim
+
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+COMMON_MODE = 1.0
+FULL_SCALE = 0.4
+SETTLE = 100e-6
+DC_STOP = 500e-6
+ZERO_STOP = 300e-6
+SINE_CYCLES = 8
+SINE_HZ = 250.0
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.shifts = {}
+        self.cpu_per_ms = []
+
+    def transient(self, name, temp, vdd, code, differential, stop, supply=False):
+        half = differential / 2
+        positive, negative = (f"dc {COMMON_MODE + half:g}", f"dc {COMMON_MODE - half:g}") if np.isscalar(differential) else differential
+        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", save_supply=supply)
+        result = spice.run(self.corner, name, text)
+        shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
+        if shift is None:
+            raise spice.SimulationError(f"{name}: no mismatch-shifted parameter printed")
+        self.shifts[name] = shift
+        self.cpu_per_ms.append(result.seconds / (stop * 1e3))
+        print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, cpu {result.seconds:.1f} s", flush=True)
+        return result
+
+    def depth(self, name, temp, vdd, code, differential):
+        """Signed depth, or None where the loop has no limit cycle."""
+        result = self.transient(name, temp, vdd, code, differential, DC_STOP)
+        time, voltage = pwm.read_waveform(result.waveform)
+        rising, falling = pwm.edges(time, voltage, vdd / 2)
+        try:
+            return pwm.depth(rising, falling, SETTLE)
+        except pwm.MeasurementError as error:
+            print(f"run {name}: {error}", flush=True)
+            return None
+
+    def search(self):
+        def measure(code):
+            return (self.depth(f"search_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE),
+                    self.depth(f"search_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE))
+
+        code, runs = trim.search(measure)
+        for tried, (plus, minus) in sorted(runs.items()):
+            print(f"search code {tried}: depth {plus} and {minus}, gain depth {trim.gain_depth(plus, minus):.4f}", flush=True)
+        print(f"search chose code {code}", flush=True)
+        return code
+
+    def same_draw(self):
+        shifts = set(self.shifts.values())
+        if len(shifts) != 1:
+            raise spice.SimulationError(f"the mismatch draw changed between runs: {self.shifts}")
+        return shifts.pop()
+
+
+def run_dc(bench):
+    corner = bench.corner
+    code = bench.search()
+    plus = bench.depth("corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
+    minus = bench.depth("corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
+    zero = bench.transient("corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP, supply=True)
+    time, voltage = pwm.read_waveform(zero.waveform)
+    rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
+    frequency = pwm.frequency(rising, falling, SETTLE)
+    power = -spice.value(zero, "idd") * corner.vdd
+    if plus is None or minus is None:
+        raise pwm.MeasurementError("no limit cycle at full scale with the chosen code")
+    shift = bench.same_draw()
+
+    print(f"code = {code}")
+    print(f"depth = {trim.worst_depth(plus, minus):.5f}")
+    print(f"depth_plus = {plus:.5f}")
+    print(f"depth_minus = {minus:.5f}")
+    print(f"fc_khz = {frequency / 1e3:.4f}")
+    print(f"power_uw = {power * 1e6:.4f}")
+    print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
+    print(f"delvto_first_bias_device_v = {shift:.6e}")
+    print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
+
+
+def run_sine(bench):
+    corner = bench.corner
+    code = bench.search()
+    length = SINE_CYCLES / SINE_HZ
+    start = SETTLE
+    stop = start + length
+    amplitude = FULL_SCALE / 2
+    positive = f"sin({COMMON_MODE:g} {amplitude:g} {SINE_HZ:g} {start:g})"
+    negative = f"sin({COMMON_MODE:g} {-amplitude:g} {SINE_HZ:g} {start:g})"
+    result = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative), stop + 1e-6)
+    time, voltage = pwm.read_waveform(result.waveform)
+    rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
+    value = sndr.sndr_db(rising, falling, start, stop, signal_hz=SINE_HZ)
+    shift = bench.same_draw()
+
+    print(f"code = {code}")
+    print(f"sndr_db = {value:.3f}")
+    print(f"delvto_first_bias_device_v = {shift:.6e}")
+    print(f"cpu_s_per_ms = {bench.cpu_per_ms[-1]:.2f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
+        print("usage: python3 -m adsm.loop dc|sine", file=sys.stderr)
+        return 2
+    bench = Bench(spice.Corner.from_environment())
+    try:
+        (run_dc if argv[1] == "dc" else run_sine)(bench)
+    except (spice.SimulationError, pwm.MeasurementError) as error:
+        print(f"loop {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

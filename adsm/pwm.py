@@ -1,0 +1,67 @@
+"""Edges, duty cycle and frequency of a two-level PWM waveform."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The waveform can't give the figure asked for."""
+
+
+def read_waveform(path):
+    """Time and voltage columns of an ngspice wrdata file."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"unreadable waveform {path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] < 2:
+        raise MeasurementError(f"waveform {path} holds no samples")
+    return table[:, 0], table[:, 1]
+
+
+def edges(time, voltage, threshold):
+    """Rising and falling crossings of threshold, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasurementError("time and voltage must be equal, non-trivial arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasurementError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+
+    above = voltage > threshold
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - voltage[change]) / (voltage[change + 1] - voltage[change])
+    crossing = time[change] + fraction * (time[change + 1] - time[change])
+    rising = above[change + 1]
+    return crossing[rising], crossing[~rising]
+
+
+def whole_periods(rising, falling, start=0.0):
+    """Rising edges from the first after start, and the falling edge inside each period."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    rising = rising[rising >= start]
+    if rising.size < 2:
+        raise MeasurementError("fewer than two rising edges: no limit cycle")
+    inside = np.searchsorted(falling, rising[:-1])
+    if np.any(inside >= falling.size) or np.any(falling[np.minimum(inside, falling.size - 1)] >= rising[1:]):
+        raise MeasurementError("a period has no falling edge")
+    return rising, falling[inside]
+
+
+def frequency(rising, falling, start=0.0):
+    """Mean frequency over whole periods, in Hz."""
+    rising, _ = whole_periods(rising, falling, start)
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def duty(rising, falling, start=0.0):
+    """High time over whole periods, as a share of their length."""
+    rising, fall = whole_periods(rising, falling, start)
+    return float(np.sum(fall - rising[:-1]) / (rising[-1] - rising[0]))
+
+
+def depth(rising, falling, start=0.0):
+    """Modulation depth, 2 duty - 1."""
+    return 2.0 * duty(rising, falling, start) - 1.0

@@ -1,0 +1,44 @@
+"""Trim search: the code whose full-scale depth lies closest to the target."""
+
+OVERLOAD_DEPTH = 1.5
+
+
+def gain_depth(plus, minus):
+    """Half the span between the signed depths at +full scale and -full scale.
+
+    Taking both signs keeps an input offset from being trimmed as gain error.
+    A run with no limit cycle counts as a depth above 1.
+    """
+    plus = OVERLOAD_DEPTH if plus is None else plus
+    minus = -OVERLOAD_DEPTH if minus is None else minus
+    return 0.5 * (plus - minus)
+
+
+def worst_depth(plus, minus, target=0.8):
+    """Whichever of depth and -depth_minus lies farther from the target."""
+    plus = OVERLOAD_DEPTH if plus is None else plus
+    minus = -OVERLOAD_DEPTH if minus is None else minus
+    return plus if abs(plus - target) >= abs(-minus - target) else -minus
+
+
+def search(measure, start=3, codes=range(8), target=0.8):
+    """Walk outward from start while the gain depth comes closer to target.
+
+    measure(code) gives (depth_plus, depth_minus), either None for a run with no
+    limit cycle. A higher code gives more DAC current and so less depth.
+    Returns the chosen code and {code: (plus, minus)} of every code run.
+    """
+    codes = list(codes)
+    if start not in codes:
+        raise ValueError(f"start code {start} is not among {codes}")
+    runs = {start: measure(start)}
+    error = gain_depth(*runs[start]) - target
+    step = 1 if error > 0 else -1
+    best = start
+    while best + step in codes:
+        code = best + step
+        runs[code] = measure(code)
+        if abs(gain_depth(*runs[code]) - target) >= abs(gain_depth(*runs[best]) - target):
+            break
+        best = code
+    return best, runs

@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from adsm import ideal, pwm
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_square_wave_from_file():
+    time, voltage = pwm.read_waveform(CASES / "square_40khz_duty30.data")
+    rising, falling = pwm.edges(time, voltage, 0.9)
+    assert pwm.frequency(rising, falling) == pytest.approx(40e3, rel=1e-6)
+    assert pwm.duty(rising, falling) == pytest.approx(0.3, abs=1e-4)
+    assert pwm.depth(rising, falling) == pytest.approx(-0.4, abs=2e-4)
+
+
+def test_inverted_wave_swaps_duty_and_sign():
+    time, voltage = pwm.read_waveform(CASES / "square_40khz_duty30.data")
+    rising, falling = pwm.edges(time, 1.8 - voltage, 0.9)
+    assert pwm.duty(rising, falling) == pytest.approx(0.7, abs=1e-4)
+    assert pwm.depth(rising, falling) == pytest.approx(0.4, abs=2e-4)
+
+
+def test_edges_are_interpolated():
+    rising, falling = pwm.edges([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 0.0], 0.5)
+    assert rising == pytest.approx([0.25])
+    assert falling == pytest.approx([2.75])
+
+
+@pytest.mark.parametrize("level", [0.6, -0.6])
+def test_natural_pwm_depth(level):
+    rising, falling = ideal.edges(lambda t: level + 0 * t, 100e3, 200e-6)
+    assert pwm.depth(rising, falling) == pytest.approx(level, abs=1e-6)
+    assert pwm.frequency(rising, falling) == pytest.approx(100e3, rel=1e-6)
+
+
+def test_start_drops_early_edges():
+    rising = np.array([0.0, 10.0, 20.0, 30.0])
+    falling = np.array([2.0, 15.0, 25.0, 35.0])
+    assert pwm.duty(rising, falling) == pytest.approx((2 + 5 + 5) / 30)
+    assert pwm.duty(rising, falling, start=5.0) == pytest.approx(0.5)
+
+
+def test_no_limit_cycle_fails():
+    with pytest.raises(pwm.MeasurementError):
+        pwm.frequency(np.array([1.0]), np.array([]))
+    with pytest.raises(pwm.MeasurementError):
+        pwm.edges([0.0, 1.0, 2.0], [1.8, 1.8, 1.8], 0.9) and pwm.duty(*pwm.edges([0.0, 1.0, 2.0], [1.8, 1.8, 1.8], 0.9))
+
+
+def test_missing_falling_edge_fails():
+    with pytest.raises(pwm.MeasurementError):
+        pwm.duty(np.array([0.0, 10.0, 20.0]), np.array([5.0]))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(pwm.MeasurementError):
+        pwm.read_waveform(CASES / "garbled.data")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pwm.MeasurementError):
+        pwm.read_waveform(tmp_path / "absent.data")
+
+
+def test_bad_samples_fail():
+    with pytest.raises(pwm.MeasurementError):
+        pwm.edges([0.0, 1.0, 1.0], [0.0, 1.8, 0.0], 0.9)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.edges([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.9)
