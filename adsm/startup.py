@@ -1,0 +1,57 @@
+"""Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
+
+    python3 -m adsm.startup    prints settle_us, the slower of the two ramps
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import pwm
+
+RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6}
+TOLERANCE = 0.10
+FINAL_PERIODS = 5
+
+
+def settle_time(rising, ramp_end):
+    """Time from ramp_end to the first rising edge after which every period is within TOLERANCE of the final one."""
+    rising = np.asarray(rising, dtype=float)
+    rising = rising[rising >= ramp_end]
+    if rising.size < FINAL_PERIODS + 2:
+        raise pwm.MeasurementError(f"only {rising.size} rising edges after the ramp: no steady limit cycle")
+    periods = np.diff(rising)
+    final = np.mean(periods[-FINAL_PERIODS:])
+    if np.ptp(periods[-FINAL_PERIODS:]) > TOLERANCE / 2 * final:
+        raise pwm.MeasurementError("the period is still moving at the end of the record")
+    bad = np.nonzero(np.abs(periods / final - 1) > TOLERANCE)[0]
+    first_good = 0 if bad.size == 0 else bad[-1] + 1
+    if first_good > periods.size - FINAL_PERIODS:
+        raise pwm.MeasurementError("the period is still moving at the end of the record")
+    return rising[first_good] - ramp_end
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        print("startup: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    try:
+        settles = []
+        for name, ramp_end in RAMP_ENDS.items():
+            time, voltage = pwm.read_waveform(folder / name)
+            rising, _ = pwm.edges(time, voltage, vdd / 2)
+            settles.append(settle_time(rising, ramp_end))
+            print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp")
+    except pwm.MeasurementError as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {max(settles) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
