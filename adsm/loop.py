@@ -28,8 +28,10 @@ class Bench:
         self.cpu_per_ms = []
 
     def transient(self, name, temp, vdd, code, differential, stop, supply=False):
-        half = differential / 2
-        positive, negative = (f"dc {COMMON_MODE + half:g}", f"dc {COMMON_MODE - half:g}") if np.isscalar(differential) else differential
+        if np.isscalar(differential):
+            positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
+        else:
+            positive, negative = differential
         text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", save_supply=supply)
         result = spice.run(self.corner, name, text)
         shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)

@@ -15,7 +15,11 @@ def read_waveform(path):
         raise MeasurementError(f"unreadable waveform {path}: {error}") from None
     if table.shape[0] < 2 or table.shape[1] < 2:
         raise MeasurementError(f"waveform {path} holds no samples")
-    return table[:, 0], table[:, 1]
+
+    # ngspice can repeat a time point at a breakpoint; the later sample is the settled one
+    time, voltage = table[:, 0], table[:, 1]
+    keep = np.append(time[1:] != time[:-1], True)
+    return time[keep], voltage[keep]
 
 
 def edges(time, voltage, threshold):

@@ -71,6 +71,7 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="100n", s
 .include {header}
 .include {corner.netlist}
 .include {ROOT / 'cells' / 'adsm.spice'}
+.option num_threads=1
 
 vdd vdd 0 {vdd:g}
 vss vss 0 0
@@ -89,6 +90,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .control
+set numdgt=15
 save outp outn i(vdd) xdut.vcm
 tran {step} {stop}
 wrdata {corner.folder / name}.outp v(outp)

@@ -70,3 +70,18 @@ def test_bad_samples_fail():
         pwm.edges([0.0, 1.0, 1.0], [0.0, 1.8, 0.0], 0.9)
     with pytest.raises(pwm.MeasurementError):
         pwm.edges([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.9)
+
+
+def test_repeated_time_point_keeps_the_later_sample():
+    time, voltage = pwm.read_waveform(CASES / "repeated_time.data")
+    assert list(time) == [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert voltage[2] == pytest.approx(1.7)
+    rising, falling = pwm.edges(time, voltage, 0.9)
+    assert rising == pytest.approx([1.0 + 0.9 / 1.7])
+    assert falling == pytest.approx([3.5])
+
+
+def test_time_running_backward_fails():
+    time, voltage = pwm.read_waveform(CASES / "backward_time.data")
+    with pytest.raises(pwm.MeasurementError):
+        pwm.edges(time, voltage, 0.9)

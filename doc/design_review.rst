@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A strong-inversion inverter's hysteresis follows VDD - Vtn - |Vtp| and spreads by a factor of about 2 from ss_cold to ff_hot, against the 1.5 that 80 to 120 mV allows.
+     - high
+     - The comparator's current is capped from vbn_comp, so its input devices work in weak inversion and the hysteresis goes as n U_T ln(k).
+     - comparator_hysteresis_rise, comparator_hysteresis_fall and their mismatch rows (20 samples)
+   * - R2
+     - A standard-threshold PMOS has too little gate drive at a 1.1 V input common mode on 1.7 V, so the comparator stops switching.
+     - high
+     - Input devices on nfet_01v8_lvt and pfet_01v8_lvt. vcm comes from a replica of the comparator's input stage.
+     - comparator testbench at every corner, vcm_v printed by loop_dc
+   * - R3
+     - The DAC steered into the falling node is positive feedback, and the transconductor's sign was open.
+     - high
+     - A fixed sign table: inp raises V(intp) - V(intn), outp rises at +V_H, and outp high sinks I_DAC from intp and sources it into intn.
+     - loop_dc prints depth_plus (+0.8) and depth_minus (-0.8), the dac testbench prints sign_ok
+   * - R4
+     - The pair's body effect adds to R_D, so G_m falls about 15 % below 1/R_D and the trim search runs out of codes at ss.
+     - high
+     - R_D is sized from the simulated G_m so that code 3 is chosen at tt.
+     - gm_thd prints gm_na_per_v, loop_dc prints the code at each corner
+   * - R5
+     - With only a floating integrating capacitor the common-mode loop has no dominant pole and about 2 degrees of phase margin.
+     - high
+     - adsm_cint has 2.0 pF from each node to vss beside the 3.0 pF floating capacitor.
+     - cmfb_stability at every corner
+   * - R6
+     - The flicker noise of 20 um tails and loads reaches the 150 uVrms limit at ss_cold.
+     - high
+     - Tails and loads are series stacks of at least 40 um of channel.
+     - gm_noise at every corner, with each device's contribution printed
+   * - R7
+     - A model with a fixed 4.0 pF integrator misses the MIM corners by 11 % in limit-cycle frequency.
+     - high
+     - The model is to take the effective integrator capacitance from a block simulation at the same corner.
+     - model_agreement (pending: the model is not built)
+   * - R8
+     - A reset after alterparam can draw a new mismatch sample, and at ff the lowest codes overload with no edges.
+     - medium
+     - Every trim code and sign is its own run of the same die (same seed and netlist), each run prints a mismatch-shifted device parameter, and loop_dc fails when it changes. The search walks outward from code 3 and counts a run with no limit cycle as a depth above 1.
+     - loop_dc under modulation_depth_mismatch, tests test_overloaded_codes_count_as_too_deep and test_bounded_by_the_code_range
+   * - R9
+     - The hysteresis legs kick charge into the integrator at every toggle, which raises the limit-cycle frequency by about 4.5 % and is invisible with stiff input sources.
+     - medium
+     - The comparator testbench drives its inputs through adsm_cint with a current ramp and prints the kick.
+     - comparator testbench, kick_mv
+   * - R10
+     - With 4 signal cycles and a Hann window, the signal bin sits in the DC lobe and a small duty offset reads as distortion.
+     - medium
+     - The SNDR measurement removes the record mean, takes the signal's main lobe as signal and starts the noise after the DC lobe. loop_sine records 8 cycles.
+     - test test_duty_offset_does_not_count
+   * - R11
+     - Nothing ran DRC, LVS or the extracted comparator.
+     - medium
+     - A configuration of kind analog for the drawn core.
+     - pending: the core is not drawn
+   * - R12
+     - The noise budget undercounted R_D and left out the thermal noise of the tails and loads.
+     - low
+     - Budget corrected.
+     - gm_noise
+   * - R13
+     - A 9.4 nA DAC unit in strong inversion needs a channel beyond the longest model bin.
+     - low
+     - Each unit is a series stack.
+     - dac testbench, loop_dc
+   * - R14
+     - White model noise sized to the band power has the wrong shape where flicker noise dominates.
+     - low
+     - The model's noise is to be a seeded PWL source following the gm_noise density.
+     - pending: the model is not built
+   * - R15
+     - With 12 mV of input offset on 320 nA/V, a search on +0.4 V alone picks code 4, which gives 0.734 at -0.4 V.
+     - high
+     - The code is chosen from half the difference of the signed depths at both signs, and loop_dc reports as depth the sign farther from 0.8.
+     - test test_offset_is_not_trimmed_as_gain, test_worst_depth_in_both_orders, modulation_depth_mismatch
