@@ -81,14 +81,13 @@ def run_dc(bench):
     rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
     frequency = pwm.frequency(rising, falling, SETTLE)
     power = -spice.value(zero, "idd") * corner.vdd
-    if plus is None or minus is None:
-        raise pwm.MeasurementError("no limit cycle at full scale with the chosen code")
     shift = bench.same_draw()
 
+    # an overloaded sign has no limit cycle and counts as a depth above 1
     print(f"code = {code}")
     print(f"depth = {trim.worst_depth(plus, minus):.5f}")
-    print(f"depth_plus = {plus:.5f}")
-    print(f"depth_minus = {minus:.5f}")
+    for name, signed in (("depth_plus", plus), ("depth_minus", minus)):
+        print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
     print(f"fc_khz = {frequency / 1e3:.4f}")
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
