@@ -1,0 +1,53 @@
+gm_noise
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 500n
+rbias vdd ibias 1g
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xcint intp intn vss adsm_cint
+xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+coutp outp vss 100f
+coutn outn vss 100f
+
+* differential source at 1.0 v common mode
+vinput input 0 dc 0 ac 1
+vcommon common 0 1.0
+esignalp signalp common input 0 0.5
+esignaln signaln common input 0 -0.5
+rsourcep signalp inp 1k
+rsourcen signaln inn 1k
+
+* dc path across the integrator, noiseless, corner near 0.04 hz
+rdc intp intn 1e12 noisy=0
+
+.control
+option num_threads=1
+noise v(intp,intn) vinput dec 20 1 1k 1
+setplot noise2
+let total = 1e6 * inoise_total
+echo "noise_uvrms = $&total"
+
+* transconductor devices, input-referred
+foreach device xm1 xm2 xms1 xms2 xms3 xms4
+  let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8_lvt
+  echo "contrib_{$device}_uvrms = $&part"
+end
+foreach device xmt1 xmt2 xmt3 xmt4 xmk1 xmk2 xmk3 xmk4
+  let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8
+  echo "contrib_{$device}_uvrms = $&part"
+end
+foreach device xml1 xml2 xml3 xml4
+  let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__pfet_01v8
+  echo "contrib_{$device}_uvrms = $&part"
+end
+foreach device xmc1 xmc2 xmc3 xmc4 xmd1 xmd2
+  let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__pfet_01v8_lvt
+  echo "contrib_{$device}_uvrms = $&part"
+end
+foreach device xrd1 xrd2 xrd3 xrd4 xrd5 xrd6 xrd7 xrd8 xrd9 xrd10
+  let part = 1e6 * sqrt(inoise_total_r.xgm.{$device}.rbody^2 + inoise_total_r.xgm.{$device}.rhead^2)
+  echo "contrib_{$device}_uvrms = $&part"
+end
+.endc
+.end

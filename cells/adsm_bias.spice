@@ -1,0 +1,57 @@
+* adsm_bias
+.subckt adsm_bias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac
+
+* reference diode, the transconductor tail stack itself
+xmr1 ibias ibias nr1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr2 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rwire_ref ibias vbn_gm 100
+
+* pmos master, about 125 nA
+xmp1 vbp_gm vbn_gm np1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 np1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3 vbp_gm vbp_gm pp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 pp1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cmfb tail line
+xmc1 vbn_cmfb vbp_gm pc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 pc1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc3 vbn_cmfb vbn_cmfb nc1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4 nc1 vbn_cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator tail line
+xmk1 vbn_comp vbp_gm pk1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk2 pk1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk3 vbn_comp vbn_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcm replica of the comparator input stage, input tied to output
+xmv1 top_replica vbp_gm pv1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv2 pv1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv3 vcm vcm top_replica vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv4 vcm vcm bottom_replica vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail stack at twice the comparator's current density, which sets vcm near 1.1 V
+xmv5 bottom_replica vcm nv1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv6 nv1 vcm nv2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv7 nv2 vcm nv3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv8 nv3 vcm nv4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv9 nv4 vcm nv5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv10 nv5 vcm nv6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv11 nv6 vcm nv7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmv12 nv7 vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dac lines, each diode is sixteen dac units in one instance with m and mult
+* the mirror from vbn_gm is kept near 1 um wide, because narrower bins move twice as far
+* against the 4 um reference between ss and ff, and four w=0.97 stacks set 150 nA at tt
+* 150 nA slews the dac gates, about 14 pF, within the start-up row
+xmd1 vbp_dac vbn_gm nd1 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+xmd2 nd1 vbn_gm nd2 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+xmd3 nd2 vbn_gm nd3 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+xmd4 nd3 vbn_gm nd4 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+xmd5 nd4 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+xmd6 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+xmd7 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+xmd8 pmirror vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+xmd9 vbn_dac vbp_dac pmirror vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+xmd10 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xmd11 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+
+.ends

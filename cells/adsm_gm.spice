@@ -1,0 +1,58 @@
+* adsm_gm
+.subckt adsm_gm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm
+
+* input pair
+xm1 intn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 intp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* degeneration, length set for 320 na/v at tt
+xrd1 sp rd1 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrd10 rd9 sn vss sky130_fd_pr__res_high_po w=0.35 l=258
+
+* tails, 500 na each, 40 um stacks for flicker noise
+xmt1 sp vbn_gm tp vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2 tp vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3 sn vbn_gm tn vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt4 tn vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fixed loads, about 400 na
+xml1 intn vbp_gm lp1 vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xml2 lp1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xml3 intp vbp_gm ln1 vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xml4 ln1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* common-mode loads, about 100 na
+* the cmfb devices are lvt so that the diode sits high enough for the sense drains at 1.7 v
+xmc1 intn cmfb lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc2 lp2 cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3 intp cmfb ln2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4 ln2 cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cmfb sense pairs, 200 na tails
+xms1 vdd intp sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 cmfb vcm sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 vdd intn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4 cmfb vcm sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk1 sa vbn_cmfb ka vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk2 ka vbn_cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk3 sb vbn_cmfb kb vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk4 kb vbn_cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cmfb diode, twice a common-mode load to keep its pole above the loop crossover
+xmd1 cmfb cmfb dp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2 dp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wiring
+cwsp sp vss 5f
+cwsn sn vss 5f
+cwcm cmfb vss 5f
+
+.ends
