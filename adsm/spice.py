@@ -58,7 +58,7 @@ def first_device(netlist, cell="adsm_bias"):
     return found[1].lower(), found[2].lower()
 
 
-def deck(corner, name, temp, vdd, code, positive, negative, stop, step="100n", save_supply=False):
+def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", save_supply=False):
     """A transient of the modulator with inp and inn as given (SPICE source text)."""
     instance, model = first_device(corner.netlist)
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -71,7 +71,10 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="100n", s
 .include {header}
 .include {corner.netlist}
 .include {ROOT / 'cells' / 'adsm.spice'}
-.option num_threads=1
+
+* reltol 1e-3 and a 200 ns step halve the loop's cpu time against the header's 1e-4 and 100 ns;
+* at tt the full-scale depth moved by 0.0005
+.option num_threads=1 reltol=1e-3
 
 vdd vdd 0 {vdd:g}
 vss vss 0 0
