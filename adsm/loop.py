@@ -1,10 +1,11 @@
 """Whole-modulator testbenches: trim search at 27 C and 1.8 V, then the corner's own runs.
 
     python3 -m adsm.loop dc      depth, depth_minus, fc_khz, power_uw, code
-    python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine
+    python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 8 cycles at 312.5 Hz
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,7 +19,7 @@ SETTLE = 100e-6
 DC_STOP = 500e-6
 ZERO_STOP = 300e-6
 SINE_CYCLES = 8
-SINE_HZ = 250.0
+SINE_HZ = 312.5
 
 
 class Bench:
@@ -55,8 +56,10 @@ class Bench:
 
     def search(self):
         def measure(code):
-            return (self.depth(f"search_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE),
-                    self.depth(f"search_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE))
+            with ThreadPoolExecutor(2) as pool:
+                plus = pool.submit(self.depth, f"search_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE)
+                minus = pool.submit(self.depth, f"search_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE)
+                return plus.result(), minus.result()
 
         code, runs = trim.search(measure)
         for tried, (plus, minus) in sorted(runs.items()):
@@ -74,9 +77,11 @@ class Bench:
 def run_dc(bench):
     corner = bench.corner
     code = bench.search()
-    plus = bench.depth("corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
-    minus = bench.depth("corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
-    zero = bench.transient("corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP, supply=True)
+    with ThreadPoolExecutor(3) as pool:
+        plus = pool.submit(bench.depth, "corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
+        minus = pool.submit(bench.depth, "corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
+        zero = pool.submit(bench.transient, "corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP, supply=True)
+        plus, minus, zero = plus.result(), minus.result(), zero.result()
     time, voltage = pwm.read_waveform(zero.waveform)
     rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
     frequency = pwm.frequency(rising, falling, SETTLE)

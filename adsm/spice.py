@@ -72,9 +72,10 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", s
 .include {corner.netlist}
 .include {ROOT / 'cells' / 'adsm.spice'}
 
-* reltol 1e-3 and a 200 ns step halve the loop's cpu time against the header's 1e-4 and 100 ns;
-* at tt the full-scale depth moved by 0.0005
-.option num_threads=1 reltol=1e-3
+* reltol sets how far the integrator nodes, near 1.1 V, may be off at each step. At tt the sine read
+* 68 dB at 1e-3, 78 dB at 4e-4, 85 dB at 2e-4 and 92 dB at 1e-4, and 4e-4 costs no more cpu time
+* than 1e-3 with the 200 ns step
+.option num_threads=1 reltol=4e-4
 
 vdd vdd 0 {vdd:g}
 vss vss 0 0
@@ -118,30 +119,21 @@ def run(corner, name, text):
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     log = corner.folder / f"{name}.log"
-    _child_seconds()
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=corner.folder, stdin=subprocess.DEVNULL)
-    seconds = _child_seconds()
+        child = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
+                                 cwd=corner.folder, stdin=subprocess.DEVNULL)
+        # wait4 gives this child's own cpu time, also while another run goes on beside it
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     found = ERROR.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{name}: ngspice {'exit ' + str(done.returncode) if not found else found[0].strip()}; see {log}")
+    if child.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice {'exit ' + str(child.returncode) if not found else found[0].strip()}; see {log}")
     values = {}
     for key, value in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text):
         values[key.lower()] = float(value)
     return Result(text, values, corner.folder / f"{name}.outp", seconds)
-
-
-_last_children = [0.0]
-
-
-def _child_seconds():
-    """CPU seconds of child processes since the last call."""
-    total = os.times().children_user + os.times().children_system
-    spent = total - _last_children[0]
-    _last_children[0] = total
-    return spent
 
 
 def value(result, key):
