@@ -1,6 +1,6 @@
 # camadsm
 
-camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. A source-degenerated transconductor charges a MIM integrating capacitor, and a self-biased lvt inverter-pair comparator with switched hysteresis legs toggles a trimmed 1-bit current DAC that drives the capacitor back. The loop oscillates by itself near 100 kHz at zero input, and a 0.8 Vpp differential input in a 1 kHz band moves the duty cycle of the complementary outputs outp and outn. There is no clock.
+camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. A source-degenerated transconductor charges a MIM integrating capacitor, and a self-biased lvt inverter-pair comparator with switched hysteresis legs toggles a trimmed 1-bit current DAC that drives the capacitor back toward the opposite threshold. The loop oscillates by itself near 100 kHz at zero input, and a 0.8 Vpp differential input in a 1 kHz band moves the duty cycle of the complementary outputs outp and outn. There is no clock.
 
 ```
                  ibias (500 nA)
@@ -18,6 +18,24 @@ camadsm is a first-order asynchronous delta-sigma modulator for the acquisition 
                                                    +----------+
 ```
 
+## Operation
+
+A positive V(inp) - V(inn) raises V(intp) - V(intn). outp rises when V(intp) - V(intn) crosses +V_H and falls at -V_H. While outp is high the DAC sinks I_DAC from intp and sources it into intn, and while outp is low it does the opposite. The modulation depth is 2 duty(outp) - 1, which is +0.8 at a +0.4 V input and -0.8 at -0.4 V.
+
+    f_C = I_DAC / (4 C_I V_eff),  V_eff = V_H + I_DAC tau / C_I - q_kick / C_I        v_n = G_m V_IN / I_DAC        f_I = f_C (1 - v_n^2)
+
+| Quantity | Value at tt | Set by |
+|---|---|---|
+| Hysteresis V_H | 102 mV | leg-to-inverter strength ratio of the comparator, weak inversion |
+| Comparator delay tau | 297 ns | comparator current, 0.41 uA |
+| C_I | 3.5 pF differential | 2.5 pF floating plus 2.0 pF from each node to vss, cap_mim_m3_1 |
+| I_DAC at code 3 | 159.7 nA | 17 units of 9.4 nA from a 150 nA bias leg |
+| G_m | 318 nA/V | 2.6 MOhm of res_high_po between the sources of an lvt pair |
+| f_C | 98.8 kHz | I_DAC / (4 C_I V_eff) |
+| Integrator common mode vcm | 1.10 V | replica of the comparator's input stage |
+
+The trim code is chosen at 27 C and 1.8 V for each process corner and each die, and then held across supply and temperature. The search runs the whole modulator at full-scale DC inputs of both signs, starts at code 3 and walks outward to the code whose gain depth (half the difference of the signed depths) lies closest to 0.8. An input offset shifts both depths alike and so is not trimmed as gain. I_DAC = (14 + code) x 9.4 nA, a step of 5.9 % of the code-3 value.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -30,7 +48,60 @@ camadsm is a first-order asynchronous delta-sigma modulator for the acquisition 
 
 ## Results
 
-No block has been simulated in CI yet. Every row of the specification stands in signoff/pending with its reason, and CI prints that list.
+Every figure below is from `signoff run signoff/camadsm.toml` on commit 63d704c (2026-12-22), with every block on transistors as a schematic with junction areas and estimated wire loads. No layout is drawn yet, so nothing here is extracted, and the behavioural model is not built yet. Devices are silent in transient, so the SNDR holds no circuit noise.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst of samples at tt |
+|---|---|---|---|---|---|
+| Modulation depth after trim | 0.74 to 0.86 | 0.797 | 0.842 | 0.771 | 0.783 to 0.826 (10) |
+| Limit-cycle frequency after trim | 65 to 160 kHz | 98.8 | 78.6 | 120.9 | |
+| Trim code chosen | | 3 | 2 | 4 | |
+| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 78.8 | 73.0 | 71.8 | |
+| Power at zero input | at most 15 uW (tt) | 5.90 | 5.27 | 6.64 | |
+| Start-up settling | at most 200 us | 80.5 | 92.1 | 79.2 | |
+| Transconductor input noise, 1 Hz to 1 kHz | at most 150 uVrms | 58.7 | 65.1 | 51.8 | |
+| Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0071 | 0.0137 | 0.0272 | 0.0082 (10) |
+| Transconductor G_m | | 318 nA/V | 295 nA/V | 348 nA/V | |
+| CMFB phase margin | at least 45 deg | 66.1 | 72.9 | 61.5 | |
+| Comparator trip point, rising | 80 to 120 mV | 101.9 | 100.9 | 106.1 | 95.5 to 114.9 (20) |
+| Comparator trip point, falling | 80 to 120 mV | 102.1 | 100.9 | 106.5 | 92.5 to 112.8 (20) |
+| Comparator outp to outn skew | at most 5 ns | 0.2 | 0.3 | 0.2 | 0.3 (20) |
+| DAC trim step | 5 to 7 % | 5.88 | 5.88 | 5.88 | |
+
+The SNDR of the whole loop is limited by the simulator's tolerance, not by the circuit. The loop decks run at reltol 4e-4, at which the same tt deck reads 77.7 dB, against 85.0 dB at 2e-4 and 91.9 dB at 1e-4 (runs recorded in doc/failures.rst). Rows still open are listed in signoff/pending, which CI prints: the behavioural model and its two rows, the drawn core with its configuration of kind analog, and the layout's planted fault.
+
+![Spectrum of the PWM output at tt](doc/spectrum_tt.png)
+
+![Start-up at tt](doc/startup_tt.png)
+
+Both plots are generated by `python3 -m adsm.plots build/signoff/camadsm doc` from the same run.
+
+## Blocks
+
+| Cell | Contents | Current at tt |
+|---|---|---|
+| adsm_bias | 500 nA reference diode, long-channel mirrors, the vcm replica and the DAC bias legs | 1.25 uA with the reference |
+| adsm_gm | lvt pair with R_D between the sources, 40 um tail and load stacks, continuous CMFB | 1.46 uA |
+| adsm_cint | 2.5 pF floating and 2 x 2.0 pF grounded cap_mim_m3_1 | |
+| adsm_comparator | lvt inverter pair with switched legs, tail from its own output, two matched output paths | 0.41 uA |
+| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches | 0.16 uA |
+
+cells/adsm.spice joins the leaves and is included by the testbenches. Each group of equal DAC units is one instance with m and mult, which keeps the whole-loop transient at 14 to 21 s of CPU time per simulated millisecond (128 MOSFETs). loop_sine took 406 to 573 s per corner in the run above.
+
+## Against the back-gated design
+
+The technique comes from "Asynchronous delta-sigma modulator in 28 nm FDSOI technology" (V. Kledrowetz, L. Fucik, R. Prokop, J. Haze, Engineering Science and Technology, an International Journal, 2024), which lowers the comparator's thresholds with a back gate at 1 V. SKY130 has no back gate, so the comparator uses nfet_01v8_lvt and pfet_01v8_lvt at 1.8 V.
+
+| Figure | camadsm, tt, schematic | Back-gated design, its Tables 1, 2 and 5 |
+|---|---|---|
+| Supply | 1.8 V | 1 V |
+| Comparator power | 0.73 uW static | 0.17 uW at 100 kHz |
+| Comparator delay | 297 ns | about 3 ns (1 pF load, 100 mV overdrive) |
+| Hysteresis | 102 mV | 99 mV |
+| Transconductor power | 2.6 uW | 3.7 uW |
+| Transconductor THD | 0.0071 % at 0.8 Vpp | 0.047 % at 1 Vpp |
+| Total power | 5.9 uW | 4.1 uW |
+
+The lvt comparator costs about four times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion to hold the hysteresis over the corners. Its delay is a hundred times longer, which adds 12 mV of overshoot at 100 kHz and was absorbed by a smaller integrating capacitor. The resistor-degenerated transconductor makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the trim takes up with codes 2 to 4, and its 2.6 MOhm of res_high_po takes ten segments of 258 um.
 
 ## Use
 
@@ -39,4 +110,6 @@ The project needs ngspice, Python 3 with the packages of requirements.txt, and `
     make          # the whole modulator at tt: depth, limit-cycle frequency and power
     make test     # pytest, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what the tests use and runs `make test`.
+`.ci/run` installs what the tests use and runs `make test`. A whole `signoff run` takes about 11 minutes on 8 cores.
+
+The design's failures and their fixes are in doc/failures.rst, and the design review's findings with the testbench or test that covers each are in doc/design_review.rst.
