@@ -96,6 +96,7 @@ def run_dc(bench):
     print(f"fc_khz = {frequency / 1e3:.4f}")
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
+    print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
 

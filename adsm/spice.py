@@ -95,11 +95,13 @@ cloadn outn 0 100f
 
 .control
 set numdgt=15
-save outp outn i(vdd) xdut.vcm
+save outp outn i(vdd) xdut.vcm xdut.intp xdut.intn
 tran {step} {stop}
 wrdata {corner.folder / name}.outp v(outp)
 meas tran vcm avg v(xdut.vcm) from=100u to={stop}
-print vcm{supply}
+let integrator = (v(xdut.intp) + v(xdut.intn)) / 2
+meas tran integrator_cm avg integrator from=100u to={stop}
+print vcm integrator_cm{supply}
 print @m.xdut.xbias.{instance}.m{model}[delvto]
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,18 @@ The plan of the modulator was reviewed against the specification before any circ
      - high
      - The code is chosen from half the difference of the signed depths at both signs, and loop_dc reports as depth the sign farther from 0.8.
      - test test_offset_is_not_trimmed_as_gain, test_worst_depth_in_both_orders, modulation_depth_mismatch
+   * - R16
+     - Each DAC unit group is one instance with m and mult, so the schematic has one middle node per group, while a common-centroid row of unit stacks has one per unit. netgen merges parallel devices but not series ones, and a four-unit example gave "Netlists do not match" (8 devices against 2) until the middle nodes were tied.
+     - medium
+     - Not built yet. The drawn core must tie each group's middle nodes across the row, or the schematic must give each unit its own middle node, and the pair goes in as an LVS case.
+     - pending with the drawn core (layout_core)
+   * - R17
+     - Once the DAC is drawn, the loop testbenches simulate the extracted netlist with 84 separate unit devices, and at the measured 1.6 times slowdown loop_sine would take 650 to 920 s per corner against the 10 minutes it is held to.
+     - medium
+     - Not built yet. The extraction of the drawn core is to keep each group merged (a netlist with the groups' middle nodes tied), and the first extracted run records its CPU time per simulated millisecond.
+     - pending with the drawn core (camadsm_core)
+   * - R18
+     - The CMFB holds the integrator common mode up to 64 mV away from vcm (ff_hot), and the comparator's delay moves with its input common mode (271 ns at vcm, 334 ns at +150 mV at ff_hot), so a delay taken at vcm puts about 1 % into the model's f_C.
+     - low
+     - loop_dc prints integrator_cm_v beside vcm_v, and the model is to take the comparator's delay at that common mode.
+     - loop_dc, model_agreement (pending: the model is not built)

@@ -69,6 +69,26 @@ Every figure below is from `signoff run signoff/camadsm.toml` on commit 63d704c 
 
 The SNDR of the whole loop is limited by the simulator's tolerance, not by the circuit. The loop decks run at reltol 4e-4, at which the same tt deck reads 77.7 dB, against 85.0 dB at 2e-4 and 91.9 dB at 1e-4 (runs recorded in doc/failures.rst). Rows still open are listed in signoff/pending, which CI prints: the behavioural model and its two rows, the drawn core with its configuration of kind analog, and the layout's planted fault.
 
+The supply crossings were run once outside CI with `signoff sim signoff/camadsm.toml BENCH --corner C --at vdd=V --samples 0` on the same commit, ss_cold at 1.9 V and ff_hot at 1.7 V. Every row held there.
+
+| Testbench | ss_cold at 1.9 V | ff_hot at 1.7 V |
+|---|---|---|
+| loop_dc | code 2, depth 0.838, 79.1 kHz | code 4, depth 0.774, 120.9 kHz |
+| comparator, trip points | 101.1 and 101.3 mV | 106.1 and 106.3 mV |
+| gm_thd | 0.0138 % | 0.0273 % |
+| gm_noise | 65.2 uVrms | 51.7 uVrms |
+| cmfb | 72.1 deg | 61.7 deg |
+| startup | 91.7 us | 79.5 us |
+
+The crossings of passives against transistors were run the same way from a scratch configuration that adds two corners to the locked ones: ss devices at 1.7 V and 0 C with low resistors and capacitors, and ff devices at 1.9 V and 70 C with high resistors and capacitors. Every row held, but the trim range is used up there, so these crossings leave no code for mismatch on top.
+
+| Testbench | ss, 0 C, 1.7 V, low R and C | ff, 70 C, 1.9 V, high R and C |
+|---|---|---|
+| loop_dc | code 7, depth 0.840, 123.9 kHz | code 0, depth 0.756, 77.0 kHz |
+| gm_thd | 0.0237 %, 387 nA/V | 0.0016 %, 265 nA/V |
+| comparator, trip points | 101.1 and 101.1 mV | 105.9 and 106.3 mV |
+| cmfb | 69.1 deg | 66.4 deg |
+
 ![Spectrum of the PWM output at tt](doc/spectrum_tt.png)
 
 ![Start-up at tt](doc/startup_tt.png)
