@@ -72,9 +72,9 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", s
 .include {corner.netlist}
 .include {ROOT / 'cells' / 'adsm.spice'}
 
-* reltol sets how far the integrator nodes, near 1.1 V, may be off at each step. At tt the sine read
-* 68 dB at 1e-3, 78 dB at 4e-4, 85 dB at 2e-4 and 92 dB at 1e-4, and 4e-4 costs no more cpu time
-* than 1e-3 with the 200 ns step
+* reltol sets how far the integrator nodes, near 1.1 V, may be off at each step. At tt with a 200 ns
+* step the sine read 78 dB at 4e-4 and 85 dB at 2e-4, and the 250 Hz sine read 68 dB at 1e-3 and,
+* with a 100 ns step, 92 dB at 1e-4. 4e-4 costs no more cpu time than 1e-3
 .option num_threads=1 reltol=4e-4
 
 vdd vdd 0 {vdd:g}

@@ -88,7 +88,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - The code is chosen from half the difference of the signed depths at both signs, and loop_dc reports as depth the sign farther from 0.8.
      - test test_offset_is_not_trimmed_as_gain, test_worst_depth_in_both_orders, modulation_depth_mismatch
    * - R16
-     - Each DAC unit group is one instance with m and mult, so the schematic has one middle node per group, while a common-centroid row of unit stacks has one per unit. netgen merges parallel devices but not series ones, and a four-unit example gave "Netlists do not match" (8 devices against 2) until the middle nodes were tied.
+     - Each DAC unit group is one instance with m and mult, so the schematic has one middle node per group, while a common-centroid row of unit stacks has one per unit. netgen merges parallel devices but not series ones, and a four-unit example that the review ran in netgen gave "Netlists do not match" (8 devices against 2) until the middle nodes were tied.
      - medium
      - Not built yet. The drawn core must tie each group's middle nodes across the row, or the schematic must give each unit its own middle node, and the pair goes in as an LVS case.
      - pending with the drawn core (layout_core)
@@ -98,7 +98,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - Not built yet. The extraction of the drawn core is to keep each group merged (a netlist with the groups' middle nodes tied), and the first extracted run records its CPU time per simulated millisecond.
      - pending with the drawn core (camadsm_core)
    * - R18
-     - The CMFB holds the integrator common mode up to 64 mV away from vcm (ff_hot), and the comparator's delay moves with its input common mode (271 ns at vcm, 334 ns at +150 mV at ff_hot), so a delay taken at vcm puts about 1 % into the model's f_C.
+     - The CMFB holds the integrator common mode up to 64 mV away from vcm (loop_dc at ff_hot on commit 47c8d3b), and the comparator's delay moves with its input common mode (271 ns at vcm, 334 ns at +150 mV, comparator testbench at ff_hot with vcm shifted, run by the review), so a delay taken at vcm puts about 1 % into the model's f_C.
      - low
      - loop_dc prints integrator_cm_v beside vcm_v, and the model is to take the comparator's delay at that common mode.
      - loop_dc, model_agreement (pending: the model is not built)

@@ -67,7 +67,7 @@ Every figure below is from `signoff run signoff/camadsm.toml` on commit 63d704c 
 | Comparator outp to outn skew | at most 5 ns | 0.2 | 0.3 | 0.2 | 0.3 (20) |
 | DAC trim step | 5 to 7 % | 5.88 | 5.88 | 5.88 | |
 
-The SNDR of the whole loop is limited by the simulator's tolerance, not by the circuit. The loop decks run at reltol 4e-4, at which the same tt deck reads 77.7 dB, against 85.0 dB at 2e-4 and 91.9 dB at 1e-4 (runs recorded in doc/failures.rst). Rows still open are listed in signoff/pending, which CI prints: the behavioural model and its two rows, the drawn core with its configuration of kind analog, and the layout's planted fault.
+The SNDR of the whole loop is limited by the simulator's tolerance, not by the circuit. The loop decks run at reltol 4e-4. Copies of the tt sine deck run outside CI read 77.7 dB at 4e-4 and 85.0 dB at 2e-4 with the 200 ns step, and the 250 Hz sine of an earlier commit read 91.9 dB at 1e-4 with a 100 ns step (doc/failures.rst). Rows still open are listed in signoff/pending, which CI prints: the behavioural model and its two rows, the drawn core with its configuration of kind analog, and the layout's planted fault.
 
 The supply crossings were run once outside CI with `signoff sim signoff/camadsm.toml BENCH --corner C --at vdd=V --samples 0` on the same commit, ss_cold at 1.9 V and ff_hot at 1.7 V. Every row held there.
 
