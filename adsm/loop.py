@@ -20,34 +20,43 @@ DC_STOP = 500e-6
 ZERO_STOP = 300e-6
 SINE_CYCLES = 8
 SINE_HZ = 312.5
+SHORTEST_PULSE = 1e-6
 
 
 class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.shifts = {}
+        self.short = {}
         self.cpu_per_ms = []
 
-    def transient(self, name, temp, vdd, code, differential, stop, supply=False):
+    def transient(self, name, temp, vdd, code, differential, stop):
+        """One run: its printed values and the rising and falling edges of outp."""
         if np.isscalar(differential):
             positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
         else:
             positive, negative = differential
-        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", save_supply=supply)
+        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}")
         result = spice.run(self.corner, name, text)
         shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
         if shift is None:
             raise spice.SimulationError(f"{name}: no mismatch-shifted parameter printed")
+        time, voltage = pwm.read_waveform(result.waveform)
+        rising, falling = pwm.edges(time, voltage, vdd / 2)
+        # the run starts from a metastable operating point of the comparator's latch, which can
+        # chatter in its first microseconds, so only pulses after the settling time count
+        early = pwm.short_pulses(rising, falling, SHORTEST_PULSE)
+        short = pwm.short_pulses(rising, falling, SHORTEST_PULSE, SETTLE)
         self.shifts[name] = shift
+        self.short[name] = short
         self.cpu_per_ms.append(result.seconds / (stop * 1e3))
-        print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, cpu {result.seconds:.1f} s", flush=True)
-        return result
+        print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, "
+              f"{short} pulses under 1 us after {SETTLE * 1e6:g} us ({early - short} before), cpu {result.seconds:.1f} s", flush=True)
+        return result, rising, falling
 
     def depth(self, name, temp, vdd, code, differential):
         """Signed depth, or None where the loop has no limit cycle."""
-        result = self.transient(name, temp, vdd, code, differential, DC_STOP)
-        time, voltage = pwm.read_waveform(result.waveform)
-        rising, falling = pwm.edges(time, voltage, vdd / 2)
+        _, rising, falling = self.transient(name, temp, vdd, code, differential, DC_STOP)
         try:
             return pwm.depth(rising, falling, SETTLE)
         except pwm.MeasurementError as error:
@@ -80,10 +89,9 @@ def run_dc(bench):
     with ThreadPoolExecutor(3) as pool:
         plus = pool.submit(bench.depth, "corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
         minus = pool.submit(bench.depth, "corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
-        zero = pool.submit(bench.transient, "corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP, supply=True)
+        zero = pool.submit(bench.transient, "corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP)
         plus, minus, zero = plus.result(), minus.result(), zero.result()
-    time, voltage = pwm.read_waveform(zero.waveform)
-    rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
+    zero, rising, falling = zero
     frequency = pwm.frequency(rising, falling, SETTLE)
     power = -spice.value(zero, "idd") * corner.vdd
     shift = bench.same_draw()
@@ -98,6 +106,7 @@ def run_dc(bench):
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
     print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
+    print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
 
 
@@ -110,15 +119,14 @@ def run_sine(bench):
     amplitude = FULL_SCALE / 2
     positive = f"sin({COMMON_MODE:g} {amplitude:g} {SINE_HZ:g} {start:g})"
     negative = f"sin({COMMON_MODE:g} {-amplitude:g} {SINE_HZ:g} {start:g})"
-    result = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative), stop + 1e-6)
-    time, voltage = pwm.read_waveform(result.waveform)
-    rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
+    _, rising, falling = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative), stop + 1e-6)
     value = sndr.sndr_db(rising, falling, start, stop, signal_hz=SINE_HZ)
     shift = bench.same_draw()
 
     print(f"code = {code}")
     print(f"sndr_db = {value:.3f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
+    print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {bench.cpu_per_ms[-1]:.2f}")
 
 

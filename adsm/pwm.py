@@ -69,3 +69,12 @@ def duty(rising, falling, start=0.0):
 def depth(rising, falling, start=0.0):
     """Modulation depth, 2 duty - 1."""
     return 2.0 * duty(rising, falling, start) - 1.0
+
+
+def short_pulses(rising, falling, shortest=1e-6, start=0.0):
+    """Number of high or low pulses shorter than shortest that begin at or after start."""
+    times = np.sort(np.concatenate([np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)]))
+    if times.size and not np.all(np.isfinite(times)):
+        raise MeasurementError("an edge time is not a number")
+    short = np.diff(times) < shortest
+    return int(np.count_nonzero(short & (times[:-1] >= start)))

@@ -58,54 +58,19 @@ def first_device(netlist, cell="adsm_bias"):
     return found[1].lower(), found[2].lower()
 
 
-def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", save_supply=False):
-    """A transient of the modulator with inp and inn as given (SPICE source text)."""
+def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n"):
+    """benches/loop.sp for one case, with inp and inn as given (SPICE source text)."""
     instance, model = first_device(corner.netlist)
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    trims = "\n".join(f"vtrim{bit} trimsrc{bit} 0 {value * vdd:g}\nrtrim{bit} trimsrc{bit} trim{bit} 1k"
-                      for bit, value in enumerate(bits))
-    supply = "\nmeas tran idd avg i(vdd) from=100u to={stop}\nprint idd".format(stop=stop) if save_supply else ""
     header = corner.folder / f"{name}.header.spice"
     header.write_text(header_at(corner, temp, vdd))
-    return f"""* camadsm {name}
-.include {header}
-.include {corner.netlist}
-.include {ROOT / 'cells' / 'adsm.spice'}
-
-* reltol sets how far the integrator nodes, near 1.1 V, may be off at each step. At tt with a 200 ns
-* step the sine read 78 dB at 4e-4 and 85 dB at 2e-4, and the 250 Hz sine read 68 dB at 1e-3 and,
-* with a 100 ns step, 92 dB at 1e-4. 4e-4 costs no more cpu time than 1e-3
-.option num_threads=1 reltol=4e-4
-
-vdd vdd 0 {vdd:g}
-vss vss 0 0
-iref vdd ibias 500n
-rref vdd ibias 1g
-
-vinp sourcep 0 {positive}
-vinn sourcen 0 {negative}
-rinp sourcep inp 1k
-rinn sourcen inn 1k
-
-{trims}
-
-xdut vdd vss inp inn ibias trim0 trim1 trim2 outp outn adsm
-cloadp outp 0 100f
-cloadn outn 0 100f
-
-.control
-set numdgt=15
-save outp outn i(vdd) xdut.vcm xdut.intp xdut.intn
-tran {step} {stop}
-wrdata {corner.folder / name}.outp v(outp)
-meas tran vcm avg v(xdut.vcm) from=100u to={stop}
-let integrator = (v(xdut.intp) + v(xdut.intn)) / 2
-meas tran integrator_cm avg integrator from=100u to={stop}
-print vcm integrator_cm{supply}
-print @m.xdut.xbias.{instance}.m{model}[delvto]
-.endc
-.end
-"""
+    fields = {"header": header, "netlist": corner.netlist, "cells": ROOT / "cells" / "adsm.spice",
+              "code": code, "input_positive": positive, "input_negative": negative,
+              "step": step, "stop": stop, "name": name, "device": f"{instance}.m{model}"}
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
+    if missing:
+        raise SimulationError(f"benches/loop.sp asks for {sorted(missing)}, which the script does not set")
+    return re.sub(r"@(\w+)@", lambda found: str(fields[found[1]]), text)
 
 
 @dataclass

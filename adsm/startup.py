@@ -1,6 +1,6 @@
 """Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
 
-    python3 -m adsm.startup    prints settle_us, the slower of the two ramps
+    python3 -m adsm.startup    prints settle_us, the slowest of the four cases
 """
 
 import os
@@ -11,7 +11,8 @@ import numpy as np
 
 from . import pwm
 
-RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6}
+RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
+             "startup_fast_full.data": 11e-6, "startup_slow_full.data": 110e-6}
 TOLERANCE = 0.10
 FINAL_PERIODS = 5
 

@@ -1,4 +1,4 @@
-camadsm start-up from supply ramps of 1 us and 100 us
+camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input
 .include cells/adsm.spice
 
 * fast ramp
@@ -17,17 +17,42 @@ xslow vddslow 0 inp inn ibiasslow trimhigh trimhigh 0 outslowp outslown adsm
 cslowp outslowp 0 100f
 cslown outslown 0 100f
 
+* fast ramp, full scale
+vddfastfull vddfastfull 0 pwl(0 0 10u 0 11u {vdd})
+ireffastfull vddfastfull ibiasfastfull 500n
+rreffastfull vddfastfull ibiasfastfull 1g
+xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimhigh trimhigh 0 outfastfullp outfastfulln adsm
+cfastfullp outfastfullp 0 100f
+cfastfulln outfastfulln 0 100f
+
+* slow ramp, full scale
+vddslowfull vddslowfull 0 pwl(0 0 10u 0 110u {vdd})
+irefslowfull vddslowfull ibiasslowfull 500n
+rrefslowfull vddslowfull ibiasslowfull 1g
+xslowfull vddslowfull 0 fullp fulln ibiasslowfull trimhigh trimhigh 0 outslowfullp outslowfulln adsm
+cslowfullp outslowfullp 0 100f
+cslowfulln outslowfulln 0 100f
+
 * zero input, code 3
 vin source 0 1.0
 rinp source inp 1k
 rinn source inn 1k
+
+* full scale, +0.4 V differential, the slowest start in the loop runs
+vfullp sourcefullp 0 1.2
+vfulln sourcefulln 0 0.8
+rfullp sourcefullp fullp 1k
+rfulln sourcefulln fulln 1k
 vtrim trimsource 0 {vdd}
 rtrim trimsource trimhigh 1k
 
 .control
-save outfastp outslowp
-tran 100n 560u uic
+option num_threads=1
+save outfastp outslowp outfastfullp outslowfullp
+tran 100n 700u uic
 wrdata startup_fast.data v(outfastp)
 wrdata startup_slow.data v(outslowp)
+wrdata startup_fast_full.data v(outfastfullp)
+wrdata startup_slow_full.data v(outslowfullp)
 .endc
 .end

@@ -3,7 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adsm import ideal, pwm
+from adsm import pwm
+
+import ideal
 
 CASES = Path(__file__).parent / "cases"
 
@@ -85,3 +87,48 @@ def test_time_running_backward_fails():
     time, voltage = pwm.read_waveform(CASES / "backward_time.data")
     with pytest.raises(pwm.MeasurementError):
         pwm.edges(time, voltage, 0.9)
+
+
+def square(periods=20, period=10e-6, high=3e-6):
+    rising = np.arange(periods) * period
+    return rising, rising + high
+
+
+def test_clean_square_has_no_short_pulses():
+    rising, falling = square()
+    assert pwm.short_pulses(rising, falling) == 0
+
+
+def test_glitch_after_falling_edge_is_two_short_pulses():
+    rising, falling = square()
+    # a 19 ns high pulse 0.1 us after the fifth falling edge
+    rising = np.sort(np.append(rising, falling[4] + 0.1e-6))
+    falling = np.sort(np.append(falling, falling[4] + 0.119e-6))
+    assert pwm.short_pulses(rising, falling) == 2
+
+
+@pytest.mark.parametrize("shortest, count", [(1e-6, 20), (0.5e-6, 0)])
+def test_short_pulse_bound(shortest, count):
+    rising, falling = square(high=0.6e-6)
+    assert pwm.short_pulses(rising, falling, shortest) == count
+
+
+def test_short_pulses_in_either_order_of_edges():
+    rising, falling = square(high=9.4e-6)
+    assert pwm.short_pulses(rising, falling) == 19
+    assert pwm.short_pulses(falling, rising) == 19
+
+
+def test_short_pulses_of_a_garbled_edge_fail():
+    rising, falling = square()
+    rising[3] = np.nan
+    with pytest.raises(pwm.MeasurementError):
+        pwm.short_pulses(rising, falling)
+
+
+def test_short_pulses_before_start_are_left_out():
+    rising, falling = square()
+    rising = np.sort(np.append(rising, falling[1] + 0.1e-6))
+    falling = np.sort(np.append(falling, falling[1] + 0.119e-6))
+    assert pwm.short_pulses(rising, falling, start=0.0) == 2
+    assert pwm.short_pulses(rising, falling, start=30e-6) == 0

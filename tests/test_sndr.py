@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from adsm import ideal, sndr
+from adsm import sndr
+
+import ideal
 
 SIGNAL_HZ = 250.0
 LENGTH = 8 / SIGNAL_HZ
