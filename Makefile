@@ -1,13 +1,26 @@
 PYTHON ?= python3
 CORNER ?= tt
 OUT ?= build/signoff/make
+CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
-.PHONY: all loop test pytest signoff deps clean
+.PHONY: all loop test pytest signoff crossings deps clean
 
 all: loop
 
 loop:
 	signoff sim signoff/camadsm.toml loop_dc --corner $(CORNER) --samples 0 --out $(OUT)
+
+# outside CI: the specification's ranges where no locked corner reaches, failures kept in the logs
+crossings:
+	mkdir -p build/crossings
+	-signoff sim signoff/camadsm.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.9 --samples 0 \
+	  --out build/crossings/ss_cold_1v9 2>&1 | tee build/crossings/ss_cold_1v9.txt
+	-signoff sim signoff/camadsm.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.7 --samples 0 \
+	  --out build/crossings/ff_hot_1v7 2>&1 | tee build/crossings/ff_hot_1v7.txt
+	-signoff sim crossings/camadsm_crossings.toml $(CROSSING_BENCHES) --corner ss_passive_low,ff_passive_high \
+	  --samples 0 --out build/crossings/passives 2>&1 | tee build/crossings/passives.txt
+	-signoff sim crossings/camadsm_crossings.toml loop_dc --corner ss_passive_low,ff_passive_high --samples 10 \
+	  --out build/crossings/passives_mismatch 2>&1 | tee build/crossings/passives_mismatch.txt
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
