@@ -1,14 +1,25 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORNER ?= tt
 OUT ?= build/signoff/make
 CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
-.PHONY: all loop test pytest signoff crossings deps clean
+.PHONY: all loop layout test pytest signoff crossings deps clean
 
 all: loop
 
 loop:
 	signoff sim signoff/camadsm.toml loop_dc --corner $(CORNER) --samples 0 --out $(OUT)
+
+# drawn core, its extraction and the extracted DAC with each unit group merged
+# a layout that does not match its schematic is extracted to no netlist, and signoff run reports the mismatch
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
+	rm -f build/extracted/adsm_dac.spice build/layout/adsm_dac.extracted.spice
+	-signoff extract signoff/camadsm_core.toml adsm_dac
+	if [ -f build/extracted/adsm_dac.spice ]; then \
+	  $(PYTHON) layout/merge_units.py build/extracted/adsm_dac.spice build/layout/adsm_dac.extracted.spice; \
+	fi
 
 # outside CI: the specification's ranges where no locked corner reaches, failures kept in the logs
 crossings:
@@ -28,7 +39,7 @@ deps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

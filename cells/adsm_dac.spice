@@ -50,10 +50,4 @@ xsteerpp intp ctlp source_common vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 a
 xsteernp intp ctlp sink_common vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsteernn intn ctln sink_common vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cwire_vbp vbp_dac vdd 30f
-cwire_vbn vbn_dac vss 30f
-cwire_source source_common vss 20f
-cwire_sink sink_common vss 20f
-
 .ends

@@ -90,13 +90,13 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R16
      - Each DAC unit group is one instance with m and mult, so the schematic has one middle node per group, while a common-centroid row of unit stacks has one per unit. netgen merges parallel devices but not series ones, and a four-unit example that the review ran in netgen gave "Netlists do not match" (8 devices against 2) until the middle nodes were tied.
      - medium
-     - Not built yet. The drawn core must tie each group's middle nodes across the row, or the schematic must give each unit its own middle node, and the pair goes in as an LVS case.
-     - pending with the drawn core (layout_core)
+     - Each group's middle nodes are tied across the row by one met2 track a group, so the units of a group are exactly parallel. Both dummy units at the row ends have gate, source and drain on the gate net and are dropped by netgen.
+     - LVS of adsm_dac in signoff/camadsm_core.toml (32 devices match) and the fault trim_gate_wiring
    * - R17
      - Once the DAC is drawn, the loop testbenches simulate the extracted netlist with 84 separate unit devices, and at the measured 1.6 times slowdown loop_sine would take 650 to 920 s per corner against the 10 minutes it is held to.
      - medium
-     - Not built yet. The extraction of the drawn core is to keep each group merged (a netlist with the groups' middle nodes tied), and the first extracted run records its CPU time per simulated millisecond.
-     - pending with the drawn core (camadsm_core)
+     - The testbenches simulate Magic's extraction with each group's units merged back into one instance with m and mult and every extracted capacitor kept (``make layout``). The first extracted loop_dc at tt read 41.7 s of CPU time per simulated millisecond, against 29.7 s for the schematic just before it. The machine was loaded by other jobs, and repeated runs read 36.2 to 42.0 s extracted and 29.7 to 42.8 s schematic, so no slowdown can be told apart from that spread. loop_sine at tt on the extracted DAC took 577 s of CPU time for its sine run (22.4 s per simulated millisecond) and read 75.5 dB.
+     - the extracted key of adsm_dac in signoff/camadsm.toml
    * - R18
      - The CMFB holds the integrator common mode up to 64 mV away from vcm (loop_dc at ff_hot on commit 47c8d3b), and the comparator's delay moves with its input common mode (271 ns at vcm, 334 ns at +150 mV, comparator testbench at ff_hot with vcm shifted, run by the review), so a delay taken at vcm puts about 1 % into the model's f_C.
      - low

@@ -54,8 +54,14 @@ Limit cycle below 95 kHz at tt
 Slow start-up of the DAC bias
    The limit cycle took 194 us to settle after a 1 us supply ramp at tt, against the 200 us row. The DAC bias legs carried 37.5 nA into about 14 pF of DAC unit gates, and vbp_dac took 150 us to come down. The legs now carry 150 nA into diodes of sixteen units, which keeps the units' current density, and the loop settles in 80 us.
 
+Start-up tested at zero input only
+   The startup testbench ramped the supply with zero input, where the limit cycle settled in 92.1 us at ss_cold. With a full-scale input and code 3 it settles in 158.9 us at ss_cold (signoff sim startup --corner ss_cold on commit 7c0461f), because the carrier is slower there and the DAC bias must still come up. The testbench now ramps the supply at zero and at full-scale input, both fast and slow, and reports the slowest of the four.
+
 Measurements
 ------------
 
 Repeated time points
    The first whole-loop runs failed with "time does not increase". ngspice writes a repeated time point at a breakpoint, and wrdata's default nine digits also merge points closer than about 1e-13 s. The loop decks now set numdgt to 15, and the waveform reader keeps the later of two samples at one time point. Time that runs backward still fails.
+
+Short pulses at the start of each loop run
+   Every loop run now counts output pulses shorter than 1 us. A loop_dc run at ss_cold on commit 7c0461f showed 12 of them, all within the first 25 us. The transient starts from the DC operating point, where the comparator's latch sits balanced with outp near 0.63 V. At reltol 4e-4 the latch resolves with two or three pulses of about 20 ns, and at reltol 1e-4 with one clean edge (copies of the search_3_plus deck with a 20 ns step), so these pulses are the simulator's and come before the 100 us over which every figure is taken. The count that loop_dc and loop_sine print as short_pulses starts at 100 us, and each run's line also gives the number before it. The 19 ns pulse that the review saw at ss_cold, code 2, +0.1 V and 491.4 us did not recur in a copy of the corner_plus deck at that input (500 us at reltol 4e-4, no pulse under 1 us).

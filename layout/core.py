@@ -1,0 +1,315 @@
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+# contact to gate spacing, wide enough for a met1 stub to pass the gate pad
+GATE_SPACE = 0.35
+TRACK_WIDTH = 0.34
+TRACK_PITCH = 0.7
+
+
+# drawing primitives
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    um = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layer(cell.layout(), name)).insert(um)
+
+
+def cuts(cell, name, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = round(left + column * pitch, 3)
+            y = round(bottom + row * pitch, 3)
+            box(cell, name, x, y, x + size, y + size)
+
+
+def contact(cell, x1, y1, x2, y2, on_poly=False, metal=True):
+    """licon, li, mcon and met1 over the licon strip x1..x2, y1..y2 (one side 0.17 um)"""
+    along_x = (x2 - x1) > (y2 - y1)
+    cuts(cell, "licon", x1, y1, x2, y2, 0.17, 0.17)
+    # li and met1 take the wide enclosure only along the strip, on opposite ends as the rules
+    # allow, so that the strip can sit close to a gate or to its neighbour
+    if on_poly:
+        box(cell, "poly", x1 - 0.08, y1 - 0.08, x2 + 0.08, y2 + 0.08)
+        box(cell, "npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    if along_x:
+        box(cell, "li", x1 - 0.08, y1, x2 + 0.08, y2)
+    else:
+        box(cell, "li", x1, y1 - 0.08, x2, y2 + 0.08)
+    if not metal:
+        return
+    if along_x:
+        length = max(x2 - x1 + 0.12, 0.4)
+        middle = (x1 + x2) / 2
+        box(cell, "met1", middle - length / 2, y1 - 0.03, middle + length / 2, y2 + 0.03)
+    else:
+        length = max(y2 - y1 + 0.12, 0.4)
+        middle = (y1 + y2) / 2
+        box(cell, "met1", x1 - 0.03, middle - length / 2, x2 + 0.03, middle + length / 2)
+    cuts(cell, "mcon", x1, y1, x2, y2, 0.17, 0.19)
+
+
+def via(cell, x, y):
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(cell, "met2", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def wire(cell, name, x1, y1, x2, y2, width=TRACK_WIDTH):
+    """a straight wire between two points on one axis"""
+    half = width / 2
+    box(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer(cell.layout(), name + ".label")).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def tap(cell, x1, y1, x2, y2, well, metal=True):
+    """a substrate (psdm) or n-well (nsdm) tap strip along x, 0.5 um tall or more"""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm" if well else "psdm", x1 - 0.13, y1 - 0.13, x2 + 0.13, y2 + 0.13)
+    middle = (y1 + y2) / 2
+    contact(cell, x1 + 0.1, middle - 0.085, x2 - 0.1, middle + 0.085, metal=metal)
+
+
+def mosfet(cell, x, y, width, lengths, kind, axis="x", gate_pad=0, lvt=False, gate_space=GATE_SPACE):
+    """gates in series on one diffusion, the channel along axis ("x", "y" or "-y");
+    gate_pad -1 or +1 contacts each gate below or above the diffusion (axis "x" only)"""
+    def place(u1, v1, u2, v2):
+        if axis == "x":
+            return x + u1, y + v1, x + u2, y + v2
+        if axis == "y":
+            return x + v1, y + u1, x + v2, y + u2
+        return x + v1, y - u1, x + v2, y - u2
+
+    def centre(u, v):
+        x1, y1, x2, y2 = place(u, v, u, v)
+        return x1, y1
+
+    u = 0.0
+    contacts = []
+    gates = []
+    for index in range(len(lengths) + 1):
+        start = u + (0.06 if index == 0 else gate_space)
+        contact(cell, *place(start, 0.06, start + 0.17, width - 0.06))
+        contacts.append(centre(start + 0.085, width / 2))
+        u = start + 0.17
+        if index == len(lengths):
+            break
+        gate_start = u + gate_space
+        gate_end = gate_start + lengths[index]
+        box(cell, "poly", *place(gate_start, -0.13, gate_end, width + 0.13))
+        middle = (gate_start + gate_end) / 2
+        if gate_pad:
+            near = -0.38 if gate_pad < 0 else width + 0.38
+            far = near - 0.17 if gate_pad < 0 else near + 0.17
+            box(cell, "poly", *place(gate_start, min(near, far, -0.13), gate_end, max(near, far, width + 0.13)))
+            contact(cell, *place(middle - 0.085, min(near, far), middle + 0.085, max(near, far)), on_poly=True)
+            gates.append(centre(middle, (near + far) / 2))
+        else:
+            gates.append(centre(middle, width / 2))
+        u = gate_end
+    length = u + 0.06
+    box(cell, "diff", *place(0, 0, length, width))
+    implant = "psdm" if kind == "p" else "nsdm"
+    box(cell, implant, *place(-0.13, -0.13, length + 0.13, width + 0.13))
+    if lvt:
+        box(cell, "lvtn", *place(-0.3, -0.3, length + 0.3, width + 0.3))
+    return contacts, gates
+
+
+# the DAC
+
+SOURCE_GROUPS = ["on", "group0", "group1", "group2"]
+
+# common centroid of 14 + 1 + 2 + 4 units about the middle of 21, dummies at both ends
+UNIT_ORDER = (["dummy"] + ["on"] * 5 + ["group2", "on", "group2", "on", "group1"]
+              + ["group0"] + ["group1", "on", "group2", "on", "group2"] + ["on"] * 5 + ["dummy"])
+
+# switches as name, drain, gate, source, gate lengths and lvt
+SOURCE_SWITCHES = [
+    ("trimp0", "source_group0", "trim0_bar", "source_common", [0.5], False),
+    ("trimp1", "source_group1", "trim1_bar", "source_common", [0.5], False),
+    ("trimp2", "source_group2", "trim2_bar", "source_common", [0.5], False),
+    ("steerpn", "intn", "ctln", "source_common", [0.35], True),
+    ("steerpp", "intp", "ctlp", "source_common", [0.35], True),
+    ("invp0", "trim0_bar", "trim0", "vdd", [0.5], False),
+    ("invp1", "trim1_bar", "trim1", "vdd", [0.5], False),
+    ("invp2", "trim2_bar", "trim2", "vdd", [0.5], False),
+]
+SINK_SWITCHES = [
+    ("trimn0", "sink_group0", "trim0", "sink_common", [0.5], False),
+    ("trimn1", "sink_group1", "trim1", "sink_common", [0.5], False),
+    ("trimn2", "sink_group2", "trim2", "sink_common", [0.5], False),
+    ("steernp", "intp", "ctlp", "sink_common", [0.15], True),
+    ("steernn", "intn", "ctln", "sink_common", [0.15], True),
+    ("invn0", "trim0_bar", "trim0", "vss", [0.5], False),
+    ("invn1", "trim1_bar", "trim1", "vss", [0.5], False),
+    ("invn2", "trim2_bar", "trim2", "vss", [0.5], False),
+]
+
+
+def unit_row(cell, kind, x0, y0, pitch, width, bus, ends, gate, extent):
+    """one row of unit stacks growing away from the bus, with a tap strip before, between
+    and after the two devices of the stack; returns the right edge and the rail's y"""
+    prefix = "source" if kind == "p" else "sink"
+    axis = "y" if kind == "p" else "-y"
+    direction = 1 if kind == "p" else -1
+    # the units' drains and sources are as short as the rules allow, as the schematic's areas assume
+    space = 0.055
+    device = 2 * (0.06 + 0.17 + space) + 20
+
+    def along(u):
+        return round(y0 + direction * u, 3)
+
+    cascode_u = 0.5 + 0.7
+    mirror_u = cascode_u + device + 0.7 + 0.5 + 0.7
+    taps = [0.0, cascode_u + device + 0.7, mirror_u + device + 0.7]
+    tracks = {prefix + "_stack_" + group: along(mirror_u + 3.0 + index * TRACK_PITCH)
+              for index, group in enumerate(SOURCE_GROUPS)}
+    # a narrow unit's stubs are as wide as its contacts, which leaves no met1 sliver beside them
+    stub = width if width < 0.6 else TRACK_WIDTH
+    first = last = None
+    for index, group in enumerate(UNIT_ORDER):
+        x = x0 + index * pitch
+        centre = x + width / 2
+        cascode, _ = mosfet(cell, x, along(cascode_u), width, [20], kind, axis=axis, gate_space=space)
+        mirror, _ = mosfet(cell, x, along(mirror_u), width, [20], kind, axis=axis, gate_space=space)
+        drain_y = cascode[0][1]
+        middle_y = cascode[1][1]
+        supply_y = mirror[1][1]
+        if group == "dummy":
+            # every terminal on the gate net, so the unit is shorted and left out of the netlist
+            low, high = sorted([drain_y, supply_y])
+            left = x0 - 1.3 if index == 0 else x
+            right = x + width if index == 0 else x + width + 1.3
+            box(cell, "met1", left, low - 0.2, right, high + 0.2)
+            continue
+        first = centre if first is None else first
+        last = centre
+        drain_net = prefix + ("_common" if group == "on" else "_" + group)
+        wire(cell, "met1", centre, drain_y, centre, bus[drain_net], stub)
+        via(cell, centre, bus[drain_net])
+        ends[drain_net].append(centre)
+        track = tracks[prefix + "_stack_" + group]
+        wire(cell, "met1", centre, middle_y, centre, track, stub)
+        via(cell, centre, track)
+        wire(cell, "met1", centre, supply_y, centre, along(taps[2] + 0.25), stub)
+
+    # middle nodes of each group tied across the row
+    for group in SOURCE_GROUPS:
+        track = tracks[prefix + "_stack_" + group]
+        wire(cell, "met2", first, track, last, track)
+
+    # one poly strip a device across the row, contacted at both ends
+    right = x0 + (len(UNIT_ORDER) - 1) * pitch + width
+    for start in (cascode_u, mirror_u):
+        gate_low = along(start + 0.06 + 0.17 + space)
+        gate_high = along(start + 0.06 + 0.17 + space + 20)
+        box(cell, "poly", x0 - 1.5, gate_low, right + 1.5, gate_high)
+        for bar in (x0 - 1.0, right + 1.0):
+            contact(cell, bar - 0.085, min(gate_low, gate_high) + 0.3, bar + 0.085,
+                    max(gate_low, gate_high) - 0.3, on_poly=True)
+    for bar in (x0 - 1.0, right + 1.0):
+        box(cell, "met1", bar - 0.3, along(cascode_u + 0.5), bar + 0.3, along(mirror_u + device - 0.5))
+    label(cell, "met1", gate, x0 - 1.0, along(mirror_u))
+
+    # taps, the outer one under the supply rail and the others tied to it at the left end
+    for index, u in enumerate(taps):
+        low, high = sorted([along(u), along(u + 0.5)])
+        tap(cell, x0 - 3.0, low, extent, high, kind == "p", metal=index == 2)
+        if index < 2:
+            cuts(cell, "mcon", x0 - 2.9, low + 0.165, x0 - 2.5, high - 0.165, 0.17, 0.19)
+    box(cell, "met1", x0 - 3.0, along(taps[0]), x0 - 2.4, along(taps[2] + 0.5))
+    rail_low, rail_high = sorted([along(taps[2] - 0.1), along(taps[2] + 0.6)])
+    box(cell, "met1", x0 - 3.0, rail_low, extent, rail_high)
+    return right, along(taps[2] + 0.25)
+
+
+def adsm_dac(layout):
+    cell = layout.create_cell("adsm_dac")
+
+    # central bus, one met2 track a net, p-side nets at the top and n-side nets at the bottom
+    # the static trim tracks lie between the steering gates and the integrator nodes, to keep
+    # the comparator's edges off the integrator
+    names = (["source_group2", "source_group1", "source_group0", "source_common", "ctlp", "ctln",
+              "trim0_bar", "trim1_bar", "trim2_bar", "trim0", "trim1", "trim2",
+              "intp", "intn", "sink_common", "sink_group0", "sink_group1", "sink_group2"])
+    bus = {name: round(-index * TRACK_PITCH, 3) for index, name in enumerate(names)}
+    bus_bottom = bus["sink_group2"]
+    ends = {name: [] for name in names}
+
+    # unit rows
+    pitch = 3.0
+    row_right = (len(UNIT_ORDER) - 1) * pitch + 2.0
+    switch_x = row_right + 4.0
+    extent = switch_x + (len(SOURCE_SWITCHES) + len(SINK_SWITCHES)) * pitch
+    source_y = 1.0
+    sink_y = bus_bottom - 1.0
+    _, vdd_y = unit_row(cell, "p", 0.0, source_y, pitch, 2.0, bus, ends, "vbp_dac", extent)
+    _, vss_y = unit_row(cell, "n", 0.0, sink_y, pitch, 0.5, bus, ends, "vbn_dac", extent)
+
+    # switches beside the rows, p above the bus and n below it
+    x = switch_x
+    rows = [("p", SOURCE_SWITCHES, source_y + 1.6, -1), ("n", SINK_SWITCHES, sink_y - 1.6 - 0.42, 1)]
+    for kind, switches, y, pad in rows:
+        for _, drain, gate, source, lengths, lvt in switches:
+            contacts, gates = mosfet(cell, x, y, 0.42, lengths, kind, gate_pad=pad, lvt=lvt)
+            for net, (pin_x, pin_y) in zip([drain, gate, source], [contacts[0], gates[0], contacts[1]]):
+                if net == "vdd":
+                    wire(cell, "met1", pin_x, pin_y, pin_x, vdd_y)
+                elif net == "vss":
+                    wire(cell, "met1", pin_x, pin_y, pin_x, vss_y)
+                else:
+                    wire(cell, "met1", pin_x, pin_y, pin_x, bus[net])
+                    via(cell, pin_x, bus[net])
+                    ends[net].append(pin_x)
+            x += pitch
+
+    # bus tracks
+    for net, points in ends.items():
+        wire(cell, "met2", min(points), bus[net], max(points), bus[net])
+
+    # n-well over the p side
+    box(cell, "nwell", -3.5, source_y - 0.5, extent + 0.5, vdd_y + 0.85)
+
+    # ports
+    label(cell, "met1", "vdd", 0.0, vdd_y)
+    label(cell, "met1", "vss", 0.0, vss_y)
+    for net in ["ctlp", "ctln", "intp", "intn", "trim0", "trim1", "trim2"]:
+        label(cell, "met2", net, max(ends[net]), bus[net])
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(out, exist_ok=True)
+    for draw in [adsm_dac]:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(os.path.join(out, cell.name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()
