@@ -31,7 +31,8 @@ cloadp outp vss 100f
 cloadn outn vss 100f
 
 .control
-option num_threads=1
+* at the default trtol an output edge falls inside one 10 ns step, and the skew read up to 8.6 ns
+option num_threads=1 trtol=1
 save v(intp) v(intn) v(outp) v(outn) v(half) v(vcm) i(vddcomp)
 tran 10n 421u
 let vd = v(intp) - v(intn)

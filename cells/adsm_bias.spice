@@ -6,11 +6,13 @@ xmr1 ibias ibias nr1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 xmr2 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rwire_ref ibias vbn_gm 100
 
-* pmos master, about 125 nA
-xmp1 vbp_gm vbn_gm np1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 np1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp3 vbp_gm vbp_gm pp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 pp1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos master, about 500 nA
+* four times the first master's current, so vbp_gm charges the stacked loads' gates within the start-up row
+* four copies of the first master's devices, because a wider bin moves the followers' currents and vcm
+xmp1 vbp_gm vbn_gm np1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xmp2 np1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xmp3 vbp_gm vbp_gm pp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xmp4 pp1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * cmfb tail line
 xmc1 vbn_cmfb vbp_gm pc1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,7 +40,8 @@ xmv10 nv5 vcm nv6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4
 xmv11 nv6 vcm nv7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmv12 nv7 vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* dac lines, each diode is sixteen dac units in one instance with m and mult
+* dac lines, each diode is sixteen dac units in one instance with m and mult, except the
+* degenerated pmos diode
 * the mirror from vbn_gm is kept near 1 um wide, because narrower bins move twice as far
 * against the 4 um reference between ss and ff, and four w=0.97 stacks set 150 nA at tt
 * 150 nA slews the dac gates, about 14 pF, within the start-up row
@@ -47,8 +50,12 @@ xmd2 nd1 vbn_gm nd2 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2
 xmd3 nd2 vbn_gm nd3 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
 xmd4 nd3 vbn_gm nd4 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
 xmd5 nd4 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
-xmd6 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xmd7 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+* the pmos diode is 26 units over one res_high_po of the transconductor's width and its mirrors
+* are not degenerated, so the dac current falls with temperature as g_m does
+* (+2.7 % at 0 C and -2.9 % at 70 C against +1.7 % and -3.0 % for g_m at tt)
+xrdac vdd pdegen vdd sky130_fd_pr__res_high_po w=0.35 l=160
+xmd6 pdiode vbp_dac pdegen vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26 mult=26
+xmd7 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=26 mult=26
 xmd8 pmirror vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 xmd9 vbn_dac vbp_dac pmirror vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 xmd10 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16

@@ -17,17 +17,27 @@ xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrd10 rd9 sn vss sky130_fd_pr__res_high_po w=0.35 l=258
 
-* tails, 500 na each, 40 um stacks for flicker noise
-xmt1 sp vbn_gm tp vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2 tp vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt3 sn vbn_gm tn vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt4 tn vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails, 500 na each
+* four-high stacks of 8 um keep the 4/40 ratio at four times the area, because their mismatch
+* reaches the output undegenerated and sets most of the input offset
+xmt1 sp vbn_gm tp1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2 tp1 vbn_gm tp2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt5 tp2 vbn_gm tp3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt6 tp3 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3 sn vbn_gm tn1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt4 tn1 vbn_gm tn2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt7 tn2 vbn_gm tn3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt8 tn3 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fixed loads, about 400 na
-xml1 intn vbp_gm lp1 vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xml2 lp1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xml3 intp vbp_gm ln1 vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xml4 ln1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* fixed loads, about 400 na, stacked as the tails for the same reason
+xml1 intn vbp_gm fp1 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml2 fp1 vbp_gm fp2 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml5 fp2 vbp_gm fp3 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml6 fp3 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml3 intp vbp_gm fn1 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml4 fn1 vbp_gm fn2 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml7 fn2 vbp_gm fn3 vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xml8 fn3 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * common-mode loads, about 100 na
 * the cmfb devices are lvt so that the diode sits high enough for the sense drains at 1.7 v

@@ -301,10 +301,163 @@ def adsm_dac(layout):
     return cell
 
 
+# the comparator
+
+# name, kind, drain, gate, source, width, length, lvt; bodies go to vdd or vss
+COMPARATOR_DEVICES = {
+    "mb1": ("n", "vbp", "vbn_comp", "vss", 1, 4, False),
+    "mb2": ("p", "vbp", "vbp", "vdd", 2, 2, False),
+    "mt1": ("p", "top", "vbp", "vdd", 2, 2, False),
+    "mt2": ("p", "top", "vbp", "vdd", 2, 2, False),
+    "mpl": ("p", "left", "inp", "top", 4, 1, True),
+    "mnl": ("n", "left", "inp", "bottom", 2, 1, True),
+    "mpr": ("p", "right", "inn", "top", 4, 1, True),
+    "mnr": ("n", "right", "inn", "bottom", 2, 1, True),
+    "mplh": ("p", "left", "inp", "leg_pl", 40, 1, True),
+    "mpls": ("p", "leg_pl", "state", "top", 1, 0.35, True),
+    "mnlh": ("n", "left", "inp", "leg_nl", 20, 1, True),
+    "mnls": ("n", "leg_nl", "state", "bottom", 1, 0.15, True),
+    "mprh": ("p", "right", "inn", "leg_pr", 40, 1, True),
+    "mprs": ("p", "leg_pr", "state_b", "top", 1, 0.35, True),
+    "mnrh": ("n", "right", "inn", "leg_nr", 20, 1, True),
+    "mnrs": ("n", "leg_nr", "state_b", "bottom", 1, 0.15, True),
+    "mk1": ("n", "bottom", "left", "tail", 0.42, 15, False),
+    "mk2": ("n", "tail", "left", "vss", 0.42, 15, False),
+    "m2t": ("p", "top2", "vbp", "vdd", 2, 2, False),
+    "m2l": ("p", "mirror", "left", "top2", 2, 1, True),
+    "m2r": ("p", "second", "right", "top2", 2, 1, True),
+    "m2m": ("n", "mirror", "mirror", "vss", 1, 2, False),
+    "m2o": ("n", "second", "mirror", "vss", 1, 2, False),
+    "msn": ("n", "state", "second", "vss", 0.42, 0.5, False),
+    "msp1": ("p", "state_stack", "second", "vdd", 0.42, 0.5, False),
+    "msp2": ("p", "state", "second", "state_stack", 0.42, 0.5, False),
+    "mbn": ("n", "state_b", "state", "vss", 0.42, 0.15, False),
+    "mbp": ("p", "state_b", "state", "vdd", 0.84, 0.15, False),
+    "mgn": ("n", "pass", "vdd", "state_b", 0.42, 0.15, False),
+    "mgp": ("p", "pass", "vss", "state_b", 0.84, 0.15, False),
+    "mpn": ("n", "outp", "pass", "vss", 1, 0.15, False),
+    "mpp": ("p", "outp", "pass", "vdd", 2, 0.15, False),
+    "min": ("n", "split", "state_b", "vss", 0.42, 0.15, False),
+    "mip": ("p", "split", "state_b", "vdd", 0.84, 0.15, False),
+    "mnn": ("n", "outn", "split", "vss", 1, 0.15, False),
+    "mnp": ("p", "outn", "split", "vdd", 2, 0.15, False),
+}
+
+# gap between slots, wide enough for the implants of two devices of one row side by side
+SLOT_GAP = 1.2
+
+# the legs are folded into fingers of 10 um about shared drains, which keeps every diffusion
+# within 15 um of a tap and halves the junction on left and right
+FINGERS = {"mplh": 4, "mprh": 4, "mnlh": 2, "mnrh": 2}
+
+# left half from the edge inward, mirrored by the right half; the output paths sit at the edges
+LEFT_HALF = ["mpp", "mpn", "mgp", "mgn", "mplh", "mnlh", "mpls", "mnls", "mpl", "mnl", "mt1"]
+RIGHT_HALF = ["mnp", "mnn", "mip", "min", "mprh", "mnrh", "mprs", "mnrs", "mpr", "mnr", "mt2"]
+MIDDLE = ["m2l", "mk1", "m2m", "mb2", "msp1", "msn", "m2t", "msp2", "mbp", "mbn", "mb1", "mk2", "m2o", "m2r"]
+
+# bus tracks from the top down; outp and outn share one track, each on its own side
+COMPARATOR_TRACKS = ["vdd", "vbp", "top", "leg_pl", "leg_pr", "inp", "left", "top2", "mirror",
+                     "inn", "right", "state_stack", "second", "pass", "split", "state", "outp",
+                     "state_b", "tail", "bottom", "leg_nl", "leg_nr", "vbn_comp", "vss"]
+
+
+def device_size(name):
+    length = COMPARATOR_DEVICES[name][5]
+    fingers = FINGERS.get(name, 1)
+    return 0.29 + fingers * (length + 2 * gate_space(length) + 0.17)
+
+
+def gate_space(length):
+    # long gates keep their met1 drops clear of the gate pads with less diffusion
+    return 0.1 if length >= 1 else GATE_SPACE
+
+
+def adsm_comparator(layout):
+    cell = layout.create_cell("adsm_comparator")
+    tracks = {name: round(-index * TRACK_PITCH, 3) for index, name in enumerate(COMPARATOR_TRACKS)}
+    tracks["outn"] = tracks["outp"]
+    bus_top = tracks["vdd"] + 1.5
+    bus_bottom = tracks["vss"] - 1.5
+    ends = {}
+
+    # slots along x, the right half drawn as the mirror image of the left
+    order = LEFT_HALF + MIDDLE + RIGHT_HALF[::-1]
+    slots = {}
+    x = 0.0
+    for name in order:
+        slots[name] = x
+        x += device_size(name) + SLOT_GAP
+    right = x - SLOT_GAP
+    axis_x = right / 2
+    mirrored = dict(zip(RIGHT_HALF, LEFT_HALF))
+    for name, twin in mirrored.items():
+        slots[name] = round(2 * axis_x - slots[twin] - device_size(twin), 3)
+
+    # devices, p above the bus in the n-well, n below it; each terminal drops to its track
+    p_top = bus_top
+    n_bottom = bus_bottom
+    for name in order:
+        kind, drain, gate, source, width, length, lvt = COMPARATOR_DEVICES[name]
+        fingers = FINGERS.get(name, 1)
+        width = width / fingers
+        if kind == "p":
+            y = bus_top + 1.0
+            pad = -1
+            p_top = max(p_top, y + width)
+        else:
+            y = bus_bottom - 1.0 - width
+            pad = 1
+            n_bottom = min(n_bottom, y)
+        contacts, gates = mosfet(cell, slots[name], y, width, [length] * fingers, kind, gate_pad=pad, lvt=lvt,
+                                 gate_space=gate_space(length))
+        if fingers > 1:
+            nets = [source if index % 2 == 0 else drain for index in range(len(contacts))]
+        elif name in mirrored:
+            nets = [source, drain]
+        else:
+            nets = [drain, source]
+        pins = list(zip(nets, contacts)) + [(gate, point) for point in gates]
+        for net, (pin_x, pin_y) in pins:
+            wire(cell, "met1", pin_x, pin_y, pin_x, tracks[net])
+            via(cell, pin_x, tracks[net])
+            ends.setdefault(net, []).append(pin_x)
+
+    # bus tracks
+    for net, points in ends.items():
+        wire(cell, "met2", min(points), tracks[net], max(points), tracks[net])
+
+    # supply rails over the taps, tied to their tracks at both edges
+    vdd_y = p_top + 1.5
+    vss_y = n_bottom - 1.5
+    edge_left = -2.0
+    edge_right = right + 2.0
+    tap(cell, edge_left - 0.5, vdd_y - 0.25, edge_right + 0.5, vdd_y + 0.25, well=True)
+    box(cell, "met1", edge_left - 0.5, vdd_y - 0.4, edge_right + 0.5, vdd_y + 0.4)
+    tap(cell, edge_left - 0.5, vss_y - 0.25, edge_right + 0.5, vss_y + 0.25, well=False)
+    box(cell, "met1", edge_left - 0.5, vss_y - 0.4, edge_right + 0.5, vss_y + 0.4)
+    box(cell, "nwell", edge_left - 1.5, bus_top + 0.3, edge_right + 1.5, vdd_y + 1.0)
+    for edge in (edge_left, edge_right):
+        wire(cell, "met1", edge, vdd_y, edge, tracks["vdd"])
+        via(cell, edge, tracks["vdd"])
+        wire(cell, "met1", edge, vss_y, edge, tracks["vss"])
+        via(cell, edge, tracks["vss"])
+    for net in ("vdd", "vss"):
+        wire(cell, "met2", edge_left, tracks[net], edge_right, tracks[net])
+
+    # ports
+    label(cell, "met1", "vdd", axis_x, vdd_y)
+    label(cell, "met1", "vss", axis_x, vss_y)
+    for net in ["inp", "inn", "vbn_comp"]:
+        label(cell, "met2", net, (min(ends[net]) + max(ends[net])) / 2, tracks[net])
+    label(cell, "met2", "outp", min(ends["outp"]), tracks["outp"])
+    label(cell, "met2", "outn", max(ends["outn"]), tracks["outn"])
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(out, exist_ok=True)
-    for draw in [adsm_dac]:
+    for draw in [adsm_dac, adsm_comparator]:
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

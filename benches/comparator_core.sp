@@ -1,0 +1,106 @@
+comparator of the drawn core, with the bias and integrator of the bench
+vdd vdd 0 {vdd}
+* own supply for the comparator's current
+vddcomp vddcomp 0 {vdd}
+vss vss 0 0
+vhalf half 0 {vdd/2}
+
+* comparator tail line as adsm_bias draws it, 100 nA into its diode, which gives the
+* comparator the 0.41 uA that it draws from adsm_bias at tt
+icomp vdd vbn_comp 100n
+xdiode vbn_comp vbn_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vvcm vcm 0 1.1
+
+* integrating capacitor as adsm_cint draws it
+xcf1 intp intn sky130_fd_pr__cap_mim_m3_1 w=24.87 l=24.87
+xcf2 intn intp sky130_fd_pr__cap_mim_m3_1 w=24.87 l=24.87
+xcgp intp vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcgn intn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcomp vddcomp vss intp intn outp outn vbn_comp adsm_comparator
+
+* common mode held at vcm, far slower than the ramps
+rholdp vcm intp 1g
+rholdn vcm intn 1g
+
+* differential current ramp
+* 8 nA gives 2 mV/us for the trip points, then 160 nA gives the loop's 40 mV/us
+iramp vss intp pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
+iramn intn vss pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
+
+* dac lines as adsm_bias draws them, 150 nA into sixteen units
+idacp vbp_dac vss 150n
+xdacp1 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+xdacp2 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+idacn vdd vbn_dac 150n
+xdacn1 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xdacn2 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+
+* outputs load the dac switches, whose current goes into nodes held at vcm
+xdac vdd vss outp outn dacp dacn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
+edacp dacp vss vcm vss 1
+edacn dacn vss vcm vss 1
+vtrim trimsource vss {vdd}
+rtrim0 trimsource trim0 1k
+rtrim1 trimsource trim1 1k
+rtrim2 vss trim2 1k
+cloadp outp vss 100f
+cloadn outn vss 100f
+
+.control
+* at the default trtol an output edge falls inside one 10 ns step, and the skew read up to 8.6 ns
+option num_threads=1 trtol=1
+save v(intp) v(intn) v(outp) v(outn) v(half) v(vcm) i(vddcomp)
+tran 10n 421u
+let vd = v(intp) - v(intn)
+
+* trip points on the slow ramp
+meas tran slow_rise when v(outp)=v(half) rise=1 from=80u to=240u
+meas tran slow_fall when v(outp)=v(half) fall=1 from=240u to=400u
+meas tran trip_rise find vd at=$&slow_rise
+meas tran trip_fall find vd at=$&slow_fall
+
+* edges on the loop-like slope
+meas tran rise_p when v(outp)=v(half) rise=1 from=400u to=409u
+meas tran rise_n when v(outn)=v(half) fall=1 from=400u to=409u
+meas tran fall_p when v(outp)=v(half) fall=1 from=409u to=419u
+meas tran fall_n when v(outn)=v(half) rise=1 from=409u to=419u
+meas tran cross_rise when vd=$&trip_rise rise=1 from=400u to=409u
+meas tran cross_fall when vd=$&trip_fall fall=1 from=409u to=419u
+
+* kickback, the step beyond the ramp from 1 us before an edge to 0.5 us after it
+let before_rise = rise_p - 1u
+let early_rise = rise_p - 1.5u
+let after_rise = rise_p + 0.5u
+let before_fall = fall_p - 1u
+let early_fall = fall_p - 1.5u
+let after_fall = fall_p + 0.5u
+meas tran vd_early_rise find vd at=$&early_rise
+meas tran vd_before_rise find vd at=$&before_rise
+meas tran vd_after_rise find vd at=$&after_rise
+meas tran vd_early_fall find vd at=$&early_fall
+meas tran vd_before_fall find vd at=$&before_fall
+meas tran vd_after_fall find vd at=$&after_fall
+let kick_rise = vd_after_rise - vd_before_rise - 3 * (vd_before_rise - vd_early_rise)
+let kick_fall = vd_after_fall - vd_before_fall - 3 * (vd_before_fall - vd_early_fall)
+
+* static current in each state
+meas tran idd_low avg i(vddcomp) from=60u to=75u
+meas tran idd_high avg i(vddcomp) from=220u to=235u
+meas tran vcm_v avg v(vcm) from=60u to=75u
+
+let trip_rise_mv = 1000 * trip_rise
+let trip_fall_mv = -1000 * trip_fall
+let skew_ns = 1e9 * max(abs(rise_p - rise_n), abs(fall_p - fall_n))
+let delay_ns = 1e9 * max(rise_p - cross_rise, fall_p - cross_fall)
+* positive kick moves the integrator toward the opposite trip point
+let kick_mv = 1000 * max(-kick_rise, kick_fall)
+let idd_ua = -1e6 * min(idd_low, idd_high)
+echo "trip_rise_mv = $&trip_rise_mv"
+echo "trip_fall_mv = $&trip_fall_mv"
+echo "skew_ns = $&skew_ns"
+echo "delay_ns = $&delay_ns"
+echo "kick_mv = $&kick_mv"
+echo "idd_ua = $&idd_ua"
+echo "vcm_v = $&vcm_v"
+.endc
+.end
