@@ -12,8 +12,8 @@ xdiode vbn_comp vbn_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 vvcm vcm 0 1.1
 
 * integrating capacitor as adsm_cint draws it
-xcf1 intp intn sky130_fd_pr__cap_mim_m3_1 w=24.87 l=24.87
-xcf2 intn intp sky130_fd_pr__cap_mim_m3_1 w=24.87 l=24.87
+xcf1 intp intn sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
+xcf2 intn intp sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
 xcgp intp vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcgn intn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcomp vddcomp vss intp intn outp outn vbn_comp adsm_comparator
