@@ -15,6 +15,9 @@ Fixed loads short of current
 Output conductance of the input pair
    At l=2 the pair's output conductance (124 nS) limited the output resistance and the distortion. The pair was lengthened to l=4, which took the THD at tt from 0.0116 % to 0.0073 % and the differential output resistance from 66 to 72 MOhm. The degeneration segments went from l=262 to l=258 to bring G_m back to 320 nA/V.
 
+Depth over mismatch at the outer corners
+   The trim is chosen at 27 C and 1.8 V and then held, so at ss_cold and ff_hot half a trim step, the drift from 27 C (+0.018 and -0.025) and three sigma of the transconductor's input offset (4.6 mV at tt, from the tail and load current sources, whose mismatch reaches the output undegenerated) added to 0.069 to 0.078 against the 0.06 that the depth window allows. Three attempts were run with loop_dc over 10 samples at each corner. First, the tails and fixed loads became four-high stacks at twice the width, four times the area at the same ratio, which took the offset to a sigma of 2.1 mV (ss_cold 0.790 to 0.845, ff_hot 0.754 to 0.778), but vbp_gm then slewed the larger load gates so slowly that start-up took 219 us at ss_cold. Second, a master of single wider devices fell in other model bins than the devices it replaced, vcm rose from 1.097 to 1.214 V, and the loop lost its limit cycle at ss_cold. Third, the master is four copies of the first one's devices at 500 nA, and the DAC's PMOS diode sits on a res_high_po of the transconductor's width, so that I_DAC falls with temperature as G_m does (+2.7 % and -2.9 % at 0 and 70 C, against +1.7 % and -3.0 % for G_m). The drift from 27 C fell to -0.005 and -0.003, and the depth read 0.767 to 0.812 at ss_cold and 0.780 to 0.795 at ff_hot over 10 samples (schematic comparator, signoff sim loop_dc --samples 10 in a copy of commit 64fa6a9 with these cells). Power at tt rose from 5.9 to 6.5 uW.
+
 Comparator
 ----------
 
@@ -26,6 +29,18 @@ Trip points spread by mismatch
 
 Integrator swept by the bench's ramp
    The first comparator testbench put -16 V across the integrator, because the ramp's current at t=0 entered the operating point through the 1 GOhm common-mode resistors. The ramp now starts at zero current.
+
+Trip points near 120 mV on a hot die
+   Over 20 samples at ff_hot the trip points reached 118.8 mV, because the weak-inversion hysteresis rises with absolute temperature (106 mV nominal there) and the inverters' offset adds a sigma of 6.4 mV. Lengthening only the inverter devices to l=2 moved their strength against the l=1 legs differently at ss and ff and spread the nominal trip points from 91.0 mV at ss_cold to 107.8 mV at ff_hot. Every inverter and leg device was then doubled in width at l=1, which keeps the leg-to-inverter ratio at 10 and cuts the sigma by about 1.4. Over 20 samples the extracted comparator reads 102.5 to 114.3 mV at ff_hot and 89.8 to 103.2 mV at ss_cold (signoff sim comparator --samples 20 on the drawn cell, copy of commit a78e3c6).
+
+Legs too far from a tap
+   The first drawn comparator failed Magic's LU.2 and LU.3 rules 72 times, because the 40 um and 20 um legs were single diffusions with parts over 15 um from the only tap row. The legs are folded into 10 um fingers about shared drains.
+
+Extracted comparator slower than its schematic
+   The first drawn comparator took 681 ns from trip to edge at tt against 369 ns for its schematic, because the drawn junctions were about twice the schematic's estimates and the wiring put 36 fF on left, 22 fF on right and 10 to 13 fF on each of state, second and mirror. A gate-to-contact spacing of 0.1 um on the l=1 devices and shared drains brought it to 553 ns, and the limit cycle at tt fell to 89.9 kHz (loop_dc at tt on commit 36b218d). The floating integrating capacitor was cut from 2.5 to 2.1 pF, which brings it back to 99.5 kHz.
+
+Skew read from one time step
+   The comparator of the drawn core read 2.5 ns of skew at tt and 8.6 ns at ss_cold in its own testbench, against 0.5 and 1.2 ns in the modulator's. At ngspice's default trtol the output edges, a few ns long, fell inside one step of about 10 ns, and the crossing of v(half) was interpolated across it. Both comparator testbenches now set trtol=1, at which the same deck reads 0.5 to 0.6 ns for a tail current of 80 to 125 nA.
 
 DAC and bias
 ------------
@@ -39,6 +54,12 @@ I_DAC following process
 Vectors lost between operating points
    In the dac testbench every op made a new plot, so vectors set before it were out of reach and an indexed let failed without an error. Each result is now copied into the constants plot.
 
+Slivers, taps and junctions of the drawn DAC
+   The first drawn DAC had 126 met1 width errors from 0.34 um stubs on the 0.5 um contacts of the NMOS units, which are now as wide as their contacts. Each 42 um unit stack was one diffusion with its middle more than 15 um from a tap (Magic's LU.2 and LU.3), so each stack is two diffusions joined in met1 with tap strips before, between and after them. With 0.35 um from contact to gate the units extracted twice the schematic's drain and source areas, and the units now use the minimum spacing. The ctln and intp tracks ran side by side with 1.8 fF between them, and the static trim tracks now run between them (0.1 fF).
+
+Layout fault stopped the build
+   signoff extract exits non-zero and writes no netlist when a layout does not match its schematic, so the planted trim-gate fault stopped ``make layout`` before LVS could report it. The layout target allows the extraction to fail and merges only a netlist that was written, and the LVS check reports the mismatch.
+
 Whole loop
 ----------
 
@@ -46,7 +67,7 @@ Loop transient too slow for the sine record
    The first whole-loop runs took 40 s of CPU time per simulated millisecond at reltol 1e-4, so the 32 ms sine record would have taken over 20 minutes. The time per step grows with the number of devices, and 84 of the 207 were static DAC unit devices. Each group of equal DAC units is now one instance with m and mult (mult scales the kit's mismatch draw as for separate units), which leaves 128 MOSFETs in the modulator, and the loop decks use a 200 ns step.
 
 SNDR set by the simulator's tolerance
-   At reltol 1e-3 the sine testbench read 68.3 dB at tt, and the same deck read 91.9 dB at reltol 1e-4 with a 100 ns step. ngspice accepts a step when each node is within reltol of its own value, and the integrator nodes sit near 1.1 V, so 1e-3 allows about 1 mV of error on a 200 mV triangle. The loop decks now run at reltol 4e-4, at which the sine read 77.7 dB at tt (85.0 dB at 2e-4), for no more CPU time than 1e-3 with the 200 ns step. The reading is then held by the simulator's tolerance, not by the circuit, and lies below the circuit's own figure. The sine is 8 cycles at 312.5 Hz (25.6 ms) in place of 250 Hz (32 ms), which keeps the second and third harmonics in band and brought loop_sine at ff_hot from 11 to 8 minutes.
+   At reltol 1e-3 the sine testbench read 68.3 dB at tt, and the same deck read 91.9 dB at reltol 1e-4 with a 100 ns step. ngspice accepts a step when each node is within reltol of its own value, and the integrator nodes sit near 1.1 V, so 1e-3 allows about 1 mV of error on a 200 mV triangle. The loop decks now run at reltol 4e-4, at which the sine read 77.7 dB at tt (85.0 dB at 2e-4), for no more CPU time than 1e-3 with the 200 ns step. At tt the reading is then held by the simulator's tolerance. That holds at tt only: copies of loop_sine at reltol 1e-4 with a 100 ns step on commit 64fa6a9 read 94.1 dB at tt but 73.8 dB at ss_cold and 73.9 dB at ff_hot, against 78.8, 73.0 and 71.8 dB at 4e-4. At ss_cold and ff_hot the third harmonic, -73.9 and -74.2 dBc in those runs, sets the figure, and it is the circuit's own. The sine is 8 cycles at 312.5 Hz (25.6 ms) in place of 250 Hz (32 ms), which keeps the second and third harmonics in band and brought loop_sine at ff_hot from 11 to 8 minutes.
 
 Limit cycle below 95 kHz at tt
    The first whole loop ran at 87.6 kHz at tt. The comparator's delay is about 300 ns, twice what the plan assumed, and at 40 mV/us it adds 12 mV of overshoot to the 102 mV hysteresis. The floating integrating capacitor was cut from 3.0 to 2.5 pF (3.5 pF differential), which keeps the grounded halves and so the common-mode pole, and the loop now runs at 98.9 kHz at tt.
@@ -65,3 +86,6 @@ Repeated time points
 
 Short pulses at the start of each loop run
    Every loop run now counts output pulses shorter than 1 us. A loop_dc run at ss_cold on commit 7c0461f showed 12 of them, all within the first 25 us. The transient starts from the DC operating point, where the comparator's latch sits balanced with outp near 0.63 V. At reltol 4e-4 the latch resolves with two or three pulses of about 20 ns, and at reltol 1e-4 with one clean edge (copies of the search_3_plus deck with a 20 ns step), so these pulses are the simulator's and come before the 100 us over which every figure is taken. The count that loop_dc and loop_sine print as short_pulses starts at 100 us, and each run's line also gives the number before it. The 19 ns pulse that the review saw at ss_cold, code 2, +0.1 V and 491.4 us did not recur in a copy of the corner_plus deck at that input (500 us at reltol 4e-4, no pulse under 1 us).
+
+Short pulse in a full-scale run at tt
+   After the floating capacitor was cut, loop_dc at tt (+0.4 V, code 3) showed one low pulse of 127 ns at 161.3 us, between a 26.8 us high and a 1.4 us high, where the low time is 2.7 us. The same deck with a 20 ns step showed none at reltol 4e-4 or 1e-4 (200 us), so the pulse comes from the 200 ns step, which is about a twentieth of the low time at full scale.
