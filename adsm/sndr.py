@@ -69,3 +69,35 @@ def sndr_db(rising, falling, start, stop, band_hz=1000.0, signal_hz=None):
     if signal <= 0 or noise <= 0:
         raise MeasurementError("signal or noise power is not positive")
     return 10 * np.log10(signal / noise)
+
+
+def sequence_sndr_db(values, rate_hz, band_hz=1000.0, signal_hz=None):
+    """SNDR of a uniformly sampled sequence, by the same window, lobe and band rules."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the sequence must be one row of finite numbers")
+    count = values.size
+    length = count / rate_hz
+    top = int(np.floor(band_hz * length + 1e-9))
+    if top < 6:
+        raise MeasurementError("the record is too short to resolve the band")
+    if top >= count // 2:
+        raise MeasurementError("the band reaches the sequence's Nyquist frequency")
+
+    # periodic Hann, the sampled form of the window that spectrum() integrates
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft((values - values.mean()) * window)[:top + 1]) ** 2
+    if signal_hz is None:
+        peak = 2 + int(np.argmax(power[2:]))
+    else:
+        peak = int(round(signal_hz * length))
+    if peak < 3 or peak > top - 1:
+        raise MeasurementError(f"signal bin {peak} is inside the DC lobe or at the band edge")
+
+    lobe = np.zeros(power.size, dtype=bool)
+    lobe[peak - 1:peak + 2] = True
+    signal = power[lobe].sum()
+    noise = power[2:][~lobe[2:]].sum()
+    if signal <= 0 or noise <= 0:
+        raise MeasurementError("signal or noise power is not positive")
+    return 10 * np.log10(signal / noise)

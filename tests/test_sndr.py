@@ -69,3 +69,50 @@ def test_short_record_fails():
     rising, falling = record()
     with pytest.raises(sndr.MeasurementError):
         sndr.sndr_db(rising, falling, START, START + 1e-3)
+
+
+RATE = 8000.0
+COUNT = 256
+
+
+def sequence(third=0.0, tone=0.0, tone_hz=3000.0, offset=0.0):
+    time = np.arange(COUNT) / RATE
+    return (0.8 * np.sin(2 * np.pi * SIGNAL_HZ * time) + third * np.sin(6 * np.pi * SIGNAL_HZ * time)
+            + tone * np.sin(2 * np.pi * tone_hz * time) + offset)
+
+
+@pytest.mark.parametrize("third, expected", [(0.008, 40.0), (0.0008, 60.0), (0.08, 20.0)])
+def test_sequence_known_distortion(third, expected):
+    assert sndr.sequence_sndr_db(sequence(third), RATE) == pytest.approx(expected, abs=0.05)
+
+
+def test_sequence_agrees_with_the_edges():
+    rising, falling = record(0.008)
+    edges = sndr.sndr_db(rising, falling, START, START + LENGTH)
+    assert sndr.sequence_sndr_db(sequence(0.008), RATE, signal_hz=SIGNAL_HZ) == pytest.approx(edges, abs=0.05)
+
+
+def test_sequence_clean_sine_is_far_above_the_limit():
+    assert sndr.sequence_sndr_db(sequence(), RATE) > 120
+
+
+def test_sequence_scale_and_offset_do_not_count():
+    plain = sndr.sequence_sndr_db(sequence(0.008), RATE)
+    assert sndr.sequence_sndr_db(32768 * sequence(0.008, offset=0.01), RATE) == pytest.approx(plain, abs=1e-9)
+
+
+def test_sequence_tone_above_the_band_is_ignored():
+    assert sndr.sequence_sndr_db(sequence(tone=0.05), RATE) > 120
+
+
+def test_sequence_white_noise_in_band():
+    # noise of variance s^2 has s^2 B / (rate / 2) in the band, less the signal lobe's three bins
+    noise = np.random.default_rng(5).normal(0.0, 1e-3, COUNT)
+    expected = 10 * np.log10(0.32 / (1e-6 * (1000.0 / 4000.0) * 28 / 31))
+    assert sndr.sequence_sndr_db(sequence() + noise, RATE) == pytest.approx(expected, abs=1.5)
+
+
+@pytest.mark.parametrize("values", [np.zeros(40), np.array([[0.0, 1.0]] * 200), np.append(sequence(), np.nan)])
+def test_sequence_unfit_input_fails(values):
+    with pytest.raises(sndr.MeasurementError):
+        sndr.sequence_sndr_db(values, RATE)
