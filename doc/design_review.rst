@@ -65,8 +65,8 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R11
      - Nothing ran DRC, LVS or the extracted comparator.
      - medium
-     - A configuration of kind analog for the drawn core.
-     - pending: the core is not drawn
+     - A configuration of kind analog for the drawn core (signoff/camadsm_core.toml), and layout keys for both drawn cells in signoff/camadsm.toml.
+     - DRC, LVS and comparator_skew of signoff/camadsm_core.toml, and the fault trim_gate_wiring
    * - R12
      - The noise budget undercounted R_D and left out the thermal noise of the tails and loads.
      - low
@@ -102,3 +102,43 @@ The plan of the modulator was reviewed against the specification before any circ
      - low
      - loop_dc prints integrator_cm_v beside vcm_v, and the model is to take the comparator's delay at that common mode.
      - loop_dc, model_agreement (pending: the model is not built)
+   * - R19
+     - At ss_cold the search picked code 2 (gain depth 0.824 at 27 C), the held code read 0.842 at 0 C and 1.7 V, and the transconductor's input offset (sigma 4.6 mV, worst +11.2 mV over 20 samples) took a die to 0.866. Half a trim step, the drift from 27 C and three sigma of offset needed 0.069 to 0.078 against 0.06.
+     - high
+     - Tails and fixed loads of the transconductor in four-high stacks at twice the width (offset sigma 2.1 to 2.3 mV), and the DAC's PMOS diode on a res_high_po so that I_DAC follows G_m over temperature (drift from 27 C -0.005 and -0.003). Three recorded attempts in doc/failures.rst.
+     - modulation_depth_mismatch_ss_cold and modulation_depth_mismatch_ff_hot (10 samples each)
+   * - R20
+     - The trip points spread 92.5 to 114.9 mV over 20 samples at tt, and the hysteresis rises to 106 mV at ff_hot, so a hot die read 118.8 mV against 120 mV.
+     - medium
+     - Every inverter and leg device doubled in width at l=1, which keeps the ratio of 10 and cuts the sigma by about 1.4.
+     - comparator_hysteresis_rise_mismatch_cold and _hot, comparator_hysteresis_fall_mismatch_cold and _hot (20 samples each)
+   * - R21
+     - Start-up was run at zero input only, and a full-scale input at ss_cold and code 3 settles in 158.8 us.
+     - low
+     - The startup testbench ramps the supply at zero and at full-scale input, both fast and slow, and reports the slowest.
+     - startup
+   * - R22
+     - A decoded SNDR held 3 dB below the model's PWM SNDR fails on every run, because the clock's time quantisation alone limits the decode to about 65.8 dB at tt.
+     - high
+     - The baseline combines the model's PWM SNDR with the in-band quantisation power 4 B f T^2 / 3 for the record's mean carrier frequency, and the SNDR is taken on codes before any reset.
+     - demodulator_function (pending until the testbench runs on the model's record)
+   * - R23
+     - Once the comparator is drawn, its planted fault on the schematic alone leaves the extracted comparator unchanged, so the fault is no longer caught.
+     - high
+     - The fault patches the schematic and layout/core.py alike, and its build step redraws the GDS.
+     - the comparator_leg_phase fault under signoff's faults check (build ``make layout``)
+   * - R24
+     - A constant +1 into the third-order CIC by 4096 gives +2^36, one more than 37 bits hold, so a loop held in overload decodes as -32768.
+     - medium
+     - 38-bit path, code saturated at +32767, and records with pwm held high and held low in the testbench.
+     - demodulator_function, and the tests of the reference decimator
+   * - R25
+     - The extracted DAC's 84 unit devices would slow the loop about 1.6 times, past 10 minutes a corner for loop_sine.
+     - medium
+     - The simulated DAC is Magic's extraction with each group's units merged back into one instance with m and mult and every capacitor kept (layout/merge_units.py, run by ``make layout``).
+     - the extracted key of adsm_dac; CPU times in the README
+   * - R26
+     - One output pulse of about 19 ns at ss_cold, code 2, +0.1 V and reltol 4e-4 was counted by the frequency measurement as a period, and no run told a real chatter from a numerical one.
+     - medium
+     - Every loop run counts pulses under 1 us (short_pulses, from 100 us on, and the count before). The pulses seen come from the 200 ns step or from the latch's metastable operating point at t=0, and none recurred with a 20 ns step (doc/failures.rst).
+     - loop_dc and loop_sine print short_pulses; tests of pwm.short_pulses
