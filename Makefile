@@ -4,7 +4,7 @@ CORNER ?= tt
 OUT ?= build/signoff/make
 CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
-.PHONY: all loop layout test pytest signoff crossings deps clean
+.PHONY: all loop layout test pytest signoff crossings pictures deps clean
 
 all: loop
 
@@ -49,3 +49,8 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# datasheet pictures from a whole signoff run and the drawn core
+pictures: layout
+	$(PYTHON) -m adsm.plots build/signoff/camadsm doc
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc

@@ -3,10 +3,10 @@ import sys
 
 import klayout.lay as lay
 
+CELLS = ["adsm_dac", "adsm_comparator"]
 
-def main():
-    gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/adsm_dac.gds"
-    png = sys.argv[2] if len(sys.argv) > 2 else "doc/adsm_dac.png"
+
+def picture(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -17,7 +17,16 @@ def main():
         view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 600, 760)
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, min(760, int(600 * box.height() / box.width()) + 40))
+    view.save_image(png, 600, height)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc"
+    for cell in CELLS:
+        picture(os.path.join(folder, cell + ".gds"), os.path.join(out, cell + ".png"))
 
 
 if __name__ == "__main__":
