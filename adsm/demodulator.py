@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import demod, demod_reset, pwm, sndr
+from . import demod, demod_reset, loop, model, pwm, sndr, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "adsm_demod.sv"
@@ -36,45 +36,15 @@ class BenchError(RuntimeError):
     pass
 
 
-def standin_record(stop, carrier_hz=100e3, noise_rms=2.25e-3, seed=1):
-    """Rising and falling edges of an exact first-order asynchronous modulator.
-
-    This is a development stand-in for the model's outp, not a simulation of the design.
-    The input is a sine of depth 0.8 plus white noise held for 1 us, about 75 dB in 1 kHz.
-    The loop integrates u - s and toggles s at +-h, so each half period ends when
-    t - s U(t) has grown by 1 / (2 f_C), with U the integral of u.
-    """
-    step = 5e-9
-    hold = 200
-    count = int(np.ceil(stop / step)) + 1
-    time = np.arange(count) * step
-    noise = np.random.default_rng(seed).normal(0.0, noise_rms, count // hold + 1)
-    middle = time[:-1] + step / 2
-    signal = DEPTH * np.sin(2 * np.pi * SINE_HZ * middle) + np.repeat(noise, hold)[:count - 1]
-    integral = np.concatenate([[0.0], np.cumsum(signal) * step])
-    phases = {1: time - integral, -1: time + integral}
-
-    half = 0.5 / carrier_hz
-    state, at = 1, 0.0
-    rising, falling = [0.0], []
-    while True:
-        phase = phases[state]
-        target = np.interp(at, time, phase) + half
-        index = int(np.searchsorted(phase, target))
-        if index >= count:
-            break
-        at = time[index - 1] + step * (target - phase[index - 1]) / (phase[index] - phase[index - 1])
-        state = -state
-        (rising if state == 1 else falling).append(at)
-    return np.array(rising), np.array(falling)
-
-
 def model_record(stop):
-    """outp of the model at tt as rising and falling edge times in seconds.
+    """outp of the Verilog-A model at the bench's corner, a full-scale sine from t=0 with its input noise.
 
-    Until the model exists, the labelled stand-in is returned instead.
+    The model's parameters come from its own block simulations and trim search at that corner.
     """
-    return standin_record(stop), "stand-in first-order modulator in Python, not the model"
+    bench = loop.Bench(spice.Corner.from_environment())
+    characterised = model.characterise(bench)
+    edges = model.sine_edges(bench.corner, "model_sine", characterised, SINE_HZ, 0.0, stop)
+    return edges, f"Verilog-A model at {bench.corner.name}, code {characterised.code}, noise seed {model.seed(bench.corner)}"
 
 
 def write_record(path, times_fs, levels, stop_fs, initial):
@@ -181,7 +151,7 @@ def main(argv):
 
         unknown = demod_reset.unknown_outputs(folder / "reset", rtl=RTL)
     except (BenchError, demod_reset.ResetTestError, subprocess.CalledProcessError,
-            pwm.MeasurementError) as error:
+            pwm.MeasurementError, spice.SimulationError) as error:
         print(f"demodulator failed: {error}", file=sys.stderr)
         return 1
 

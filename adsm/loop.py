@@ -92,7 +92,10 @@ def run_dc(bench):
         zero = pool.submit(bench.transient, "corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP)
         plus, minus, zero = plus.result(), minus.result(), zero.result()
     zero, rising, falling = zero
-    frequency = pwm.frequency(rising, falling, SETTLE)
+    # the median period, because one numerical pulse pair from the 200 ns step adds a whole period
+    # to the mean (6 % at ff with high passives); short_pulses counts such pulses
+    frequency = pwm.median_frequency(rising, falling, SETTLE)
+    mean_frequency = pwm.frequency(rising, falling, SETTLE)
     power = -spice.value(zero, "idd") * corner.vdd
     shift = bench.same_draw()
 
@@ -102,6 +105,7 @@ def run_dc(bench):
     for name, signed in (("depth_plus", plus), ("depth_minus", minus)):
         print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
     print(f"fc_khz = {frequency / 1e3:.4f}")
+    print(f"fc_mean_khz = {mean_frequency / 1e3:.4f}")
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
     print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")

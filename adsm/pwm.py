@@ -60,6 +60,12 @@ def frequency(rising, falling, start=0.0):
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
+def median_frequency(rising, falling, start=0.0):
+    """Reciprocal of the median whole period, in Hz, which a stray pulse does not move."""
+    rising, _ = whole_periods(rising, falling, start)
+    return 1.0 / float(np.median(np.diff(rising)))
+
+
 def duty(rising, falling, start=0.0):
     """High time over whole periods, as a share of their length."""
     rising, fall = whole_periods(rising, falling, start)

@@ -35,10 +35,19 @@ def search(measure, start=3, codes=range(8), target=0.8):
     error = gain_depth(*runs[start]) - target
     step = 1 if error > 0 else -1
     best = start
-    while best + step in codes:
-        code = best + step
+    code = start
+    while code + step in codes:
+        code += step
         runs[code] = measure(code)
+        # codes that overload both tie at the overload depth, so the walk goes on past them
+        if overloaded(*runs[code]) and overloaded(*runs[best]):
+            best = code
+            continue
         if abs(gain_depth(*runs[code]) - target) >= abs(gain_depth(*runs[best]) - target):
             break
         best = code
     return best, runs
+
+
+def overloaded(plus, minus):
+    return plus is None or minus is None

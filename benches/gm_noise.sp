@@ -33,11 +33,11 @@ foreach device xm1 xm2 xms1 xms2 xms3 xms4
   let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8_lvt
   echo "contrib_{$device}_uvrms = $&part"
 end
-foreach device xmt1 xmt2 xmt3 xmt4 xmk1 xmk2 xmk3 xmk4
+foreach device xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmk1 xmk2 xmk3 xmk4
   let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8
   echo "contrib_{$device}_uvrms = $&part"
 end
-foreach device xml1 xml2 xml3 xml4
+foreach device xml1 xml2 xml3 xml4 xml5 xml6 xml7 xml8
   let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__pfet_01v8
   echo "contrib_{$device}_uvrms = $&part"
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - A model with a fixed 4.0 pF integrator misses the MIM corners by 11 % in limit-cycle frequency.
      - high
      - The model is to take the effective integrator capacitance from a block simulation at the same corner.
-     - model_agreement (pending: the model is not built)
+     - model_agreement, with c_eff_pf printed at every corner
    * - R8
      - A reset after alterparam can draw a new mismatch sample, and at ff the lowest codes overload with no edges.
      - medium
@@ -81,7 +81,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - White model noise sized to the band power has the wrong shape where flicker noise dominates.
      - low
      - The model's noise is to be a seeded PWL source following the gm_noise density.
-     - pending: the model is not built
+     - model sndr_db (the comparison with a white-noise run is not recorded yet)
    * - R15
      - With 12 mV of input offset on 320 nA/V, a search on +0.4 V alone picks code 4, which gives 0.734 at -0.4 V.
      - high
@@ -101,7 +101,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - The CMFB holds the integrator common mode up to 64 mV away from vcm (loop_dc at ff_hot on commit 47c8d3b), and the comparator's delay moves with its input common mode (271 ns at vcm, 334 ns at +150 mV, comparator testbench at ff_hot with vcm shifted, run by the review), so a delay taken at vcm puts about 1 % into the model's f_C.
      - low
      - loop_dc prints integrator_cm_v beside vcm_v, and the model is to take the comparator's delay at that common mode.
-     - loop_dc, model_agreement (pending: the model is not built)
+     - loop_dc, model_agreement (the model testbench holds the comparator at integrator_cm_v)
    * - R19
      - At ss_cold the search picked code 2 (gain depth 0.824 at 27 C), the held code read 0.842 at 0 C and 1.7 V, and the transconductor's input offset (sigma 4.6 mV, worst +11.2 mV over 20 samples) took a die to 0.866. Half a trim step, the drift from 27 C and three sigma of offset needed 0.069 to 0.078 against 0.06.
      - high
@@ -142,3 +142,33 @@ The plan of the modulator was reviewed against the specification before any circ
      - medium
      - Every loop run counts pulses under 1 us (short_pulses, from 100 us on, and the count before). The pulses seen come from the 200 ns step or from the latch's metastable operating point at t=0, and none recurred with a 20 ns step (doc/failures.rst).
      - loop_dc and loop_sine print short_pulses; tests of pwm.short_pulses
+   * - R27
+     - The resistor under the DAC's PMOS diode raised I_DAC with the resistor corner (+6.3 % high, -6.4 % low at tt) while G_m falls with it. At the passive crossings the depth read 0.930 at code 7 (ss devices, 0 C, 1.7 V, low R and C) and 0.720 at code 0 (ff devices, 70 C, 1.9 V, high R and C).
+     - high
+     - The resistor was taken out and the diode is sixteen units again. The offset fix stays. loop_dc then reads 0.839 at code 7 and 0.753 at code 0 at the passive crossings, and 0.839 (code 2) and 0.767 (code 4) at ss_cold and ff_hot (signoff sim loop_dc at the four corners on the work tree before the commit that removed it).
+     - ``make crossings``; modulation_depth_mismatch_ss_cold and _ff_hot
+   * - R28
+     - The trim search stopped when two neighbouring codes both overloaded, since their gain depths tie at 1.5, and reported code 3 at depth 1.5 although codes 6 and 7 held a limit cycle.
+     - medium
+     - The walk goes on past codes that both overload.
+     - test test_walks_past_codes_that_overload
+   * - R29
+     - At ss_cold a die may pick code 2, and a full-scale start at code 2 settled in 214.0 us with the resistor in the DAC bias, over the 200 us row, while the startup testbench runs code 3.
+     - medium
+     - The resistor is gone, which brings ss_cold back to code 2 at 27 C. The startup testbench's full-scale cases were run at ss_cold on the changed bias (doc/failures.rst).
+     - startup
+   * - R30
+     - A numerical pulse pair of 138 and 25 ns from the 200 ns step at ff with high passives added a whole period to the mean, and fc_khz read 87.22 kHz against 82.09 kHz without it.
+     - medium
+     - loop_dc takes fc_khz from the median period and prints the mean beside it (fc_mean_khz), and short_pulses counts such pulses.
+     - loop_dc, tests of pwm.median_frequency
+   * - R31
+     - gm_noise listed only the first four devices of each four-high tail and load stack, so the listed parts fell 17.7 uVrms short of the total at ss_cold. The total was right.
+     - low
+     - All sixteen stack devices are listed.
+     - gm_noise
+   * - R32
+     - doc/failures.rst gave trip-point ranges over 20 samples from a copy of an earlier commit, not from the design that landed.
+     - low
+     - The figures are restated from the CI run named in the README.
+     - the four comparator mismatch rows at ss_cold and ff_hot

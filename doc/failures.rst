@@ -16,7 +16,7 @@ Output conductance of the input pair
    At l=2 the pair's output conductance (124 nS) limited the output resistance and the distortion. The pair was lengthened to l=4, which took the THD at tt from 0.0116 % to 0.0073 % and the differential output resistance from 66 to 72 MOhm. The degeneration segments went from l=262 to l=258 to bring G_m back to 320 nA/V.
 
 Depth over mismatch at the outer corners
-   The trim is chosen at 27 C and 1.8 V and then held, so at ss_cold and ff_hot half a trim step, the drift from 27 C (+0.018 and -0.025) and three sigma of the transconductor's input offset (4.6 mV at tt, from the tail and load current sources, whose mismatch reaches the output undegenerated) added to 0.069 to 0.078 against the 0.06 that the depth window allows. Three attempts were run with loop_dc over 10 samples at each corner. First, the tails and fixed loads became four-high stacks at twice the width, four times the area at the same ratio, which took the offset to a sigma of 2.1 mV (ss_cold 0.790 to 0.845, ff_hot 0.754 to 0.778), but vbp_gm then slewed the larger load gates so slowly that start-up took 219 us at ss_cold. Second, a master of single wider devices fell in other model bins than the devices it replaced, vcm rose from 1.097 to 1.214 V, and the loop lost its limit cycle at ss_cold. Third, the master is four copies of the first one's devices at 500 nA, and the DAC's PMOS diode sits on a res_high_po of the transconductor's width, so that I_DAC falls with temperature as G_m does (+2.7 % and -2.9 % at 0 and 70 C, against +1.7 % and -3.0 % for G_m). The drift from 27 C fell to -0.005 and -0.003, and the depth read 0.767 to 0.812 at ss_cold and 0.780 to 0.795 at ff_hot over 10 samples (schematic comparator, signoff sim loop_dc --samples 10 in a copy of commit 64fa6a9 with these cells). Power at tt rose from 5.9 to 6.5 uW.
+   The trim is chosen at 27 C and 1.8 V and then held, so at ss_cold and ff_hot half a trim step, the drift from 27 C (+0.018 and -0.025) and three sigma of the transconductor's input offset (4.6 mV at tt, from the tail and load current sources, whose mismatch reaches the output undegenerated) added to 0.069 to 0.078 against the 0.06 that the depth window allows. Three attempts were run with loop_dc over 10 samples at each corner. First, the tails and fixed loads became four-high stacks at twice the width, four times the area at the same ratio, which took the offset to a sigma of 2.1 mV (ss_cold 0.790 to 0.845, ff_hot 0.754 to 0.778), but vbp_gm then slewed the larger load gates so slowly that start-up took 219 us at ss_cold. Second, a master of single wider devices fell in other model bins than the devices it replaced, vcm rose from 1.097 to 1.214 V, and the loop lost its limit cycle at ss_cold. Third, the master is four copies of the first one's devices at 500 nA, and the DAC's PMOS diode sits on a res_high_po of the transconductor's width, so that I_DAC falls with temperature as G_m does (+2.7 % and -2.9 % at 0 and 70 C, against +1.7 % and -3.0 % for G_m). The drift from 27 C fell to -0.005 and -0.003, and the depth read 0.767 to 0.812 at ss_cold and 0.780 to 0.795 at ff_hot over 10 samples (schematic comparator, signoff sim loop_dc --samples 10 in a copy of commit 64fa6a9 with these cells). Power at tt rose from 5.9 to 6.5 uW. The resistor under the DAC diode then failed at the passive crossings, because it raises I_DAC with the resistor corner while G_m falls (0.930 at code 7 with low R and C, 0.720 at code 0 with high R and C). A fourth attempt keeps the stacked tails and loads and the faster master and takes the resistor out. loop_dc reads 0.839 at ss_cold (code 2), 0.767 at ff_hot (code 4), 0.839 and 0.753 at the two passive crossings (codes 7 and 0), and the first attempt's samples with the same transconductor read 0.790 to 0.845 and 0.754 to 0.778. The CI run named in the README holds the samples of this design.
 
 Comparator
 ----------
@@ -89,3 +89,13 @@ Short pulses at the start of each loop run
 
 Short pulse in a full-scale run at tt
    After the floating capacitor was cut, loop_dc at tt (+0.4 V, code 3) showed one low pulse of 127 ns at 161.3 us, between a 26.8 us high and a 1.4 us high, where the low time is 2.7 us. The same deck with a 20 ns step showed none at reltol 4e-4 or 1e-4 (200 us), so the pulse comes from the 200 ns step, which is about a twentieth of the low time at full scale.
+
+Behavioural model
+-----------------
+
+Delay of the regenerative stage alone
+   The first model comparator was one regenerative stage, a state through a tanh with positive feedback. Its delay falls as the cube root of the input slope, while the transistor comparator's delay falls only from 584 to 445 ns as the slope goes from 8.4 to 79 mV/us (model testbench at tt). The best fit of the single stage missed the measured delays by up to 46 %. A first-order output stage now follows the regenerative one, so the part of the delay that does not fall with overdrive is its tau_out ln 2, and the fit misses by at most 10 %, which is the spread between the rising and falling edges.
+
+Stray pulse in the transistor zero-input run
+   At ss_cold the model's limit cycle read 6.2 % below the transistor's, against the 5 % row. The transistor run (code 3, 0 C, 1.7 V) had one stray pair of pulses of 165 and 93 ns at 283 us, which split a 12.45 us period in two, and the mean frequency over the edge count then read 85.6 kHz in place of 80.4 kHz. Both frequencies are now the reciprocal of the median whole period, which one stray pulse does not move, and the testbench also prints the mean frequency and the number of short pulses of the transistor run. The pulse itself is in the transistor loop and is not explained yet.
+

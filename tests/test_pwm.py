@@ -132,3 +132,18 @@ def test_short_pulses_before_start_are_left_out():
     falling = np.sort(np.append(falling, falling[1] + 0.119e-6))
     assert pwm.short_pulses(rising, falling, start=0.0) == 2
     assert pwm.short_pulses(rising, falling, start=30e-6) == 0
+
+
+def test_median_frequency_ignores_a_stray_pulse():
+    rising = np.arange(20) * 10e-6
+    falling = rising + 5e-6
+    assert pwm.median_frequency(rising, falling) == pytest.approx(100e3)
+    rising = np.sort(np.append(rising, 152.1e-6))
+    falling = np.sort(np.append(falling, 152e-6))
+    assert pwm.median_frequency(rising, falling) == pytest.approx(100e3)
+    assert pwm.frequency(rising, falling) > 105e3
+
+
+def test_median_frequency_needs_a_limit_cycle():
+    with pytest.raises(pwm.MeasurementError):
+        pwm.median_frequency([1e-6], [2e-6])

@@ -72,3 +72,13 @@ def test_bounded_by_the_code_range():
 def test_unknown_start_fails():
     with pytest.raises(ValueError):
         trim.search(lambda code: (0.8, -0.8), start=9)
+
+
+def test_walks_past_codes_that_overload():
+    depths = {code: (None, None) for code in range(6)}
+    depths[6] = (0.976, -0.976)
+    depths[7] = (0.82, -0.82)
+    measure, calls = table(depths)
+    code, _ = trim.search(measure)
+    assert code == 7
+    assert calls == [3, 4, 5, 6, 7]

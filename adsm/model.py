@@ -1,0 +1,401 @@
+"""Behavioural model testbench: block simulations at the corner, then the Verilog-A loop.
+
+    python3 -m adsm.model    sndr_db, sndr_noiseless_db, fc_error_pct and every model parameter
+"""
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
+
+import numpy as np
+
+from . import fits, loop, pwm, sndr, spice
+
+SOURCE = spice.ROOT / "model" / "adsm.va"
+GAINS = (1.25, 1.5, 2.0, 3.0, 4.0)
+RAMP_CURRENTS = (32e-9, 80e-9, 160e-9, 288e-9)
+NOISE_STEP = 1e-6
+SINE_CYCLES = 16
+MODEL_ZERO_STOP = 1e-3
+
+BLOCKS = """\
+.include {header}
+.include {netlist}
+.option num_threads=1
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ibias vdd ibias 500n
+rbias vdd ibias 1g
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+"""
+
+
+def block_deck(corner, name, body):
+    header = corner.folder / f"{name}.header.spice"
+    header.write_text(spice.header_at(corner, corner.temp, corner.vdd))
+    return f"{name}\n" + BLOCKS.format(header=header, netlist=corner.netlist) + body
+
+
+def columns(path, count):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise pwm.MeasurementError(f"unreadable table {path}: {error}") from None
+    if table.shape[0] < 4 or table.shape[1] < 2 * count:
+        raise pwm.MeasurementError(f"{path} holds too few samples")
+    return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(count)]
+
+
+def transconductor(corner):
+    """G_m, a3 and offset from a DC sweep with the outputs held at vcm."""
+    body = """\
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+ehold hold 0 vcm 0 1
+vholdp hold intp 0
+vholdn hold intn 0
+vinput input 0 0
+vcommon common 0 1.0
+esignalp signalp common input 0 0.5
+esignaln signaln common input 0 -0.5
+rsourcep signalp inp 1k
+rsourcen signaln inn 1k
+.control
+dc vinput -0.4 0.4 0.01
+let current = (i(vholdn) - i(vholdp)) / 2
+wrdata gm_sweep.txt current
+.endc
+.end
+"""
+    spice.run(corner, "gm_sweep", block_deck(corner, "gm_sweep", body))
+    voltage, current = columns(corner.folder / "gm_sweep.txt", 1)
+    return fits.cubic(voltage, current)
+
+
+def capacitance(corner):
+    """Differential capacitance of the integrator nodes, loads included, from two current slopes."""
+    body = """\
+xgm vdd vss common common intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+vcommon common 0 1.0
+xcint intp intn vss adsm_cint
+xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+* the dac's sources are off so that only its switches load the nodes
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
+vtrim trim0 0 0
+rtrim1 trim0 trim1 1k
+rtrim2 trim0 trim2 1k
+cloadp outp vss 100f
+cloadn outn vss 100f
+iramp vss intp pwl(0 0 20u 0 20.01u 40n 25u 40n 25.01u -40n 35u -40n 35.01u 40n 40u 40n 40.01u 0)
+iramn intn vss pwl(0 0 20u 0 20.01u 40n 25u 40n 25.01u -40n 35u -40n 35.01u 40n 40u 40n 40.01u 0)
+.control
+set numdgt=15
+tran 10n 41u
+let vd = v(intp) - v(intn)
+wrdata capacitance.txt vd
+.endc
+.end
+"""
+    spice.run(corner, "capacitance", block_deck(corner, "capacitance", body))
+    time, voltage = columns(corner.folder / "capacitance.txt", 1)
+    slopes = []
+    for start, stop in ((21e-6, 24.5e-6), (26e-6, 34.5e-6), (36e-6, 39.5e-6)):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise pwm.MeasurementError("the capacitance ramp has too few samples")
+        slopes.append(np.polyfit(time[inside], voltage[inside], 1)[0])
+    rising = 0.5 * (slopes[0] + slopes[2])
+    if not rising > 0 > slopes[1]:
+        raise pwm.MeasurementError(f"the integrator slopes have the wrong signs: {slopes}")
+    return 80e-9 / (rising - slopes[1])
+
+
+def noise_density(corner):
+    """Input-referred density of the transconductor with its real loads, and its 1 Hz to 1 kHz total."""
+    body = """\
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xcint intp intn vss adsm_cint
+xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+coutp outp vss 100f
+coutn outn vss 100f
+vinput input 0 dc 0 ac 1
+vcommon common 0 1.0
+esignalp signalp common input 0 0.5
+esignaln signaln common input 0 -0.5
+rsourcep signalp inp 1k
+rsourcen signaln inn 1k
+rdc intp intn 1e12 noisy=0
+.control
+noise v(intp,intn) vinput dec 20 1 1k 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+setplot noise2
+let total = 1e6 * inoise_total
+echo "noise_uvrms = $&total"
+.endc
+.end
+"""
+    result = spice.run(corner, "noise_density", block_deck(corner, "noise_density", body))
+    frequency, density = columns(corner.folder / "noise_density.txt", 1)
+    flicker, white = fits.flicker_white(frequency, density ** 2)
+    return flicker, white, spice.value(result, "noise_uvrms")
+
+
+def dac_current(corner, code, common_mode):
+    """I_DAC at the code with the integrator nodes at the loop's common mode."""
+    text = (spice.ROOT / "benches" / "dac.sp").read_text()
+    if ".param hold = 1.2" not in text:
+        raise spice.SimulationError("benches/dac.sp holds its integrator nodes in a way this script does not know")
+    text = text.replace(".param hold = 1.2", f".param hold = {common_mode:.4f}").split("\n", 1)[1]
+    header = corner.folder / "dac_current.header.spice"
+    header.write_text(spice.header_at(corner, corner.temp, corner.vdd))
+    deck = f"dac_current\n.include {header}\n.include {corner.netlist}\n{text}"
+    return 1e-9 * spice.value(spice.run(corner, "dac_current", deck), f"idac_code{code}_na")
+
+
+def ramp(current, length):
+    """Down, up twice as long, then down twice as long, as a PWL of the ramp current.
+
+    The swing stays near the loop's own, because a comparator driven far past its trip point
+    recovers more slowly and reads a longer delay.
+    """
+    points = [(0, 0), (0.01e-6, -current), (length, -current), (length + 0.01e-6, current),
+              (3 * length, current), (3 * length + 0.01e-6, -current), (5 * length, -current),
+              (5 * length + 0.01e-6, 0)]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def comparator_run(corner, name, common_mode, source, stop):
+    body = f"""\
+xcint intp intn vss adsm_cint
+xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+vhold hold 0 {common_mode:.4f}
+rholdp hold intp 1g
+rholdn hold intn 1g
+iramp vss intp {source}
+iramn intn vss {source}
+xdac vdd vss outp outn dacp dacn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
+edacp dacp vss hold vss 1
+edacn dacn vss hold vss 1
+vtrim trimsource vss {{vdd}}
+rtrim0 trimsource trim0 1k
+rtrim1 trimsource trim1 1k
+rtrim2 vss trim2 1k
+cloadp outp vss 100f
+cloadn outn vss 100f
+.control
+set numdgt=15
+option trtol=1
+tran 10n {stop:g}
+let vd = v(intp) - v(intn)
+wrdata {name}.txt vd v(outp)
+.endc
+.end
+"""
+    spice.run(corner, name, block_deck(corner, name, body))
+    time, difference, output = columns(corner.folder / f"{name}.txt", 2)
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], difference[keep], output[keep]
+
+
+def trip_points(corner, common_mode):
+    source = "pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 0)"
+    time, difference, output = comparator_run(corner, "trip_points", common_mode, source, 401e-6)
+    rising, falling = pwm.edges(time, output, corner.vdd / 2)
+    rise = rising[(rising > 80e-6) & (rising < 240e-6)]
+    fall = falling[(falling > 240e-6) & (falling < 400e-6)]
+    if not (rise.size and fall.size):
+        raise pwm.MeasurementError("the comparator did not toggle on the slow ramp")
+    return float(np.interp(rise[0], time, difference)), -float(np.interp(fall[0], time, difference))
+
+
+def edge_delays(corner, common_mode, current, capacitance, trips):
+    """Slope, delay and kick of the rising and falling edges for one ramp current."""
+    length = 0.2 * capacitance / current
+    name = f"delay_{current * 1e9:.0f}n"
+    time, difference, output = comparator_run(corner, name, common_mode, ramp(current, length), 5 * length + 1e-6)
+    rising, falling = pwm.edges(time, output, corner.vdd / 2)
+    found = []
+    for edges, trip, sign, start in ((rising, trips[0], 1, length), (falling, -trips[1], -1, 3 * length)):
+        edge = edges[(edges > start) & (edges < start + 2 * length)]
+        crossings = pwm.edges(time, sign * (difference - trip), 0.0)[0]
+        crossing = crossings[(crossings > start) & (crossings < start + 2 * length)]
+        if not (edge.size and crossing.size) or edge[0] < crossing[0]:
+            raise pwm.MeasurementError(f"{name}: no edge after the trip point")
+        early, before, after = np.interp(edge[0] + np.array([-1.5e-6, -1e-6, 0.5e-6]), time, difference)
+        slope = sign * (before - early) / 0.5e-6
+        kick = -sign * (after - before - 3 * (before - early))
+        found.append((slope, edge[0] - crossing[0], kick))
+    return found
+
+
+def compiled(corner):
+    return corner.folder / "adsm.osdi"
+
+
+def model_deck(corner, name, parameters, positive, negative, stop, noise=""):
+    values = " ".join(f"{key}={value:.6e}" for key, value in parameters.items())
+    return f"""\
+{name}
+.option num_threads=1 reltol=1e-4
+.temp {corner.temp:g}
+vdd vdd 0 {corner.vdd:g}
+vss vss 0 0
+vinp sourcep 0 {positive}
+vinn inn 0 {negative}
+{noise or "vnoise inp sourcep 0"}
+ndut vdd vss inp inn outp outn adsm_model
+.model adsm_model adsm {values}
+cloadp outp 0 100f
+cloadn outn 0 100f
+.control
+pre_osdi {compiled(corner)}
+set numdgt=15
+tran 20n {stop:g} uic
+wrdata {name}.outp v(outp)
+.endc
+.end
+"""
+
+
+def model_edges(corner, name, parameters, positive, negative, stop, noise=""):
+    result = spice.run(corner, name, model_deck(corner, name, parameters, positive, negative, stop, noise))
+    time, voltage = pwm.read_waveform(result.waveform)
+    rising, falling = pwm.edges(time, voltage, corner.vdd / 2)
+    print(f"run {name}: {rising.size} rising edges, cpu {result.seconds:.1f} s", flush=True)
+    return rising, falling
+
+
+def seed(corner):
+    digits = "".join(character for character in corner.seed if character.isdigit())
+    return int(digits) if digits else 1
+
+
+def characterise(bench):
+    """The model's parameters at the bench's corner, from block simulations and the trim search."""
+    corner = bench.corner
+    # compiled into the run's own folder, because testbenches run side by side and share nothing
+    built = subprocess.run(["openvaf", str(SOURCE), "-o", str(compiled(corner))], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise spice.SimulationError(f"openvaf failed: {built.stdout}{built.stderr}")
+
+    # blocks that do not depend on the code, beside the trim search
+    with ThreadPoolExecutor(1) as pool:
+        blocks = pool.submit(lambda: (transconductor(corner), capacitance(corner), noise_density(corner)))
+        code = bench.search()
+        (offset, gm, a3), cint, (flicker, white, noise_total) = blocks.result()
+
+    # transistor zero input at the held code, whose integrator common mode the comparator runs at
+    zero, rising, falling = bench.transient("corner_zero", corner.temp, corner.vdd, code, 0.0, loop.ZERO_STOP)
+    # a stray pulse in a short transistor run adds a whole period to the edge count, so both sides
+    # take the median period
+    transistor_fc = pwm.median_frequency(rising, falling, loop.SETTLE)
+    transistor_mean_fc = pwm.frequency(rising, falling, loop.SETTLE)
+    common_mode = spice.value(zero, "integrator_cm")
+
+    with ThreadPoolExecutor(3) as pool:
+        trips = pool.submit(trip_points, corner, common_mode)
+        idac = pool.submit(dac_current, corner, code, common_mode)
+        trips, idac = trips.result(), idac.result()
+        edges = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), RAMP_CURRENTS))
+    slopes = np.array([edge[0] for pair in edges for edge in pair])
+    delays = np.array([edge[1] for pair in edges for edge in pair])
+    kicks = np.array([edge[2] for pair in edges for edge in pair])
+    hysteresis = 0.5 * (trips[0] + trips[1])
+    gain, tau, tau_out, fitted = fits.delay_fit(slopes, delays, hysteresis, GAINS)
+
+    parameters = {"gm": gm, "a3": a3, "cint": cint, "idac": idac, "vh_rise": trips[0], "vh_fall": trips[1],
+                  "tau": tau, "gain": gain, "tau_out": tau_out, "qkick": float(np.mean(kicks)) * cint}
+    return SimpleNamespace(code=code, parameters=parameters, offset=offset, gm=gm, a3=a3, cint=cint, idac=idac,
+                           flicker=flicker, white=white, noise_total=noise_total, trips=trips, kicks=kicks,
+                           slopes=slopes, delays=delays, fitted=fitted, gain=gain, tau=tau, tau_out=tau_out,
+                           common_mode=common_mode, transistor_fc=transistor_fc,
+                           transistor_mean_fc=transistor_mean_fc)
+
+
+def sine_edges(corner, name, model, hz, start, stop, noisy=True):
+    """outp edges of the model for a full-scale sine from start, with the seeded input noise or without it."""
+    amplitude = loop.FULL_SCALE / 2
+    positive = f"sin({loop.COMMON_MODE:g} {amplitude:g} {hz:g} {start:g})"
+    negative = f"sin({loop.COMMON_MODE:g} {-amplitude:g} {hz:g} {start:g})"
+    noise = ""
+    if noisy:
+        count = int(np.ceil((stop + 2e-6) / NOISE_STEP)) + 1
+        samples = fits.noise_samples(model.flicker, model.white, NOISE_STEP, count, seed(corner))
+        noise = fits.pwl_source("vnoise", "inp", "sourcep", NOISE_STEP, samples)
+    return model_edges(corner, name, model.parameters, positive, negative, stop, noise)
+
+
+def run(bench):
+    corner = bench.corner
+    model = characterise(bench)
+    code, parameters = model.code, model.parameters
+    offset, gm, a3, cint, idac = model.offset, model.gm, model.a3, model.cint, model.idac
+    flicker, white, noise_total = model.flicker, model.white, model.noise_total
+    trips, kicks, slopes, delays, fitted = model.trips, model.kicks, model.slopes, model.delays, model.fitted
+    gain, tau, tau_out, common_mode = model.gain, model.tau, model.tau_out, model.common_mode
+    transistor_fc, transistor_mean_fc = model.transistor_fc, model.transistor_mean_fc
+
+    # model runs: zero input, and the sine with and without noise
+    start = loop.SETTLE
+    stop = start + SINE_CYCLES / loop.SINE_HZ
+    with ThreadPoolExecutor(3) as pool:
+        zero_run = pool.submit(model_edges, corner, "model_zero", parameters, f"dc {loop.COMMON_MODE:g}",
+                               f"dc {loop.COMMON_MODE:g}", MODEL_ZERO_STOP)
+        quiet = pool.submit(sine_edges, corner, "model_sine_noiseless", model, loop.SINE_HZ, start, stop + 1e-6, False)
+        noisy = pool.submit(sine_edges, corner, "model_sine", model, loop.SINE_HZ, start, stop + 1e-6)
+        model_fc = pwm.median_frequency(*zero_run.result(), loop.SETTLE)
+        noiseless = sndr.sndr_db(*quiet.result(), start, stop, signal_hz=loop.SINE_HZ)
+        value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=loop.SINE_HZ)
+
+    band = np.sqrt(flicker * np.log(1e3) + white * 999)
+    print(f"code = {code}")
+    print(f"sndr_db = {value:.3f}")
+    print(f"sndr_noiseless_db = {noiseless:.3f}")
+    print(f"fc_error_pct = {100 * abs(model_fc / transistor_fc - 1):.3f}")
+    print(f"fc_model_khz = {model_fc / 1e3:.4f}")
+    print(f"fc_transistor_khz = {transistor_fc / 1e3:.4f}")
+    print(f"fc_transistor_mean_khz = {transistor_mean_fc / 1e3:.4f}")
+    print(f"transistor_short_pulses = {bench.short['corner_zero']}")
+    print(f"gm_na_per_v = {gm * 1e9:.4f}")
+    print(f"a3 = {a3:.6e}")
+    print(f"gm_offset_mv = {1e3 * offset / gm:.4f}")
+    print(f"c_eff_pf = {cint * 1e12:.5f}")
+    print(f"idac_na = {idac * 1e9:.4f}")
+    print(f"vh_rise_mv = {trips[0] * 1e3:.4f}")
+    print(f"vh_fall_mv = {trips[1] * 1e3:.4f}")
+    print(f"kick_mv = {np.mean(kicks) * 1e3:.4f}")
+    print(f"integrator_cm_v = {common_mode:.4f}")
+    print(f"regeneration_tau_ns = {tau * 1e9:.3f}")
+    print(f"regeneration_gain = {gain:g}")
+    print(f"output_tau_ns = {tau_out * 1e9:.3f}")
+    for index, current in enumerate(RAMP_CURRENTS):
+        for offset_index, edge in enumerate(("rise", "fall")):
+            item = 2 * index + offset_index
+            print(f"delay_{edge}_{current * 1e9:.0f}na_ns = {delays[item] * 1e9:.2f}")
+            print(f"delay_{edge}_{current * 1e9:.0f}na_slope_mv_per_us = {slopes[item] * 1e-3:.3f}")
+    print(f"delay_fit_error_pct = {100 * np.max(np.abs(fitted / delays - 1)):.2f}")
+    print("noise: an estimate from the transconductor's .noise density, flicker and white, played as a seeded PWL")
+    print(f"noise_flicker_v2 = {flicker:.6e}")
+    print(f"noise_white_v2_per_hz = {white:.6e}")
+    print(f"noise_fit_uvrms = {band * 1e6:.3f}")
+    print(f"noise_estimate_uvrms = {noise_total:.3f}")
+    print(f"noise_seed = {seed(corner)}")
+    print(f"delvto_first_bias_device_v = {bench.same_draw():.6e}")
+    print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m adsm.model", file=sys.stderr)
+        return 2
+    try:
+        run(loop.Bench(spice.Corner.from_environment()))
+    except (spice.SimulationError, pwm.MeasurementError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
