@@ -313,9 +313,9 @@ def characterise(bench):
                            transistor_mean_fc=transistor_mean_fc)
 
 
-def sine_edges(corner, name, model, hz, start, stop, noisy=True):
-    """outp edges of the model for a full-scale sine from start, with the seeded input noise or without it."""
-    amplitude = loop.FULL_SCALE / 2
+def sine_edges(corner, name, model, hz, start, stop, noisy=True, scale=1.0):
+    """outp edges of the model for a sine of scale times full scale from start, with the seeded input noise or without it."""
+    amplitude = scale * loop.FULL_SCALE / 2
     positive = f"sin({loop.COMMON_MODE:g} {amplitude:g} {hz:g} {start:g})"
     negative = f"sin({loop.COMMON_MODE:g} {-amplitude:g} {hz:g} {start:g})"
     noise = ""

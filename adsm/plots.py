@@ -44,13 +44,13 @@ def spectrum(folder, out):
 def startup(folder, out):
     figure, axes = plt.subplots(figsize=(6, 4.0), dpi=100)
     cases = ((0.0, "startup_fast.data", "1 us ramp, zero input"), (2.2, "startup_slow.data", "100 us ramp, zero input"),
-             (4.4, "startup_fast_full.data", "1 us ramp, full scale"), (6.6, "startup_slow_full.data", "100 us ramp, full scale"))
+             (4.4, "startup_fast_full.data", "1 us ramp, full scale"), (6.6, "startup_fast_full_code2.data", "1 us ramp, full scale, code 2"))
     for offset, name, label in cases:
         time, voltage = pwm.read_waveform(folder / name)
         axes.plot(time * 1e6, voltage + offset, lw=0.6, label=label)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("outp (V, offset)")
-    axes.set_title("start-up of the limit cycle at tt, code 3", fontsize=9)
+    axes.set_title("start-up of the limit cycle at tt, code 3 unless marked", fontsize=9)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(out, metadata={"Description": NOTE.format("startup")})

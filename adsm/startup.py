@@ -12,7 +12,7 @@ import numpy as np
 from . import pwm
 
 RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
-             "startup_fast_full.data": 11e-6, "startup_slow_full.data": 110e-6}
+             "startup_fast_full.data": 11e-6, "startup_fast_full_code2.data": 11e-6}
 TOLERANCE = 0.10
 FINAL_PERIODS = 5
 

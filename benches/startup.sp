@@ -1,4 +1,4 @@
-camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input
+camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input and codes 3 and 2
 .include cells/adsm.spice
 
 * fast ramp
@@ -25,13 +25,13 @@ xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimhigh trimhigh 0 outfastful
 cfastfullp outfastfullp 0 100f
 cfastfulln outfastfulln 0 100f
 
-* slow ramp, full scale
-vddslowfull vddslowfull 0 pwl(0 0 10u 0 110u {vdd})
-irefslowfull vddslowfull ibiasslowfull 500n
-rrefslowfull vddslowfull ibiasslowfull 1g
-xslowfull vddslowfull 0 fullp fulln ibiasslowfull trimhigh trimhigh 0 outslowfullp outslowfulln adsm
-cslowfullp outslowfullp 0 100f
-cslowfulln outslowfulln 0 100f
+* fast ramp, full scale, code 2, which ss_cold picks and which starts slowest
+vddcodetwo vddcodetwo 0 pwl(0 0 10u 0 11u {vdd})
+irefcodetwo vddcodetwo ibiascodetwo 500n
+rrefcodetwo vddcodetwo ibiascodetwo 1g
+xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimhigh 0 outcodetwop outcodetwon adsm
+ccodetwop outcodetwop 0 100f
+ccodetwon outcodetwon 0 100f
 
 * zero input, code 3
 vin source 0 1.0
@@ -48,11 +48,11 @@ rtrim trimsource trimhigh 1k
 
 .control
 option num_threads=1
-save outfastp outslowp outfastfullp outslowfullp
+save outfastp outslowp outfastfullp outcodetwop
 tran 100n 700u uic
 wrdata startup_fast.data v(outfastp)
 wrdata startup_slow.data v(outslowp)
 wrdata startup_fast_full.data v(outfastfullp)
-wrdata startup_slow_full.data v(outslowfullp)
+wrdata startup_fast_full_code2.data v(outcodetwop)
 .endc
 .end

@@ -40,22 +40,23 @@ xmv10 nv5 vcm nv6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4
 xmv11 nv6 vcm nv7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmv12 nv7 vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* dac lines, each diode is sixteen dac units in one instance with m and mult
+* dac lines, each diode is 32 dac units in one instance with m and mult
 * the mirror from vbn_gm is kept near 1 um wide, because narrower bins move twice as far
-* against the 4 um reference between ss and ff, and four w=0.97 stacks set 150 nA at tt
-* 150 nA slews the dac gates, about 14 pF, within the start-up row
-xmd1 vbp_dac vbn_gm nd1 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
-xmd2 nd1 vbn_gm nd2 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
-xmd3 nd2 vbn_gm nd3 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
-xmd4 nd3 vbn_gm nd4 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
-xmd5 nd4 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=4 mult=4
+* against the 4 um reference between ss and ff, and eight w=0.97 stacks set 300 nA at tt
+* 300 nA into 32-unit diodes slews the dac gates in time: with 150 nA into 16 units a full-scale
+* start at ss_cold and code 2 settled in 202 us, and with 300 nA in 120 us
+xmd1 vbp_dac vbn_gm nd1 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=8 mult=8
+xmd2 nd1 vbn_gm nd2 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=8 mult=8
+xmd3 nd2 vbn_gm nd3 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=8 mult=8
+xmd4 nd3 vbn_gm nd4 vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=8 mult=8
+xmd5 nd4 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=20 ad=0.28 as=0.28 pd=2.52 ps=2.52 m=8 mult=8
 * no resistor under the pmos diode, because one there raises i_dac with the resistor corner
 * while g_m falls, and the passive crossings then run out of trim codes
-xmd6 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xmd7 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xmd8 pmirror vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xmd9 vbn_dac vbp_dac pmirror vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xmd10 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-xmd11 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xmd6 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
+xmd7 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
+xmd8 pmirror vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
+xmd9 vbn_dac vbp_dac pmirror vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
+xmd10 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+xmd11 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 
 .ends

@@ -155,7 +155,7 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R29
      - At ss_cold a die may pick code 2, and a full-scale start at code 2 settled in 214.0 us with the resistor in the DAC bias, over the 200 us row, while the startup testbench runs code 3.
      - medium
-     - The resistor is gone, which brings ss_cold back to code 2 at 27 C. The startup testbench's full-scale cases were run at ss_cold on the changed bias (doc/failures.rst).
+     - Without the resistor ss_cold picks code 2, and a copy of the startup deck with its full-scale cases at code 2 settled in 201.8 us. The DAC bias legs now carry 300 nA into 32-unit diodes, which slews the DAC gates twice as fast, and the same copy settles in 119.7 us. The startup testbench runs its full-scale cases at code 2 as well as code 3.
      - startup
    * - R30
      - A numerical pulse pair of 138 and 25 ns from the 200 ns step at ff with high passives added a whole period to the mean, and fc_khz read 87.22 kHz against 82.09 kHz without it.

@@ -78,6 +78,9 @@ Slow start-up of the DAC bias
 Start-up tested at zero input only
    The startup testbench ramped the supply with zero input, where the limit cycle settled in 92.1 us at ss_cold. With a full-scale input and code 3 it settles in 158.9 us at ss_cold (signoff sim startup --corner ss_cold on commit 7c0461f), because the carrier is slower there and the DAC bias must still come up. The testbench now ramps the supply at zero and at full-scale input, both fast and slow, and reports the slowest of the four.
 
+Full-scale start at code 2 over the row
+   Once the resistor under the DAC diode was taken out, ss_cold picked code 2 at 27 C, and a copy of the startup deck with its full-scale cases at code 2 settled in 201.8 us at ss_cold against the 200 us row (code 3 settled in 170.5 us). A PMOS master at twice the current read 205.2 us, so vbp_gm was not the limit. The DAC bias legs at 300 nA into 32-unit diodes, the same current density, read 119.7 us, because the DAC gates slew twice as fast and I_DAC, to which the full-scale period is four to five times as sensitive as to the depth, settles sooner. The bias legs now carry 300 nA, and the startup testbench runs its full-scale cases at codes 2 and 3.
+
 Measurements
 ------------
 
