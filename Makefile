@@ -4,7 +4,7 @@ CORNER ?= tt
 OUT ?= build/signoff/make
 CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
-.PHONY: all loop layout test pytest signoff crossings pictures deps clean
+.PHONY: all loop layout test pytest signoff crossings sweeps pictures deps clean
 
 all: loop
 
@@ -50,7 +50,11 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# datasheet pictures from a whole signoff run and the drawn core
+# outside CI: model sweeps at tt, too long for CI
+sweeps: layout
+	signoff sim sweeps/camadsm_sweeps.toml model_sweep --corner tt --samples 0 --out build/sweeps
+
+# datasheet pictures from a whole signoff run, the sweeps and the drawn core
 pictures: layout
-	$(PYTHON) -m adsm.plots build/signoff/camadsm doc
+	$(PYTHON) -m adsm.plots build/signoff/camadsm doc build/sweeps
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc
