@@ -55,20 +55,7 @@ def sndr_db(rising, falling, start, stop, band_hz=1000.0, signal_hz=None):
         raise MeasurementError("the record is too short to resolve the band")
     bins = np.arange(top + 1)
     power = np.abs(spectrum(rising, falling, start, stop, bins)) ** 2
-    if signal_hz is None:
-        peak = 2 + int(np.argmax(power[2:]))
-    else:
-        peak = int(round(signal_hz * length))
-    if peak < 3 or peak > top - 1:
-        raise MeasurementError(f"signal bin {peak} is inside the DC lobe or at the band edge")
-
-    lobe = np.zeros(power.size, dtype=bool)
-    lobe[peak - 1:peak + 2] = True
-    signal = power[lobe].sum()
-    noise = power[2:][~lobe[2:]].sum()
-    if signal <= 0 or noise <= 0:
-        raise MeasurementError("signal or noise power is not positive")
-    return 10 * np.log10(signal / noise)
+    return lobe_ratio_db(power, length, top, signal_hz)
 
 
 def sequence_sndr_db(values, rate_hz, band_hz=1000.0, signal_hz=None):
@@ -87,6 +74,11 @@ def sequence_sndr_db(values, rate_hz, band_hz=1000.0, signal_hz=None):
     # periodic Hann, the sampled form of the window that spectrum() integrates
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     power = np.abs(np.fft.rfft((values - values.mean()) * window)[:top + 1]) ** 2
+    return lobe_ratio_db(power, length, top, signal_hz)
+
+
+def lobe_ratio_db(power, length, top, signal_hz):
+    """The signal's three-bin lobe against every other bin from 2 to top."""
     if signal_hz is None:
         peak = 2 + int(np.argmax(power[2:]))
     else:
