@@ -1,6 +1,6 @@
 # camadsm datasheet
 
-camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The analog core draws about 6.5 uW at the typical corner.
+camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The modulator draws 7.0 uW at the typical corner, its 500 nA reference included.
 
 ```
                  ibias (500 nA)
@@ -51,13 +51,46 @@ The DAC current is trimmed in 3 bits, I_DAC = (14 + code) x 9.4 nA at tt, a step
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C, high resistors and capacitors) and ff_hot (ff devices, 1.9 V, 70 C, low resistors and capacitors).
 
-@ELECTRICAL@
+## Electrical characteristics
+
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 72ebe23 (`.ci/run` on a clean clone, SIGNOFF PASS), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, and its SNDR is bounded by the simulator's tolerance and step (see the README), so the loop SNDR is a lower bound; the model's SNDR holds the transconductor's noise as an estimate from .noise.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Modulation depth at +-0.4 V, after trim | 0.767 | 0.794 | 0.839 | | core extracted |
+| Modulation depth over 10 mismatch samples at each corner | 0.758 | | 0.849 | | core extracted |
+| Limit-cycle frequency at zero input | 82.8 | 101.5 | 120.4 | kHz | core extracted |
+| Carrier at full scale, 312.5 Hz sine, mean | | 69.6 | | kHz | model at tt, demodulator testbench |
+| Supply power at zero input, reference included | 6.34 | 7.03 | 8.08 | uW | core extracted |
+| SNDR, full-scale sine, 1 kHz band, transistors | 66.8 | 73.1 | | dB | core extracted |
+| SNDR, full-scale sine, 1 kHz band, with input noise | 69.5 | 75.8 | 78.3 | dB | model |
+| SNDR, the same without input noise | 69.5 | 77.1 | 88.8 | dB | model |
+| Peak SNDR and SNDR at -60 dB of full scale | | 75.8 and 19.9 | | dB | model, `make sweeps` at tt on commit 766ef9a |
+| Depth per volt and its deviation from a line over +-0.4 V | | 1.987 and 0.022 % | | 1/V | model, `make sweeps` at tt on commit 766ef9a |
+| Start-up after the supply ramp, slowest of four cases | 115.0 | 119.1 | 119.1 | us | core extracted |
+| Transconductor G_m | 294.5 | 317.4 | 346.3 | nA/V | schematic |
+| Transconductor THD, 0.8 Vpp at 1 kHz | 0.0057 | 0.0144 | 0.0337 | % | schematic |
+| Transconductor input noise, 1 Hz to 1 kHz | 33.0 | 36.9 | 40.6 | uVrms | schematic .noise |
+| CMFB phase margin | 62.0 | 68.5 | 77.7 | deg | schematic |
+| Comparator trip points | 95.3 | 99.6 | 106.9 | mV | extracted |
+| Comparator trip points over 20 samples at each corner | 90.0 | | 114.4 | mV | extracted |
+| Comparator outp to outn skew | 0.2 | 0.5 | 1.2 | ns | extracted |
+| Comparator delay, 40 mV/us ramp | 497.8 | 537.5 | 616.6 | ns | extracted |
+| Comparator kick into the integrator | 7.1 | 8.0 | 9.1 | mV | extracted |
+| Comparator current | 0.365 | 0.406 | 0.529 | uA | extracted |
+| I_DAC at code 3 | 149.1 | 159.7 | 170.3 | nA | extracted |
+| DAC trim step | 5.88 | 5.88 | 5.88 | % | extracted |
+| Model against transistors, zero-input frequency | | 0.003 | 0.28 | % | model |
 
 ## Trim
 
 | Corner | Code chosen at 27 C and 1.8 V | I_DAC at that code |
 |---|---|---|
-@TRIM@
+| tt | 3 | 159.7 nA |
+| ss_cold | 2 | 140.3 nA |
+| ff_hot | 4 | 180.2 nA |
+
+Codes 0 to 7 give 131.6 to 197.3 nA at tt (dac testbench, same run). At the passive crossings the trim reaches its end codes, 7 with ss devices and low resistors and capacitors at 0 C and 1.7 V, and 0 with ff devices and high ones at 70 C and 1.9 V, so those crossings leave no code for mismatch (loop_dc on the work tree of commit 2813a14).
 
 ## Demodulator
 
@@ -73,20 +106,102 @@ adsm_demod samples outp on a 32.768 MHz clock through a two-stage synchroniser, 
 
 Each value added to the first integrator is pwm as sampled two clk edges earlier. A code appears four clk cycles after its decimation sample, with valid high for that cycle. The first three codes after reset hold the filter's start-up and are not valid data.
 
-@DEMOD@
+| Figure | Value | Source |
+|---|---|---|
+| Codes that differ from the reference decimator (sine, held high, held low) | 0 | register-transfer logic in Icarus, model's outp at tt |
+| Decoded SNDR and its baseline | 67.3 and 65.2 dB | the same run, baseline from the model's PWM SNDR of 74.5 dB and a 69.6 kHz mean carrier |
+| Unknown output bits after a mid-record reset | 0 | Icarus |
+| Routing and antenna violations | 0 | stock OpenROAD flow, sky130hd |
+| Worst setup and hold slack, ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | 4.386 and 0.148 ns | the same flow |
+| Cells and area, without taps and fill | 2492 and 24879 um2 | the same flow |
+| Power at 32.768 MHz, the flow's default activity | 1.70 mW slow, 2.47 mW fast | the same flow |
+
+The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 / 3 for the band B, the mean carrier f and the clock period T, so the decoded SNDR lies near 65 dB at 32.768 MHz whatever the modulator gives above it. The flow's figures are from the CI run on commit 72ebe23, which took 601 s for the flow.
+
+## Behavioural model
+
+model/adsm.va is the loop in Verilog-A for OpenVAF, continuous in time, with every state on a node. v is the differential integrator voltage, s the comparator's regenerative state, y its output stage and d the DAC's steering.
+
+    C_I dv/dt = G_m (x - a3 x^3) - I_DAC d - (q_kick / 2) dd/dt,    x = V(inp) - V(inn) + v_noise
+    tau ds/dt = tanh(g s + w) - s,    w = w_f (v - (V_H,rise - V_H,fall) / 2) / ((V_H,rise + V_H,fall) / 2)
+    tau_out dy/dt = tanh(s / 0.05) - y,    d = tanh(y / 0.05),    outp = vdd (1 + d) / 2
+
+w_f = g m - atanh(m) with m = sqrt(1 - 1/g) is the drive at which the low branch of s folds, so the trip points lie exactly at +V_H,rise and -V_H,fall. The regenerative stage gives the part of the comparator's delay that falls with overdrive, and the output stage adds tau_out ln 2. A start term in w holds the state off its metastable point for the first 20 ns, and the model's decks start with uic.
+
+The model testbench (`python3 -m adsm.model`) takes every parameter from block simulations at its own corner, searches the trim as loop_dc does, and runs the transistor loop at zero input at the chosen code.
+
+| Parameter | Printed as | Block simulation |
+|---|---|---|
+| G_m, a3 | gm_na_per_v, a3 | DC sweep of adsm_gm from -0.4 to +0.4 V with its outputs held at vcm, cubic fit |
+| C_I | c_eff_pf | adsm_cint with the transconductor, the comparator and the DAC switches on its nodes, slopes of a 40 nA differential ramp |
+| I_DAC | idac_na | the DAC testbench at the chosen code, integrator nodes at the loop's common mode |
+| V_H,rise, V_H,fall | vh_rise_mv, vh_fall_mv | comparator fixture, 8 nA ramp, common mode held at the loop's integrator_cm_v |
+| q_kick | kick_mv (q_kick = C_I kick) | comparator fixture, mean over every edge of the delay runs |
+| g, tau, tau_out | regeneration_gain, regeneration_tau_ns, output_tau_ns | comparator fixture, ramps of 32, 80, 160 and 288 nA, fitted to the delays |
+| v_noise | noise_flicker_v2, noise_white_v2_per_hz | .noise of the gm_noise fixture, fitted to A / f + B, played as a PWL with a 1 us step |
+
+The noise is an estimate from the small-signal density, because the devices are silent in transient. The seed is SIGNOFF_SEED, or 1 where signoff sets none. sndr_db is taken over 16 cycles of a full-scale 312.5 Hz sine, and sndr_noiseless_db is the same run with the noise source off. fc_error_pct compares the reciprocal of the median period at zero input, so that one stray pulse in the 300 us transistor run does not move it.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 75.8 | 78.3 | 69.5 |
+| sndr_noiseless_db | 77.1 | 88.8 | 69.5 |
+| fc_error_pct | 0.003 | 0.28 | 0.21 |
+| Code | 3 | 2 | 4 |
+| G_m (nA/V) | 317.5 | 294.5 | 346.7 |
+| a3 (1/V^2) | 3.69e-03 | -5.24e-04 | 8.44e-03 |
+| C_I (pF) | 3.25 | 3.64 | 2.89 |
+| I_DAC (nA) | 159.7 | 140.3 | 180.2 |
+| V_H,rise and V_H,fall (mV) | 99.6 and 99.5 | 95.8 and 95.5 | 106.6 and 107.1 |
+| Kick (mV) | 6.2 | 5.3 | 7.4 |
+| tau and tau_out (ns), g | 2.6 and 489, 1.25 | 2.7 and 616, 1.25 | 2.8 and 390, 1.25 |
+| Noise, 1 Hz to 1 kHz (uVrms) | 36.9 | 40.6 | 33.0 |
+
+The figures are from the CI run on commit 72ebe23. At ff_hot the fitted cubic of the transconductor sets the model's SNDR, noise or not.
 
 ## Curves
 
-@CURVES@
+![Depth and frequency against DC input, model at tt](depth_frequency_tt.png)
+
+![SNDR against input amplitude, model at tt](sndr_amplitude_tt.png)
+
+![Spectrum of the PWM output at tt](spectrum_tt.png)
+
+![Start-up at tt](startup_tt.png)
+
+The first two plots are from `make sweeps` on commit 766ef9a, the other two from the CI run on commit 72ebe23, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
 
 ## Layout
 
 The drawn core is the comparator and the DAC with its trim units, drawn by layout/core.py. Each polarity's 21 unit current sources sit in one row in common centroid with a dummy at each end, and each group's middle nodes are tied across the row so that the units of a group are exactly parallel. The comparator's halves are mirror images about the cell's axis, and outp and outn run on mirrored tracks of equal length.
 
-@LAYOUT@
+| Cell | Area | DRC | LVS |
+|---|---|---|---|
+| adsm_comparator | 6926 um2 | no error in KLayout's and Magic's decks | match |
+| adsm_dac | 13083 um2 | no error in KLayout's and Magic's decks | match |
+
+![DAC](adsm_dac.png)
+
+![Comparator](adsm_comparator.png)
+
+The pictures are drawn by layout/picture.py from the GDS of `make layout`. The DAC that the loop simulates is Magic's extraction with each unit group merged back into one instance and every extracted capacitor kept.
 
 ## Against the back-gated design
 
 The technique comes from "Asynchronous delta-sigma modulator in 28 nm FDSOI technology" (V. Kledrowetz, L. Fucik, R. Prokop, J. Haze, Engineering Science and Technology, an International Journal, 2024), which lowers its comparator's thresholds with an FD-SOI back gate at 1 V. SKY130 has no back gate, so camadsm's comparator uses nfet_01v8_lvt and pfet_01v8_lvt at 1.8 V, with its current capped so that its input devices work in weak inversion.
 
-@COMPARISON@
+| Figure | camadsm, tt | Back-gated design, its Tables 1, 2 and 5 |
+|---|---|---|
+| Supply | 1.8 V | 1 V |
+| Comparator power | 0.73 uW static (extracted) | 0.17 uW at 100 kHz |
+| Comparator delay | 538 ns at a 40 mV/us ramp (extracted) | about 3 ns for a 100 mV overdrive into 1 pF |
+| Hysteresis over corners | 95.3 to 106.9 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
+| Hysteresis over mismatch | 90.0 to 114.4 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
+| Comparator area | 6926 um2 drawn | 528 um2 |
+| Transconductor power | not run on its own; 7.0 uW for the whole modulator | 3.7 uW |
+| Transconductor THD | 0.014 % at 0.8 Vpp (schematic) | 0.047 % at 1 Vpp |
+| Transconductor noise | 36.9 uVrms, 1 Hz to 1 kHz (schematic) | 256 uVrms, 100 Hz to 10 kHz |
+| Transconductor offset | 2.1 to 2.3 mV, one sigma over 20 samples at tt (schematic, runs on a copy of commit 64fa6a9 with the same transconductor) | 5.2 mV, one sigma |
+| Total power | 7.0 uW | 4.1 uW |
+
+The lvt comparator costs about four times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion so that its hysteresis follows absolute temperature alone. Its delay is about 170 times longer, which adds about 25 mV of overshoot at 100 kHz, and the integrating capacitor was made smaller to keep the limit cycle near 100 kHz. Its hysteresis spreads less over the corners than the back-gated design's, but its input devices had to be doubled in area to hold the mismatch spread inside 80 to 120 mV at the hot corner, and it is drawn 13 times larger. The resistor-degenerated transconductor is more linear and quieter in its narrower band, but it makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the 3-bit trim takes up with codes 2 to 4, and its 2.6 MOhm of res_high_po and its long stacked current sources are large. The transconductor is not drawn, so its area is not compared.
