@@ -31,7 +31,7 @@ Integrator swept by the bench's ramp
    The first comparator testbench put -16 V across the integrator, because the ramp's current at t=0 entered the operating point through the 1 GOhm common-mode resistors. The ramp now starts at zero current.
 
 Trip points near 120 mV on a hot die
-   Over 20 samples at ff_hot the trip points reached 118.8 mV, because the weak-inversion hysteresis rises with absolute temperature (106 mV nominal there) and the inverters' offset adds a sigma of 6.4 mV. Lengthening only the inverter devices to l=2 moved their strength against the l=1 legs differently at ss and ff and spread the nominal trip points from 91.0 mV at ss_cold to 107.8 mV at ff_hot. Every inverter and leg device was then doubled in width at l=1, which keeps the leg-to-inverter ratio at 10 and cuts the sigma by about 1.4. Over 20 samples the extracted comparator reads 102.5 to 114.3 mV at ff_hot and 89.8 to 103.2 mV at ss_cold (signoff sim comparator --samples 20 on the drawn cell, copy of commit a78e3c6).
+   Over 20 samples at ff_hot the trip points reached 118.8 mV, because the weak-inversion hysteresis rises with absolute temperature (106 mV nominal there) and the inverters' offset adds a sigma of 6.4 mV. Lengthening only the inverter devices to l=2 moved their strength against the l=1 legs differently at ss and ff and spread the nominal trip points from 91.0 mV at ss_cold to 107.8 mV at ff_hot. Every inverter and leg device was then doubled in width at l=1, which keeps the leg-to-inverter ratio at 10 and cuts the sigma by about 1.4. Over 20 samples the extracted comparator reads 101.2 to 114.4 mV at ff_hot and 90.0 to 103.4 mV at ss_cold in the CI run on commit 72ebe23.
 
 Legs too far from a tap
    The first drawn comparator failed Magic's LU.2 and LU.3 rules 72 times, because the 40 um and 20 um legs were single diffusions with parts over 15 um from the only tap row. The legs are folded into 10 um fingers about shared drains.

@@ -28,6 +28,18 @@ The comparator's delay tau adds overshoot to the hysteresis and leaves the duty 
 
 The DAC current is trimmed in 3 bits, I_DAC = (14 + code) x 9.4 nA at tt, a step of 5.9 % of the code-3 current. The code is chosen at 27 C and 1.8 V for each die: the whole modulator runs at full-scale DC inputs of both signs, starting at code 3 and walking outward to the code whose gain depth, half the difference of the signed depths, lies closest to 0.8. The code is then held across supply and temperature. An input offset shifts both signed depths alike and is not trimmed as gain.
 
+## Blocks
+
+| Cell | Contents | Drawn |
+|---|---|---|
+| adsm_bias | 500 nA reference diode, long-channel mirrors, a PMOS master of four copies, the vcm replica of the comparator's input stage, and DAC bias legs of 300 nA into 32-unit diodes | no |
+| adsm_gm | nfet_01v8_lvt pair with 2.6 MOhm of res_high_po between the sources, tails and loads in four-high stacks of 20 um devices, continuous CMFB | no |
+| adsm_cint | 2.1 pF floating and 2 x 2.0 pF grounded cap_mim_m3_1, 3.1 pF differential | no |
+| adsm_comparator | lvt inverter pair with switched legs at ten times the inverter's strength, tail from its own output, two matched output paths | yes |
+| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches | yes |
+
+cells/adsm.spice joins the leaves, and the testbenches include it.
+
 ## Pins
 
 | Pin | Direction | Function |
