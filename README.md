@@ -51,7 +51,19 @@ The drawn core passes DRC and LVS (comparator 6926 um2, DAC 13083 um2), and the 
 
 The whole-loop decks run at reltol 4e-4 with a 200 ns step, which bounds their SNDR. At tt the tolerance holds the figure, and at ss_cold and ff_hot the loop's own third harmonic sets it (doc/failures.rst). The step also gives short numerical pulses where the full-scale low time is about 2.7 us: loop_sine counted 46, 2 and 20 pulses under 1 us after 100 us at tt, ss_cold and ff_hot, and copies of loop_dc decks with a 20 ns step showed none. The loop's SNDR figures are therefore lower bounds of the circuit's.
 
-The supply and passive crossings are run by `make crossings`, outside CI, and were not run on commit 72ebe23. loop_dc at the passive crossings on its cells read depth 0.839 at code 7 (ss devices, 0 C, 1.7 V, low R and C) and 0.753 at code 0 (ff devices, 70 C, 1.9 V, high R and C), with 125.3 and 78.9 kHz, from signoff sim crossings/camadsm_crossings.toml loop_dc on the work tree of commit 2813a14 with the DAC bias legs at 150 nA. The trim uses its end codes there, so those crossings leave no code for mismatch.
+The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on commit 7d2652e (the cells of 72ebe23), outside CI, in 6.5 minutes on 8 cores. Every row held at each of them.
+
+| Testbench | ss_cold at 1.9 V | ff_hot at 1.7 V | ss, 0 C, 1.7 V, low R and C | ff, 70 C, 1.9 V, high R and C |
+|---|---|---|---|---|
+| loop_dc | code 2, depth 0.835, 84.1 kHz | code 4, depth 0.770, 119.6 kHz | code 7, depth 0.839, 124.7 kHz | code 0, depth 0.753, 78.9 kHz |
+| loop_dc, 10 mismatch samples | | | depth 0.834 to 0.855 | depth 0.741 to 0.759 |
+| comparator, trip points and skew | 95.6 and 95.5 mV, 0.8 ns | 106.7 and 106.7 mV, 0.4 ns | 96.1 and 95.7 mV, 1.2 ns | 106.4 and 106.6 mV, 0.2 ns |
+| gm_thd | 0.0057 %, 294.6 nA/V | 0.0338 %, 346.3 nA/V | 0.0267 %, 386.5 nA/V | 0.0093 %, 264.0 nA/V |
+| gm_noise | 40.7 uVrms | 32.9 uVrms | 30.8 uVrms | 43.5 uVrms |
+| cmfb | 76.8 deg | 62.2 deg | 74.8 deg | 66.5 deg |
+| dac, trim step | 5.88 % | 5.88 % | 5.88 % | 5.88 % |
+
+At the passive crossings the trim uses its end codes, 7 and 0, and the worst sample at ff with high passives reads 0.741 against the 0.74 limit, so those crossings leave almost nothing for mismatch.
 
 ![Spectrum of the PWM output at tt](doc/spectrum_tt.png)
 

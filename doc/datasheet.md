@@ -102,7 +102,7 @@ Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure
 | ss_cold | 2 | 140.3 nA |
 | ff_hot | 4 | 180.2 nA |
 
-Codes 0 to 7 give 131.6 to 197.3 nA at tt (dac testbench, same run). At the passive crossings the trim reaches its end codes, 7 with ss devices and low resistors and capacitors at 0 C and 1.7 V, and 0 with ff devices and high ones at 70 C and 1.9 V, so those crossings leave no code for mismatch (loop_dc on the work tree of commit 2813a14).
+Codes 0 to 7 give 131.6 to 197.3 nA at tt (dac testbench, same run). At the passive crossings the trim reaches its end codes, 7 with ss devices and low resistors and capacitors at 0 C and 1.7 V, and 0 with ff devices and high ones at 70 C and 1.9 V, and 10 mismatch samples there read 0.834 to 0.855 and 0.741 to 0.759 (`make crossings` on commit 7d2652e; the README has every crossing).
 
 ## Demodulator
 
