@@ -22,7 +22,7 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 72ebe23 (2026-12-22), which ended SIGNOFF PASS for both configurations with nothing pending, in 1813 s on 8 cores. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise; the model's SNDR holds the transconductor's noise as an estimate from .noise.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 72ebe23 (2026-12-22), which ended SIGNOFF PASS for both configurations with nothing pending, in 1813 s on 8 cores. `.ci/run` on a clean clone of commit 1859a9a, which changes only documents and one shared SNDR helper, ended the same way in 1517 s. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise; the model's SNDR holds the transconductor's noise as an estimate from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
