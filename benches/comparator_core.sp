@@ -27,7 +27,7 @@ rholdn vcm intn 1g
 iramp vss intp pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 iramn intn vss pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 
-* dac lines as adsm_bias draws them, 150 nA into sixteen units
+* dac lines at adsm_bias's current density, 9.4 nA a unit, so its gate voltages match
 idacp vbp_dac vss 150n
 xdacp1 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 xdacp2 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
