@@ -19,10 +19,9 @@ rholdn vcm intn 1g
 iramp vss intp pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 iramn intn vss pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 
-* outputs load the dac switches, whose current goes into nodes held at vcm
-xdac vdd vss outp outn dacp dacn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
-edacp dacp vss vcm vss 1
-edacn dacn vss vcm vss 1
+* outputs load the dac on the integrator nodes, its switches' coupling and channel charge included
+* the unit sources are held off, because i_dac would swamp the ramp
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
 vtrim trimsource vss {vdd}
 rtrim0 trimsource trim0 1k
 rtrim1 trimsource trim1 1k
@@ -33,7 +32,7 @@ cloadn outn vss 100f
 .control
 * at the default trtol an output edge falls inside one 10 ns step, and the skew read up to 8.6 ns
 option num_threads=1 trtol=1
-save v(intp) v(intn) v(outp) v(outn) v(half) v(vcm) i(vddcomp)
+save v(vdd) v(intp) v(intn) v(outp) v(outn) v(half) v(vcm) i(vddcomp) @m.xbias.xmk2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmv2.msky130_fd_pr__pfet_01v8[id]
 tran 10n 421u
 let vd = v(intp) - v(intn)
 
@@ -72,6 +71,11 @@ meas tran idd_low avg i(vddcomp) from=60u to=75u
 meas tran idd_high avg i(vddcomp) from=220u to=235u
 meas tran vcm_v avg v(vcm) from=60u to=75u
 
+* tail line and vcm replica in adsm_bias, which serve the comparator alone
+meas tran tail_line avg @m.xbias.xmk2.msky130_fd_pr__pfet_01v8[id] from=60u to=75u
+meas tran supply avg v(vdd) from=60u to=75u
+meas tran replica avg @m.xbias.xmv2.msky130_fd_pr__pfet_01v8[id] from=60u to=75u
+
 let trip_rise_mv = 1000 * trip_rise
 let trip_fall_mv = -1000 * trip_fall
 let skew_ns = 1e9 * max(abs(rise_p - rise_n), abs(fall_p - fall_n))
@@ -79,6 +83,8 @@ let delay_ns = 1e9 * max(rise_p - cross_rise, fall_p - cross_fall)
 * positive kick moves the integrator toward the opposite trip point
 let kick_mv = 1000 * max(-kick_rise, kick_fall)
 let idd_ua = -1e6 * min(idd_low, idd_high)
+let bias_ua = 1e6 * (abs(tail_line) + abs(replica))
+let power_uw = (idd_ua + bias_ua) * supply
 echo "trip_rise_mv = $&trip_rise_mv"
 echo "trip_fall_mv = $&trip_fall_mv"
 echo "skew_ns = $&skew_ns"
@@ -86,5 +92,7 @@ echo "delay_ns = $&delay_ns"
 echo "kick_mv = $&kick_mv"
 echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&vcm_v"
+echo "bias_ua = $&bias_ua"
+echo "power_uw = $&power_uw"
 .endc
 .end

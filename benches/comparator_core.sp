@@ -5,17 +5,14 @@ vddcomp vddcomp 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
 
-* comparator tail line as adsm_bias draws it, 100 nA into its diode, which gives the
-* comparator the 0.41 uA that it draws from adsm_bias at tt
-icomp vdd vbn_comp 100n
-xdiode vbn_comp vbn_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vvcm vcm 0 1.1
+.include cells/adsm_bias.spice
+.include cells/adsm_cint.spice
 
-* integrating capacitor as adsm_cint draws it
-xcf1 intp intn sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
-xcf2 intn intp sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
-xcgp intp vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcgn intn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* bias and integrator of the modulator
+ibias vdd ibias 500n
+rbias vdd ibias 1g
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+xcint intp intn vss adsm_cint
 xcomp vddcomp vss intp intn outp outn vbn_comp adsm_comparator
 
 * common mode held at vcm, far slower than the ramps
@@ -27,18 +24,9 @@ rholdn vcm intn 1g
 iramp vss intp pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 iramn intn vss pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 400.01u 160n 409u 160n 409.01u -160n 419u -160n 419.01u 0)
 
-* dac lines at adsm_bias's current density, 9.4 nA a unit, so its gate voltages match
-idacp vbp_dac vss 150n
-xdacp1 pdiode vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-xdacp2 vbp_dac vbp_dac pdiode vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
-idacn vdd vbn_dac 150n
-xdacn1 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-xdacn2 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-
-* outputs load the dac switches, whose current goes into nodes held at vcm
-xdac vdd vss outp outn dacp dacn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
-edacp dacp vss vcm vss 1
-edacn dacn vss vcm vss 1
+* outputs load the dac on the integrator nodes, its switches' coupling and channel charge included
+* the unit sources are held off, because i_dac would swamp the ramp
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
 vtrim trimsource vss {vdd}
 rtrim0 trimsource trim0 1k
 rtrim1 trimsource trim1 1k

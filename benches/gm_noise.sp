@@ -21,12 +21,49 @@ rsourcen signaln inn 1k
 * dc path across the integrator, noiseless, corner near 0.04 hz
 rdc intp intn 1e12 noisy=0
 
+* dac at code 3 with outp high, its units and bias lines into nodes held at the integrator common mode
+* the held nodes' currents, differenced by a noiseless ccvs, are the dac's noise into the integrator
+xdac vdd vss ctlhigh ctllow dacp dacn trimhigh trimhigh trimlow vbp_dac vbn_dac adsm_dac
+vctlhigh ctlhighsource 0 {vdd}
+rctlhigh ctlhighsource ctlhigh 1k
+rctllow 0 ctllow 1k
+vtrimhigh trimhighsource 0 {vdd}
+rtrimhigh trimhighsource trimhigh 1k
+rtrimlow 0 trimlow 1k
+vdachold dachold 0 1.1
+vholdp dacp dachold 0
+vholdn dacn dachold 0
+hsense sense 0 poly(2) vholdp vholdn 0 1 -1
+
+* a second transconductor with its outputs held, for g_m
+xgmheld vdd vss heldinp heldinn heldp heldn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+eheld held 0 vcm 0 1
+vheldp held heldp 0
+vheldn held heldn 0
+vheld heldinput 0 0
+eheldinp heldinp common heldinput 0 0.5
+eheldinn heldinn common heldinput 0 -0.5
+
 .control
 option num_threads=1
 noise v(intp,intn) vinput dec 20 1 1k 1
 setplot noise2
 let total = 1e6 * inoise_total
 echo "noise_uvrms = $&total"
+
+* dac noise referred to the input through twice g_m, the differential current a volt of input gives
+dc vheld -0.01 0.01 0.02
+let gm_held = abs((i(vheldn)[1] - i(vheldp)[1]) - (i(vheldn)[0] - i(vheldp)[0])) / 0.04
+set gm_value = "$&gm_held"
+noise v(sense) vinput dec 20 1 1k 1
+setplot noise4
+let dac_na = 1e9 * onoise_total
+let dac_uvrms = 1e6 * onoise_total / (2 * $gm_value)
+let with_dac_uvrms = sqrt(noise2.inoise_total^2 + (onoise_total / (2 * $gm_value))^2) * 1e6
+echo "dac_noise_na = $&dac_na"
+echo "dac_noise_uvrms = $&dac_uvrms"
+echo "noise_with_dac_uvrms = $&with_dac_uvrms"
+setplot noise2
 
 * transconductor devices, input-referred
 foreach device xm1 xm2 xms1 xms2 xms3 xms4

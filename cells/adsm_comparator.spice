@@ -36,7 +36,8 @@ xmk1 bottom left tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd
 xmk2 tail left vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage, right against left
-* right swings between the tail nodes, about 0.45 and 1.55 V, so a pmos pair against left restores full swing
+* right swings between the tail nodes, about 0.45 and 1.55 V, and a pmos pair against left turns that into one node
+* with a mirror load, which falls short of the rails
 xm2t top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2l mirror left top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2r second right top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
