@@ -30,6 +30,8 @@ crossings:
 	  --out build/crossings/ff_hot_1v7 2>&1 | tee build/crossings/ff_hot_1v7.txt
 	-signoff sim crossings/camadsm_crossings.toml $(CROSSING_BENCHES) --corner ss_passive_low,ff_passive_high \
 	  --samples 0 --out build/crossings/passives 2>&1 | tee build/crossings/passives.txt
+	-signoff sim crossings/camadsm_crossings.toml loop_dc --corner tt_res_high_cold,tt_res_high_hot --samples 0 \
+	  --out build/crossings/res_high 2>&1 | tee build/crossings/res_high.txt
 	-signoff sim crossings/camadsm_crossings.toml loop_dc --corner ss_passive_low,ff_passive_high --samples 10 \
 	  --out build/crossings/passives_mismatch 2>&1 | tee build/crossings/passives_mismatch.txt
 

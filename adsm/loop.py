@@ -1,6 +1,6 @@
 """Whole-modulator testbenches: trim search at 27 C and 1.8 V, then the corner's own runs.
 
-    python3 -m adsm.loop dc      depth, depth_minus, fc_khz, power_uw, code
+    python3 -m adsm.loop dc      depth, depth_minus, depth_drift, fc_khz, power_uw, code
     python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 8 cycles at 312.5 Hz
 """
 
@@ -29,6 +29,7 @@ class Bench:
         self.shifts = {}
         self.short = {}
         self.cpu_per_ms = []
+        self.search_runs = {}
 
     def transient(self, name, temp, vdd, code, differential, stop):
         """One run: its printed values and the rising and falling edges of outp."""
@@ -71,6 +72,7 @@ class Bench:
                 return plus.result(), minus.result()
 
         code, runs = trim.search(measure)
+        self.search_runs = runs
         for tried, (plus, minus) in sorted(runs.items()):
             print(f"search code {tried}: depth {plus} and {minus}, gain depth {trim.gain_depth(plus, minus):.4f}", flush=True)
         print(f"search chose code {code}", flush=True)
@@ -104,6 +106,10 @@ def run_dc(bench):
     print(f"depth = {trim.worst_depth(plus, minus):.5f}")
     for name, signed in (("depth_plus", plus), ("depth_minus", minus)):
         print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
+    try:
+        print(f"depth_drift = {trim.depth_drift(bench.search_runs, code, plus, minus):.5f}")
+    except ValueError as error:
+        print(f"depth_drift: {error}")
     print(f"fc_khz = {frequency / 1e3:.4f}")
     print(f"fc_mean_khz = {mean_frequency / 1e3:.4f}")
     print(f"power_uw = {power * 1e6:.4f}")

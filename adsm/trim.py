@@ -14,6 +14,15 @@ def gain_depth(plus, minus):
     return 0.5 * (plus - minus)
 
 
+def depth_drift(search_runs, code, plus, minus):
+    """Gain depth of the held code at the corner minus its gain depth in the search, signed."""
+    if code not in search_runs:
+        raise ValueError(f"code {code} was not run in the search")
+    if overloaded(plus, minus) or overloaded(*search_runs[code]):
+        raise ValueError(f"code {code} has no limit cycle at one sign, so its drift is undefined")
+    return gain_depth(plus, minus) - gain_depth(*search_runs[code])
+
+
 def worst_depth(plus, minus, target=0.8):
     """Whichever of depth and -depth_minus lies farther from the target."""
     plus = OVERLOAD_DEPTH if plus is None else plus

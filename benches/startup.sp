@@ -3,7 +3,7 @@ camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale in
 
 * fast ramp
 vddfast vddfast 0 pwl(0 0 10u 0 11u {vdd})
-ireffast vddfast ibiasfast 500n
+ireffast vddfast ibiasfast pwl(0 0 10u 0 11u 500n)
 rreffast vddfast ibiasfast 1g
 xfast vddfast 0 inp inn ibiasfast trimhigh trimhigh 0 outfastp outfastn adsm
 cfastp outfastp 0 100f
@@ -11,7 +11,7 @@ cfastn outfastn 0 100f
 
 * slow ramp
 vddslow vddslow 0 pwl(0 0 10u 0 110u {vdd})
-irefslow vddslow ibiasslow 500n
+irefslow vddslow ibiasslow pwl(0 0 10u 0 110u 500n)
 rrefslow vddslow ibiasslow 1g
 xslow vddslow 0 inp inn ibiasslow trimhigh trimhigh 0 outslowp outslown adsm
 cslowp outslowp 0 100f
@@ -19,7 +19,7 @@ cslown outslown 0 100f
 
 * fast ramp, full scale
 vddfastfull vddfastfull 0 pwl(0 0 10u 0 11u {vdd})
-ireffastfull vddfastfull ibiasfastfull 500n
+ireffastfull vddfastfull ibiasfastfull pwl(0 0 10u 0 11u 500n)
 rreffastfull vddfastfull ibiasfastfull 1g
 xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimhigh trimhigh 0 outfastfullp outfastfulln adsm
 cfastfullp outfastfullp 0 100f
@@ -27,7 +27,7 @@ cfastfulln outfastfulln 0 100f
 
 * fast ramp, full scale, code 2, which ss_cold picks and which starts slowest
 vddcodetwo vddcodetwo 0 pwl(0 0 10u 0 11u {vdd})
-irefcodetwo vddcodetwo ibiascodetwo 500n
+irefcodetwo vddcodetwo ibiascodetwo pwl(0 0 10u 0 11u 500n)
 rrefcodetwo vddcodetwo ibiascodetwo 1g
 xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimhigh 0 outcodetwop outcodetwon adsm
 ccodetwop outcodetwop 0 100f

@@ -51,6 +51,9 @@ Operating point lost at ss
 I_DAC following process
    A 0.58 um mirror from the 4 um reference moved I_DAC by -12.8 % at ss and +13.2 % at ff. The mirror from vbn_gm is a five-device stack of 0.97 um devices, which halves the spread to about 7 %.
 
+Depth drift of the held code
+   I_DAC mirrored the ideal reference while G_m follows 1/R_D and its temperature coefficient, so the held code's depth drifted by +0.019 at ss_cold and -0.026 at ff_hot from 27 C. I_DAC now comes from V_X / R_X, with R_X ten res_high_po segments equal to R_D's and V_X the V_GS of a long NMOS fed by a copy of the reference. The first sizing put the follower's drain on a PMOS diode of the DAC's own devices, which sits 1.1 V below vdd at ss_cold (vbp_dac 0.59 V against V_X near 0.8 V). An lvt PMOS diode of w=2 l=20 in its place still left the follower 20 mV of drain-source voltage at ss_cold. The diode and its copy are now lvt devices of w=5 l=4 at low density, and the sense device is 2 um wide, which lowers V_X to 0.77 V at ss_cold and leaves 0.32 V across the follower. The current goes through the lvt copy into the DAC's NMOS diode, and an NMOS copy of that diode feeds the PMOS diode.
+
 Vectors lost between operating points
    In the dac testbench every op made a new plot, so vectors set before it were out of reach and an indexed let failed without an error. Each result is now copied into the constants plot.
 

@@ -82,3 +82,24 @@ def test_walks_past_codes_that_overload():
     code, _ = trim.search(measure)
     assert code == 7
     assert calls == [3, 4, 5, 6, 7]
+
+
+def test_drift_is_signed_gain_depth_change():
+    runs = {3: (0.82, -0.78), 4: (0.75, -0.73)}
+    assert trim.depth_drift(runs, 3, 0.80, -0.76) == pytest.approx(-0.02)
+    assert trim.depth_drift(runs, 3, 0.84, -0.80) == pytest.approx(0.02)
+
+
+def test_drift_ignores_offset():
+    runs = {3: (0.80, -0.80)}
+    assert trim.depth_drift(runs, 3, 0.85, -0.75) == pytest.approx(0.0)
+
+
+def test_drift_refuses_missing_runs():
+    runs = {3: (0.80, -0.80), 4: (None, -0.80)}
+    with pytest.raises(ValueError):
+        trim.depth_drift(runs, 2, 0.80, -0.80)
+    with pytest.raises(ValueError):
+        trim.depth_drift(runs, 4, 0.80, -0.80)
+    with pytest.raises(ValueError):
+        trim.depth_drift(runs, 3, 0.80, None)

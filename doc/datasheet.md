@@ -32,7 +32,7 @@ The DAC current is trimmed in 3 bits, I_DAC = (14 + code) x 9.4 nA at tt, a step
 
 | Cell | Contents | Drawn |
 |---|---|---|
-| adsm_bias | 500 nA reference diode, long-channel mirrors, a PMOS master of four copies, the vcm replica of the comparator's input stage, and DAC bias legs of 300 nA into 32-unit diodes | no |
+| adsm_bias | 500 nA reference diode, long-channel mirrors, a PMOS master of four copies, the vcm replica of the comparator's input stage, and a V_X loop that forces the V_GS of a long NMOS across R_X, ten segments equal to R_D's, whose current of about 300 nA biases the DAC's 32-unit diodes | no |
 | adsm_gm | nfet_01v8_lvt pair with 2.6 MOhm of res_high_po between the sources, tails and loads in four-high stacks of 20 um devices, continuous CMFB | no |
 | adsm_cint | 2.1 pF floating and 2 x 2.0 pF grounded cap_mim_m3_1, 3.1 pF differential | no |
 | adsm_comparator | lvt inverter pair with switched legs at ten times the inverter's strength, tail from its own output, two matched output paths | yes |
