@@ -22,7 +22,7 @@ layout:
 	fi
 
 # outside CI: the specification's ranges where no locked corner reaches, failures kept in the logs
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	-signoff sim signoff/camadsm.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.9 --samples 0 \
 	  --out build/crossings/ss_cold_1v9 2>&1 | tee build/crossings/ss_cold_1v9.txt
@@ -34,6 +34,12 @@ crossings:
 	  --out build/crossings/res_high 2>&1 | tee build/crossings/res_high.txt
 	-signoff sim crossings/camadsm_crossings.toml loop_dc --corner ss_passive_low,ff_passive_high --samples 10 \
 	  --out build/crossings/passives_mismatch 2>&1 | tee build/crossings/passives_mismatch.txt
+	rm -rf build/crossings/step_edge
+	rsync -a --exclude build --exclude .git ./ build/crossings/step_edge/
+	mkdir -p build/crossings/step_edge/build && cp -r build/layout build/crossings/step_edge/build/
+	patch -d build/crossings/step_edge -p1 < crossings/step_edge.patch
+	-cd build/crossings/step_edge && signoff sim crossings/camadsm_crossings.toml loop_dc --corner tt_cold,tt_hot \
+	  --samples 0 --out build/step_edge 2>&1 | tee ../step_edge.txt
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
