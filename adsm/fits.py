@@ -28,6 +28,29 @@ def cubic(voltage, current):
     return offset, linear, -third / linear
 
 
+def transfer(voltage, current):
+    """Offset, G_m, a2 and a3 of current = offset + G_m (v + a2 v^2 - a3 v^3), least squares."""
+    voltage, current = _checked(voltage, current)
+    if voltage.size < 5 or np.ptp(voltage) <= 0:
+        raise MeasurementError("a transfer fit needs at least five distinct inputs")
+    basis = np.column_stack([np.ones_like(voltage), voltage, voltage ** 2, voltage ** 3])
+    (offset, linear, second, third), *_ = np.linalg.lstsq(basis, current, rcond=None)
+    if linear <= 0:
+        raise MeasurementError(f"the transconductance is not positive ({linear:.3e} A/V)")
+    return offset, linear, second / linear, -third / linear
+
+
+def output_conductance(voltage, current):
+    """Differential output conductance from the current into the held outputs against their difference."""
+    voltage, current = _checked(voltage, current)
+    if voltage.size < 3 or np.ptp(voltage) <= 0:
+        raise MeasurementError("an output conductance needs at least three distinct output differences")
+    conductance = -np.polyfit(voltage, current, 1)[0]
+    if conductance <= 0:
+        raise MeasurementError(f"the output conductance is not positive ({conductance:.3e} S)")
+    return conductance
+
+
 def flicker_white(frequency, density):
     """A and B of density = A / f + B (V^2/Hz), fitted in relative error."""
     frequency, density = _checked(frequency, density)

@@ -18,6 +18,7 @@ RAMP_CURRENTS = (32e-9, 80e-9, 160e-9, 288e-9)
 NOISE_STEP = 1e-6
 SINE_CYCLES = 16
 MODEL_ZERO_STOP = 1e-3
+ZERO_RUN = "corner_zero"
 
 BLOCKS = """\
 .include {header}
@@ -47,13 +48,16 @@ def columns(path, count):
     return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(count)]
 
 
-def transconductor(corner):
-    """G_m, a3 and offset from a DC sweep with the outputs held at vcm."""
-    body = """\
+def transconductor(corner, common_mode):
+    """Offset, G_m, a2, a3 and differential output conductance with the outputs held at the loop's common mode."""
+    body = f"""\
 xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
-ehold hold 0 vcm 0 1
-vholdp hold intp 0
-vholdn hold intn 0
+vhold hold 0 {common_mode:.4f}
+vdifference difference 0 0
+eholdp holdp hold difference 0 0.5
+eholdn holdn hold difference 0 -0.5
+vholdp holdp intp 0
+vholdn holdn intn 0
 vinput input 0 0
 vcommon common 0 1.0
 esignalp signalp common input 0 0.5
@@ -64,12 +68,16 @@ rsourcen signaln inn 1k
 dc vinput -0.4 0.4 0.01
 let current = (i(vholdn) - i(vholdp)) / 2
 wrdata gm_sweep.txt current
+dc vdifference -0.15 0.15 0.01
+let current = (i(vholdn) - i(vholdp)) / 2
+wrdata gm_output.txt current
 .endc
 .end
 """
     spice.run(corner, "gm_sweep", block_deck(corner, "gm_sweep", body))
     voltage, current = columns(corner.folder / "gm_sweep.txt", 1)
-    return fits.cubic(voltage, current)
+    difference, output = columns(corner.folder / "gm_output.txt", 1)
+    return fits.transfer(voltage, current) + (fits.output_conductance(difference, output),)
 
 
 def capacitance(corner):
@@ -174,9 +182,9 @@ rholdp hold intp 1g
 rholdn hold intn 1g
 iramp vss intp {source}
 iramn intn vss {source}
-xdac vdd vss outp outn dacp dacn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
-edacp dacp vss hold vss 1
-edacn dacn vss hold vss 1
+* the dac's switches sit on the integrator nodes with its sources off, so their coupling and
+* channel charge reach the kick while the dac current leaves the ramp alone
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
 vtrim trimsource vss {{vdd}}
 rtrim0 trimsource trim0 1k
 rtrim1 trimsource trim1 1k
@@ -271,22 +279,32 @@ def seed(corner):
     return int(digits) if digits else 1
 
 
-def characterise(bench):
-    """The model's parameters at the bench's corner, from block simulations and the trim search."""
+def edge_fit(found, hysteresis):
+    """Regeneration and a kick line against slope for one edge, from its (slope, delay, kick) rows."""
+    slopes, delays, kicks = (np.array(column) for column in zip(*found))
+    gain, tau, tau_out, fitted = fits.delay_fit(slopes, delays, hysteresis, GAINS)
+    kick_slope, kick = np.polyfit(slopes, kicks, 1)
+    return SimpleNamespace(slopes=slopes, delays=delays, kicks=kicks, gain=gain, tau=tau, tau_out=tau_out,
+                           fitted=fitted, kick=kick, kick_slope=kick_slope)
+
+
+def characterise(bench, code=None):
+    """The model's parameters at the bench's corner, from block simulations and the trim search or a given code."""
     corner = bench.corner
     # compiled into the run's own folder, because testbenches run side by side and share nothing
     built = subprocess.run(["openvaf", str(SOURCE), "-o", str(compiled(corner))], capture_output=True, text=True)
     if built.returncode != 0:
         raise spice.SimulationError(f"openvaf failed: {built.stdout}{built.stderr}")
 
-    # blocks that do not depend on the code, beside the trim search
+    # blocks that do not depend on the code or the common mode, beside the trim search
     with ThreadPoolExecutor(1) as pool:
-        blocks = pool.submit(lambda: (transconductor(corner), capacitance(corner), noise_density(corner)))
-        code = bench.search()
-        (offset, gm, a3), cint, (flicker, white, noise_total) = blocks.result()
+        blocks = pool.submit(lambda: (capacitance(corner), noise_density(corner)))
+        if code is None:
+            code = bench.search()
+        cint, (flicker, white, noise_total) = blocks.result()
 
-    # transistor zero input at the held code, whose integrator common mode the comparator runs at
-    zero, rising, falling = bench.transient("corner_zero", corner.temp, corner.vdd, code, 0.0, loop.ZERO_STOP)
+    # transistor zero input at the held code, whose integrator common mode the blocks run at
+    zero, rising, falling = bench.transient(ZERO_RUN, corner.temp, corner.vdd, code, 0.0, loop.ZERO_STOP)
     # a stray pulse in a short transistor run adds a whole period to the edge count, so both sides
     # take the median period
     transistor_fc = pwm.median_frequency(rising, falling, loop.SETTLE)
@@ -294,23 +312,33 @@ def characterise(bench):
     common_mode = spice.value(zero, "integrator_cm")
 
     with ThreadPoolExecutor(3) as pool:
+        transfer = pool.submit(transconductor, corner, common_mode)
         trips = pool.submit(trip_points, corner, common_mode)
         idac = pool.submit(dac_current, corner, code, common_mode)
         trips, idac = trips.result(), idac.result()
         edges = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), RAMP_CURRENTS))
+        offset, gm, a2, a3, gout = transfer.result()
     slopes = np.array([edge[0] for pair in edges for edge in pair])
     delays = np.array([edge[1] for pair in edges for edge in pair])
     kicks = np.array([edge[2] for pair in edges for edge in pair])
     hysteresis = 0.5 * (trips[0] + trips[1])
-    gain, tau, tau_out, fitted = fits.delay_fit(slopes, delays, hysteresis, GAINS)
+    # one fit over both edges, printed beside the per-edge fits the model takes
+    gain, tau, tau_out, _ = fits.delay_fit(slopes, delays, hysteresis, GAINS)
+    rise = edge_fit([pair[0] for pair in edges], hysteresis)
+    fall = edge_fit([pair[1] for pair in edges], hysteresis)
+    fitted = np.array([value for pair in zip(rise.fitted, fall.fitted) for value in pair])
 
-    parameters = {"gm": gm, "a3": a3, "cint": cint, "idac": idac, "vh_rise": trips[0], "vh_fall": trips[1],
-                  "tau": tau, "gain": gain, "tau_out": tau_out, "qkick": float(np.mean(kicks)) * cint}
-    return SimpleNamespace(code=code, parameters=parameters, offset=offset, gm=gm, a3=a3, cint=cint, idac=idac,
-                           flicker=flicker, white=white, noise_total=noise_total, trips=trips, kicks=kicks,
-                           slopes=slopes, delays=delays, fitted=fitted, gain=gain, tau=tau, tau_out=tau_out,
-                           common_mode=common_mode, transistor_fc=transistor_fc,
-                           transistor_mean_fc=transistor_mean_fc)
+    parameters = {"gm": gm, "ioffset": offset, "a2": a2, "a3": a3, "gout": gout, "cint": cint, "idac": idac,
+                  "vh_rise": trips[0], "vh_fall": trips[1],
+                  "tau_rise": rise.tau, "tau_fall": fall.tau, "gain_rise": rise.gain, "gain_fall": fall.gain,
+                  "tau_out_rise": rise.tau_out, "tau_out_fall": fall.tau_out,
+                  "qkick_rise": rise.kick * cint, "qkick_rise_slope": rise.kick_slope * cint,
+                  "qkick_fall": fall.kick * cint, "qkick_fall_slope": fall.kick_slope * cint}
+    return SimpleNamespace(code=code, parameters=parameters, offset=offset, gm=gm, a2=a2, a3=a3, gout=gout,
+                           cint=cint, idac=idac, flicker=flicker, white=white, noise_total=noise_total, trips=trips,
+                           kicks=kicks, slopes=slopes, delays=delays, fitted=fitted, gain=gain, tau=tau,
+                           tau_out=tau_out, rise=rise, fall=fall, common_mode=common_mode,
+                           transistor_fc=transistor_fc, transistor_mean_fc=transistor_mean_fc)
 
 
 def sine_edges(corner, name, model, hz, start, stop, noisy=True, scale=1.0):
@@ -324,6 +352,15 @@ def sine_edges(corner, name, model, hz, start, stop, noisy=True, scale=1.0):
         samples = fits.noise_samples(model.flicker, model.white, NOISE_STEP, count, seed(corner))
         noise = fits.pwl_source("vnoise", "inp", "sourcep", NOISE_STEP, samples)
     return model_edges(corner, name, model.parameters, positive, negative, stop, noise)
+
+
+def noiseless_record(bench, code):
+    """Edges and bounds of the model's noiseless full-scale sine at the bench's corner and code, and the model."""
+    model = characterise(bench, code)
+    start = loop.SETTLE
+    stop = start + SINE_CYCLES / loop.SINE_HZ
+    rising, falling = sine_edges(bench.corner, "model_sine_noiseless", model, loop.SINE_HZ, start, stop + 1e-6, False)
+    return rising, falling, start, stop, model
 
 
 def run(bench):
@@ -346,25 +383,36 @@ def run(bench):
         noisy = pool.submit(sine_edges, corner, "model_sine", model, loop.SINE_HZ, start, stop + 1e-6)
         model_fc = pwm.median_frequency(*zero_run.result(), loop.SETTLE)
         noiseless = sndr.sndr_db(*quiet.result(), start, stop, signal_hz=loop.SINE_HZ)
+        hd2, hd3 = sndr.harmonics_dbc(*quiet.result(), start, stop, loop.SINE_HZ)
         value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=loop.SINE_HZ)
 
     band = np.sqrt(flicker * np.log(1e3) + white * 999)
     print(f"code = {code}")
     print(f"sndr_db = {value:.3f}")
     print(f"sndr_noiseless_db = {noiseless:.3f}")
+    print(f"hd2_noiseless_dbc = {hd2:.3f}")
+    print(f"hd3_noiseless_dbc = {hd3:.3f}")
     print(f"fc_error_pct = {100 * abs(model_fc / transistor_fc - 1):.3f}")
     print(f"fc_model_khz = {model_fc / 1e3:.4f}")
     print(f"fc_transistor_khz = {transistor_fc / 1e3:.4f}")
     print(f"fc_transistor_mean_khz = {transistor_mean_fc / 1e3:.4f}")
-    print(f"transistor_short_pulses = {bench.short['corner_zero']}")
+    print(f"transistor_short_pulses = {bench.short[ZERO_RUN]}")
     print(f"gm_na_per_v = {gm * 1e9:.4f}")
+    print(f"a2 = {model.a2:.6e}")
     print(f"a3 = {a3:.6e}")
     print(f"gm_offset_mv = {1e3 * offset / gm:.4f}")
+    print(f"rout_diff_mohm = {1e-6 / model.gout:.3f}")
     print(f"c_eff_pf = {cint * 1e12:.5f}")
     print(f"idac_na = {idac * 1e9:.4f}")
     print(f"vh_rise_mv = {trips[0] * 1e3:.4f}")
     print(f"vh_fall_mv = {trips[1] * 1e3:.4f}")
     print(f"kick_mv = {np.mean(kicks) * 1e3:.4f}")
+    for edge, fit in (("rise", model.rise), ("fall", model.fall)):
+        print(f"kick_{edge}_mv = {fit.kick * 1e3:.4f}")
+        print(f"kick_{edge}_mv_per_v_per_us = {fit.kick_slope * 1e9:.4f}")
+        print(f"regeneration_tau_{edge}_ns = {fit.tau * 1e9:.3f}")
+        print(f"regeneration_gain_{edge} = {fit.gain:g}")
+        print(f"output_tau_{edge}_ns = {fit.tau_out * 1e9:.3f}")
     print(f"integrator_cm_v = {common_mode:.4f}")
     print(f"regeneration_tau_ns = {tau * 1e9:.3f}")
     print(f"regeneration_gain = {gain:g}")
@@ -374,6 +422,7 @@ def run(bench):
             item = 2 * index + offset_index
             print(f"delay_{edge}_{current * 1e9:.0f}na_ns = {delays[item] * 1e9:.2f}")
             print(f"delay_{edge}_{current * 1e9:.0f}na_slope_mv_per_us = {slopes[item] * 1e-3:.3f}")
+            print(f"kick_{edge}_{current * 1e9:.0f}na_mv = {kicks[item] * 1e3:.4f}")
     print(f"delay_fit_error_pct = {100 * np.max(np.abs(fitted / delays - 1)):.2f}")
     print("noise: an estimate from the transconductor's .noise density, flicker and white, played as a seeded PWL")
     print(f"noise_flicker_v2 = {flicker:.6e}")

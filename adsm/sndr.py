@@ -58,6 +58,21 @@ def sndr_db(rising, falling, start, stop, band_hz=1000.0, signal_hz=None):
     return lobe_ratio_db(power, length, top, signal_hz)
 
 
+def harmonics_dbc(rising, falling, start, stop, signal_hz):
+    """HD2 and HD3 in dBc: the three-bin lobes at 2f and 3f against the signal's lobe."""
+    length = stop - start
+    if not (signal_hz and signal_hz > 0):
+        raise MeasurementError("harmonics need the signal frequency")
+    peak = int(round(signal_hz * length))
+    if peak < 3:
+        raise MeasurementError(f"signal bin {peak} is inside the DC lobe")
+    lobes = [np.arange(order * peak - 1, order * peak + 2) for order in (1, 2, 3)]
+    power = [np.sum(np.abs(spectrum(rising, falling, start, stop, bins)) ** 2) for bins in lobes]
+    if not all(value > 0 for value in power):
+        raise MeasurementError("a harmonic or the signal has no power")
+    return tuple(10 * np.log10(value / power[0]) for value in power[1:])
+
+
 def sequence_sndr_db(values, rate_hz, band_hz=1000.0, signal_hz=None):
     """SNDR of a uniformly sampled sequence, by the same window, lobe and band rules."""
     values = np.asarray(values, dtype=float)

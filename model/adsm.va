@@ -8,7 +8,10 @@ electrical integrator, state, stage;
 
 // transconductor
 parameter real gm = 318e-9 from (0:inf);
+parameter real ioffset = 0.0;
+parameter real a2 = 0.0;
 parameter real a3 = 0.0;
+parameter real gout = 14e-9 from [0:inf);
 
 // integrator, differential
 parameter real cint = 3.5e-12 from (0:inf);
@@ -19,19 +22,37 @@ parameter real idac = 160e-9 from (0:inf);
 // comparator
 parameter real vh_rise = 0.1 from (0:inf);
 parameter real vh_fall = 0.1 from (0:inf);
-parameter real tau = 100e-9 from (0:inf);
-parameter real gain = 2.0 from (1:inf);
-parameter real tau_out = 100e-9 from (0:inf);
-parameter real qkick = 0.0;
+parameter real tau_rise = 100e-9 from (0:inf);
+parameter real tau_fall = 100e-9 from (0:inf);
+parameter real gain_rise = 2.0 from (1:inf);
+parameter real gain_fall = 2.0 from (1:inf);
+parameter real tau_out_rise = 100e-9 from (0:inf);
+parameter real tau_out_fall = 100e-9 from (0:inf);
+
+// kick charge against the slope ahead of the edge
+parameter real qkick_rise = 0.0;
+parameter real qkick_rise_slope = 0.0;
+parameter real qkick_fall = 0.0;
+parameter real qkick_fall_slope = 0.0;
 
 // outputs
 parameter real rout = 1e3 from (0:inf);
 
-real vin, current, margin, trip, scale, centre, drive, steer;
+real vin, current, slope_rise, slope_fall, q_rise, q_fall;
+real falling, heading, gain, tau, tau_out, margin, trip, scale, centre, drive, steer;
 
 analog begin
     vin = V(inp, inn);
-    current = gm * (vin - a3 * vin * vin * vin);
+    current = ioffset + gm * (vin + a2 * vin * vin - a3 * vin * vin * vin);
+
+    steer = tanh(V(stage) / 0.05);
+
+    // each edge takes its own regeneration, chosen by the level it leaves
+    falling = 0.5 * (1.0 + steer);
+    heading = 0.5 * (1.0 + tanh(V(state) / 0.05));
+    gain = gain_rise + falling * (gain_fall - gain_rise);
+    tau = tau_rise + falling * (tau_fall - tau_rise);
+    tau_out = tau_out_rise + heading * (tau_out_fall - tau_out_rise);
 
     // the low branch of s = tanh(gain s + w) folds at w = trip, so the input is scaled to put
     // that fold at +vh_rise and its mirror at -vh_fall
@@ -42,13 +63,21 @@ analog begin
 
     // a zero-input start would sit on the metastable point, so the state is nudged for the first 20 ns
     drive = scale * (V(integrator) - centre) + 0.5 * exp(-$abstime / 20e-9);
-    steer = tanh(V(stage) / 0.05);
 
-    I(state) <+ ddt(tau * V(state)) + V(state) - tanh(gain * V(state) + drive);
-    I(stage) <+ ddt(tau_out * V(stage)) + V(stage) - tanh(V(state) / 0.05);
+    I(state) <+ ddt(V(state)) + (V(state) - tanh(gain * V(state) + drive)) / tau;
+    I(stage) <+ ddt(V(stage)) + (V(stage) - tanh(V(state) / 0.05)) / tau_out;
 
-    // the kick moves qkick at each toggle, toward the opposite trip point
-    I(integrator) <+ ddt(cint * V(integrator) + 0.5 * qkick * steer) - current + idac * steer + 1e-13 * V(integrator);
+    // kicks
+    slope_rise = (current + idac) / cint;
+    slope_fall = (idac - current) / cint;
+    q_rise = qkick_rise + qkick_rise_slope * slope_rise;
+    q_fall = qkick_fall + qkick_fall_slope * slope_fall;
+
+    // every toggle moves the mean of the two edges' kicks toward the opposite trip point. The
+    // charge stays a function of steer, because a capacitive kick returns on the next edge what
+    // it took, and a per-edge charge would pump a current that the transistor loop does not show
+    I(integrator) <+ ddt(cint * V(integrator) + 0.25 * (q_rise + q_fall) * steer) - current + idac * steer
+                     + gout * V(integrator);
 
     I(outp, vss) <+ (V(outp, vss) - 0.5 * V(vdd, vss) * (1.0 + steer)) / rout;
     I(outn, vss) <+ (V(outn, vss) - 0.5 * V(vdd, vss) * (1.0 - steer)) / rout;

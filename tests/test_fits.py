@@ -27,6 +27,38 @@ def test_cubic_rejects_garbled_input():
         fits.cubic([0.0, 0.1], [0.0, 1.0, 2.0])
 
 
+def test_transfer_recovers_both_even_and_odd_terms():
+    voltage = np.linspace(-0.4, 0.4, 81)
+    current = -3e-9 + 320e-9 * (voltage + 0.02 * voltage ** 2 - 0.004 * voltage ** 3)
+    offset, gm, a2, a3 = fits.transfer(voltage, current)
+    assert offset == pytest.approx(-3e-9, rel=1e-6)
+    assert gm == pytest.approx(320e-9, rel=1e-6)
+    assert a2 == pytest.approx(0.02, rel=1e-4)
+    assert a3 == pytest.approx(0.004, rel=1e-4)
+    mirrored = -3e-9 + 320e-9 * (voltage - 0.02 * voltage ** 2 - 0.004 * voltage ** 3)
+    assert fits.transfer(voltage, mirrored)[2] == pytest.approx(-0.02, rel=1e-4)
+
+
+def test_transfer_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        fits.transfer([0.0, 0.1, 0.2, np.nan, 0.4], [0.0, 1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(MeasurementError):
+        fits.transfer(np.linspace(-0.4, 0.4, 9), -320e-9 * np.linspace(-0.4, 0.4, 9))
+
+
+def test_output_conductance_of_72_megohm():
+    voltage = np.linspace(-0.2, 0.2, 41)
+    assert fits.output_conductance(voltage, 1e-9 - voltage / 72e6) == pytest.approx(1 / 72e6, rel=1e-9)
+
+
+def test_output_conductance_rejects_a_negative_slope_or_missing_input():
+    voltage = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(MeasurementError):
+        fits.output_conductance(voltage, voltage / 72e6)
+    with pytest.raises(MeasurementError):
+        fits.output_conductance([], [])
+
+
 def test_flicker_white_recovers_both_parts():
     frequency = np.logspace(0, 3, 61)
     flicker, white = fits.flicker_white(frequency, 7e-11 / frequency + 8e-13)

@@ -71,6 +71,43 @@ def test_short_record_fails():
         sndr.sndr_db(rising, falling, START, START + 1e-3)
 
 
+def harmonic_record(second_dbc, third_dbc):
+    def signal(time):
+        phase = 2 * np.pi * SIGNAL_HZ * (time - START)
+        return 0.8 * (np.sin(phase) + 10 ** (second_dbc / 20) * np.sin(2 * phase)
+                      + 10 ** (third_dbc / 20) * np.sin(3 * phase))
+
+    return ideal.edges(signal, 100e3, START + LENGTH + 20e-6)
+
+
+@pytest.mark.parametrize("second, third", [(-70.0, -80.0), (-80.0, -70.0), (-60.0, -90.0)])
+def test_harmonics_read_back(second, third):
+    rising, falling = harmonic_record(second, third)
+    found = sndr.harmonics_dbc(rising, falling, START, START + LENGTH, SIGNAL_HZ)
+    assert found == pytest.approx((second, third), abs=0.5)
+
+
+def test_harmonics_of_an_inverted_record():
+    rising, falling = harmonic_record(-70.0, -80.0)
+    found = sndr.harmonics_dbc(falling, rising, START, START + LENGTH, SIGNAL_HZ)
+    assert found == pytest.approx((-70.0, -80.0), abs=0.5)
+
+
+@pytest.mark.parametrize("signal_hz", [None, 0.0, 50.0])
+def test_harmonics_without_a_usable_signal_fail(signal_hz):
+    rising, falling = harmonic_record(-70.0, -80.0)
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonics_dbc(rising, falling, START, START + LENGTH, signal_hz)
+
+
+def test_harmonics_of_garbled_edges_fail():
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonics_dbc(np.array([0.0, 1e-5, 2e-5]), np.array([3e-5]), 0.0, 0.032, SIGNAL_HZ)
+    rising, falling = harmonic_record(-70.0, -80.0)
+    with pytest.raises(sndr.MeasurementError):
+        sndr.harmonics_dbc(rising + 1.0, falling + 1.0, START, START + LENGTH, SIGNAL_HZ)
+
+
 RATE = 8000.0
 COUNT = 256
 
