@@ -230,9 +230,14 @@ def edge_delays(corner, common_mode, current, capacitance, trips):
         crossing = crossings[(crossings > start) & (crossings < start + 2 * length)]
         if not (edge.size and crossing.size) or edge[0] < crossing[0]:
             raise pwm.MeasurementError(f"{name}: no edge after the trip point")
-        early, before, after = np.interp(edge[0] + np.array([-1.5e-6, -1e-6, 0.5e-6]), time, difference)
+        # a long delay at the fastest ramp can put the kick's last sample past the ramp's turn,
+        # so the sample is brought forward to stay on the ramp
+        gap = min(0.5e-6, start + 2 * length - edge[0] - 0.05e-6)
+        if gap < 0.1e-6:
+            raise pwm.MeasurementError(f"{name}: the edge comes too close to the ramp's turn to read its kick")
+        early, before, after = np.interp(edge[0] + np.array([-1.5e-6, -1e-6, gap]), time, difference)
         slope = sign * (before - early) / 0.5e-6
-        kick = -sign * (after - before - 3 * (before - early))
+        kick = -sign * (after - before - (1e-6 + gap) / 0.5e-6 * (before - early))
         found.append((slope, edge[0] - crossing[0], kick))
     return found
 
@@ -408,7 +413,7 @@ def run(bench):
     print(f"vh_fall_mv = {trips[1] * 1e3:.4f}")
     print(f"kick_mv = {np.mean(kicks) * 1e3:.4f}")
     for edge, fit in (("rise", model.rise), ("fall", model.fall)):
-        print(f"kick_{edge}_mv = {fit.kick * 1e3:.4f}")
+        print(f"kick_{edge}_intercept_mv = {fit.kick * 1e3:.4f}")
         print(f"kick_{edge}_mv_per_v_per_us = {fit.kick_slope * 1e9:.4f}")
         print(f"regeneration_tau_{edge}_ns = {fit.tau * 1e9:.3f}")
         print(f"regeneration_gain_{edge} = {fit.gain:g}")

@@ -102,3 +102,9 @@ Delay of the regenerative stage alone
 Stray pulse in the transistor zero-input run
    At ss_cold the model's limit cycle read 6.2 % below the transistor's, against the 5 % row. The transistor run (code 3, 0 C, 1.7 V) had one stray pair of pulses of 165 and 93 ns at 283 us, which split a 12.45 us period in two, and the mean frequency over the edge count then read 85.6 kHz in place of 80.4 kHz. Both frequencies are now the reciprocal of the median whole period, which one stray pulse does not move, and the testbench also prints the mean frequency and the number of short pulses of the transistor run. The pulse itself is in the transistor loop and is not explained yet.
 
+
+Kick taken edge by edge
+   The comparator fixture reads a larger kick on the falling edge than on the rising one (5.3 to 6.4 mV rising and 6.6 to 9.6 mV falling over the four ramps at tt), and both grow with the slope. The first model moved the measured charge of each edge at that edge. The difference between the two then stayed on the integrator every period, which acts as a current proportional to the carrier frequency and so to 1 - v_n^2. The model's noiseless record read 39.2 dB with HD2 at -46.9 dBc and HD3 at -53.4 dBc at tt (signoff sim model --corner tt on commit 7667b56 before the fix), where the transistor loop shows about -82 and -91 dBc. A capacitive kick returns on the next edge the charge it took, so the model now moves the mean of the two edges' fitted kicks at every toggle. Each edge's delay keeps its own fit.
+
+Third harmonic at ss_cold not in the model
+   With the transconductor fitted at the loop's integrator common mode, its output conductance and the delays of each edge, the model's noiseless HD3 at ss_cold is -86.7 dBc, against -76.2 dBc in the transistor loop at reltol 1e-4 and a 20 ns step. The cubic is small there (a3 = -5.1e-4), the transconductor's differential output resistance at integrator_cm is 215 MOhm in place of the 72 MOhm that the transconductor had before its stacked loads, and a sweep of the held integrator nodes in a copy of the DAC fixture at ss_cold gave the DAC's differential output resistance as 4.5 GOhm with outp high and 5.2 GOhm with it low. Neither conductance is large enough to account for the loop's third harmonic, so its source is still open and the model stays optimistic at ss_cold.

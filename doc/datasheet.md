@@ -134,25 +134,30 @@ The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 
 
 model/adsm.va is the loop in Verilog-A for OpenVAF, continuous in time, with every state on a node. v is the differential integrator voltage, s the comparator's regenerative state, y its output stage and d the DAC's steering.
 
-    C_I dv/dt = G_m (x - a3 x^3) - I_DAC d - (q_kick / 2) dd/dt,    x = V(inp) - V(inn) + v_noise
+    C_I dv/dt = I_os + G_m (x + a2 x^2 - a3 x^3) - G_out v - I_DAC d - (q_kick / 2) dd/dt,    x = V(inp) - V(inn) + v_noise
     tau ds/dt = tanh(g s + w) - s,    w = w_f (v - (V_H,rise - V_H,fall) / 2) / ((V_H,rise + V_H,fall) / 2)
     tau_out dy/dt = tanh(s / 0.05) - y,    d = tanh(y / 0.05),    outp = vdd (1 + d) / 2
 
 w_f = g m - atanh(m) with m = sqrt(1 - 1/g) is the drive at which the low branch of s folds, so the trip points lie exactly at +V_H,rise and -V_H,fall. The regenerative stage gives the part of the comparator's delay that falls with overdrive, and the output stage adds tau_out ln 2. A start term in w holds the state off its metastable point for the first 20 ns, and the model's decks start with uic.
 
-The model testbench (`python3 -m adsm.model`) takes every parameter from block simulations at its own corner, searches the trim as loop_dc does, and runs the transistor loop at zero input at the chosen code.
+Each edge has its own g, tau and tau_out. While outp is low the rising edge's g and tau are in force, and while it is high the falling edge's. tau_out follows the sign of s, so it changes with the edge that is under way. The kick is a line in the slope ahead of each edge, with the rising edge's slope (I + I_DAC) / C_I and the falling edge's (I_DAC - I) / C_I, where I is the transconductor's current. q_kick is the mean of the two edges' lines, because a charge that depended on the edge would not return on the next edge and would pump a current into the integrator that the transistor loop does not show (doc/failures.rst, kick taken edge by edge).
+
+The model testbench (`python3 -m adsm.model`) takes every parameter from block simulations at its own corner, searches the trim as loop_dc does, and runs the transistor loop at zero input at the chosen code. The transconductor and the comparator are then simulated with the integrator nodes at that run's integrator_cm_v.
 
 | Parameter | Printed as | Block simulation |
 |---|---|---|
-| G_m, a3 | gm_na_per_v, a3 | DC sweep of adsm_gm from -0.4 to +0.4 V with its outputs held at vcm, cubic fit |
+| I_os, G_m, a2, a3 | gm_offset_mv, gm_na_per_v, a2, a3 | DC sweep of adsm_gm from -0.4 to +0.4 V with its outputs held at integrator_cm_v, fit of offset, linear, square and cube terms |
+| G_out | rout_diff_mohm (1 / G_out) | the same fixture at zero input, held output difference swept from -150 to +150 mV, slope of the differential current |
 | C_I | c_eff_pf | adsm_cint with the transconductor, the comparator and the DAC switches on its nodes, slopes of a 40 nA differential ramp |
 | I_DAC | idac_na | the DAC testbench at the chosen code, integrator nodes at the loop's common mode |
-| V_H,rise, V_H,fall | vh_rise_mv, vh_fall_mv | comparator fixture, 8 nA ramp, common mode held at the loop's integrator_cm_v |
-| q_kick | kick_mv (q_kick = C_I kick) | comparator fixture, mean over every edge of the delay runs |
-| g, tau, tau_out | regeneration_gain, regeneration_tau_ns, output_tau_ns | comparator fixture, ramps of 32, 80, 160 and 288 nA, fitted to the delays |
+| V_H,rise, V_H,fall | vh_rise_mv, vh_fall_mv | comparator fixture, 8 nA ramp, common mode held at integrator_cm_v |
+| q_kick lines | kick_rise_intercept_mv, kick_rise_mv_per_v_per_us and the fall pair (charge = C_I kick) | comparator fixture, line through the four ramps' kicks of each edge |
+| g, tau, tau_out of each edge | regeneration_gain_rise, regeneration_tau_rise_ns, output_tau_rise_ns and the fall set | comparator fixture, ramps of 32, 80, 160 and 288 nA, each edge fitted to its own delays |
 | v_noise | noise_flicker_v2, noise_white_v2_per_hz | .noise of the gm_noise fixture, fitted to A / f + B, played as a PWL with a 1 us step |
 
-The noise is an estimate from the small-signal density, because the devices are silent in transient. The seed is SIGNOFF_SEED, or 1 where signoff sets none. sndr_db is taken over 16 cycles of a full-scale 312.5 Hz sine, and sndr_noiseless_db is the same run with the noise source off. fc_error_pct compares the reciprocal of the median period at zero input, so that one stray pulse in the 300 us transistor run does not move it.
+The comparator fixture loads the integrator nodes with adsm_cint and with the DAC, whose switches sit on intp and intn and whose current sources have their gates at the rails (vbp_dac at vdd, vbn_dac at vss). The switches' coupling and channel charge are then part of the kick, while the DAC current does not swamp the ramp. vcm and vbn_comp come from adsm_bias. regeneration_gain, regeneration_tau_ns and output_tau_ns are still printed, from one fit over both edges.
+
+The noise is an estimate from the small-signal density, because the devices are silent in transient. The seed is SIGNOFF_SEED, or 1 where signoff sets none. sndr_db is taken over 16 cycles of a full-scale 312.5 Hz sine, and sndr_noiseless_db is the same run with the noise source off. hd2_noiseless_dbc and hd3_noiseless_dbc are the power in the three-bin lobes at 2f and 3f of the noiseless record against the signal's lobe, from the same exact spectrum of the edge times. fc_error_pct compares the reciprocal of the median period at zero input, so that one stray pulse in the 300 us transistor run does not move it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
