@@ -161,20 +161,29 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 75.8 | 78.3 | 69.5 |
-| sndr_noiseless_db | 77.1 | 88.8 | 69.5 |
-| fc_error_pct | 0.003 | 0.28 | 0.21 |
+| sndr_db | 76.0 | 78.3 | 69.6 |
+| sndr_noiseless_db | 77.2 | 86.6 | 69.6 |
+| hd2_noiseless_dbc | -104.0 | -102.7 | -93.1 |
+| hd3_noiseless_dbc | -77.2 | -86.7 | -69.6 |
+| fc_error_pct | 0.44 | 0.62 | 0.49 |
 | Code | 3 | 2 | 4 |
+| integrator_cm_v (V) | 1.090 | 1.023 | 1.142 |
 | G_m (nA/V) | 317.5 | 294.5 | 346.7 |
-| a3 (1/V^2) | 3.69e-03 | -5.24e-04 | 8.44e-03 |
+| a3 (1/V^2) | 3.69e-03 | -5.10e-04 | 8.39e-03 |
+| a2 (1/V) | 7e-10 | 5e-10 | 1e-10 |
+| 1 / G_out (MOhm) | 221.6 | 214.7 | 228.5 |
 | C_I (pF) | 3.25 | 3.64 | 2.89 |
 | I_DAC (nA) | 159.7 | 140.3 | 180.2 |
-| V_H,rise and V_H,fall (mV) | 99.6 and 99.5 | 95.8 and 95.5 | 106.6 and 107.1 |
-| Kick (mV) | 6.2 | 5.3 | 7.4 |
-| tau and tau_out (ns), g | 2.6 and 489, 1.25 | 2.7 and 616, 1.25 | 2.8 and 390, 1.25 |
+| V_H,rise and V_H,fall (mV) | 100.0 and 100.0 | 96.0 and 95.9 | 107.2 and 107.7 |
+| Kick, rising edge (mV, and mV per V/us) | 5.29 and 13.5 | 4.24 and 14.0 | 6.66 and -2.7 |
+| Kick, falling edge (mV, and mV per V/us) | 6.73 and 35.0 | 6.01 and 33.7 | 7.76 and 34.0 |
+| Rising edge tau and tau_out (ns), g | 1.2 and 538, 1.25 | 1.7 and 714, 1.25 | 1.6 and 437, 2 |
+| Falling edge tau and tau_out (ns), g | 1.7 and 558, 1.25 | 1.9 and 609, 1.25 | 2.7 and 477, 1.25 |
 | Noise, 1 Hz to 1 kHz (uVrms) | 36.9 | 40.6 | 33.0 |
 
-The figures are from the CI run on commit 72ebe23. At ff_hot the fitted cubic of the transconductor sets the model's SNDR, noise or not.
+The figures are from `signoff sim signoff/camadsm.toml model --corner CORNER --samples 0`, at tt and ss_cold on the tree of commit 7667b56 with the kick averaged over the two edges, and at ff_hot on commit 8dfe9b6. The one change between the two, which keeps the kick's last sample on the fixture's ramp, leaves the tt and ss_cold kicks unchanged. The even term a2 is nil because the schematic's pair has no mismatch in these runs. The transconductor's cubic sets the model's third harmonic at tt and ff_hot.
+
+Against the transistor loop at reltol 1e-4 and a 20 ns step (81.7, 75.6 and 72.6 dB at tt, ss_cold and ff_hot, HD3 -90.6, -76.2 and -77.0 dBc, HD2 about -82, -85 and -75 dBc), the model's noiseless SNDR is 4.5 dB below at tt, 11.0 dB above at ss_cold and 3.0 dB below at ff_hot. At ss_cold the loop's third harmonic has a source that the model does not hold (doc/failures.rst, third harmonic at ss_cold not in the model), so the model_against_loop row is open there.
 
 ## Curves
 
