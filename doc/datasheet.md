@@ -183,7 +183,7 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 The figures are from `signoff sim signoff/camadsm.toml model --corner CORNER --samples 0`, at tt and ss_cold on commit 7667b56 and at ff_hot on commit 8dfe9b6. The one change between the two, which keeps the kick's last sample on the fixture's ramp, leaves the tt and ss_cold kicks unchanged. The even term a2 is nil because the schematic's pair has no mismatch in these runs. The transconductor's cubic sets the model's third harmonic at tt and ff_hot.
 
-Against the transistor loop at reltol 1e-4 and a 20 ns step (81.7, 75.6 and 72.6 dB at tt, ss_cold and ff_hot, HD3 -90.6, -76.2 and -77.0 dBc, HD2 about -82, -85 and -75 dBc), the model's noiseless SNDR is 4.5 dB below at tt, 11.0 dB above at ss_cold and 3.0 dB below at ff_hot. At ss_cold the loop's third harmonic has a source that the model does not hold (doc/failures.rst, third harmonic at ss_cold not in the model), so the model_against_loop row is open there.
+Against the transistor loop at reltol 1e-4 and a 20 ns step (81.7, 75.6 and 72.6 dB at tt, ss_cold and ff_hot, HD3 -90.6, -76.2 and -77.0 dBc, HD2 about -82, -85 and -75 dBc), the model's noiseless SNDR is 4.5 dB below at tt, 11.0 dB above at ss_cold and 3.0 dB below at ff_hot. At ss_cold the loop's third harmonic has a source that the model does not hold (doc/failures.rst, third harmonic at ss_cold not in the model), so the model_against_loop row is open there. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
