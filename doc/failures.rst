@@ -107,4 +107,4 @@ Kick taken edge by edge
    The comparator fixture reads a larger kick on the falling edge than on the rising one (5.3 to 6.4 mV rising and 6.6 to 9.6 mV falling over the four ramps at tt), and both grow with the slope. The first model moved the measured charge of each edge at that edge. The difference between the two then stayed on the integrator every period, which acts as a current proportional to the carrier frequency and so to 1 - v_n^2. The model's noiseless record read 39.2 dB with HD2 at -46.9 dBc and HD3 at -53.4 dBc at tt (signoff sim model --corner tt on the working tree before commit 7667b56, which holds the fix), where the transistor loop shows about -82 and -91 dBc. A capacitive kick returns on the next edge the charge it took, so the model now moves the mean of the two edges' fitted kicks at every toggle. Each edge's delay keeps its own fit.
 
 Third harmonic at ss_cold not in the model
-   With the transconductor fitted at the loop's integrator common mode, its output conductance and the delays of each edge, the model's noiseless HD3 at ss_cold is -86.7 dBc, against -76.2 dBc in the transistor loop at reltol 1e-4 and a 20 ns step. The cubic is small there (a3 = -5.1e-4), the transconductor's differential output resistance at integrator_cm is 215 MOhm in place of the 72 MOhm that the transconductor had before its stacked loads, and a sweep of the held integrator nodes in a copy of the DAC fixture at ss_cold gave the DAC's differential output resistance as 4.5 GOhm with outp high and 5.2 GOhm with it low. The same transconductor sweep with the held difference at -100 and +100 mV gave the same G_m to 0.01 % and a3 within 4 %, so the swing of the integrator does not bend the transconductor either. None of these is large enough to account for the loop's third harmonic, so its source is still open and the model stays optimistic at ss_cold. These diagnostic sweeps were copies of the model testbench's decks at ss_cold and are not part of any testbench.
+   With the transconductor fitted at the loop's integrator common mode, its output conductance and the delays of each edge, the model's noiseless HD3 at ss_cold is -86.7 dBc, against -76.2 dBc in the transistor loop at reltol 1e-4 and a 20 ns step. The cubic is small there (a3 = -5.1e-4), the transconductor's differential output resistance at integrator_cm is 215 MOhm in place of the 72 MOhm that the transconductor had before its stacked loads, and a sweep of the held integrator nodes in a copy of the DAC fixture at ss_cold gave the DAC's differential output resistance as 4.5 GOhm with outp high and 5.2 GOhm with it low. The same transconductor sweep with the held difference at -100 and +100 mV gave the same G_m to 0.01 % and a3 within 4 %, so the swing of the integrator does not bend the transconductor either. None of these is large enough to account for the loop's third harmonic, so its source is still open and the model stays optimistic at ss_cold. loop_sine at ss_cold, still at reltol 4e-4 and a 200 ns step, read the loop at 66.8 dB with HD2 at -73.2 dBc and HD3 at -79.2 dBc, the model at 86.6 dB, and model_minus_loop_db at 19.9 dB (signoff sim loop_sine --corner ss_cold on commit d56ca1f). These diagnostic sweeps were copies of the model testbench's decks at ss_cold and are not part of any testbench.
