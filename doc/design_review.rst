@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. The built design, with every row met, was then reviewed by one reviewer who had no part in it, who read the cells, testbenches, layout script and CI records and reran the loop's full-scale sine at reltol 1e-4 with a 20 ns step and at 5e-5 with 10 ns, which added R33 to R37. The plan's sections that answer them and the modes were read by one more reviewer, by hand calculation against the landed cells, which added R38 to R42; R38, R41 and R42 concern the modes and are not built yet. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R19
      - At ss_cold the search picked code 2 (gain depth 0.824 at 27 C), the held code read 0.842 at 0 C and 1.7 V, and the transconductor's input offset (sigma 4.6 mV, worst +11.2 mV over 20 samples) took a die to 0.866. Half a trim step, the drift from 27 C and three sigma of offset needed 0.069 to 0.078 against 0.06.
      - high
-     - Tails and fixed loads of the transconductor in four-high stacks at twice the width (offset sigma 2.1 to 2.3 mV), and the DAC's PMOS diode on a res_high_po so that I_DAC follows G_m over temperature (drift from 27 C -0.005 and -0.003). Three recorded attempts in doc/failures.rst.
+     - Tails and fixed loads of the transconductor in four-high stacks at twice the width (offset sigma 2.1 to 2.3 mV). The res_high_po under the DAC's PMOS diode that first made I_DAC follow G_m over temperature was taken out again under R27, so the held code's drift from 27 C returned to +0.019 and -0.026 until R33 set I_DAC from V_X across a copy of R_D. Attempts in doc/failures.rst.
      - modulation_depth_mismatch_ss_cold and modulation_depth_mismatch_ff_hot (10 samples each)
    * - R20
      - The trip points spread 92.5 to 114.9 mV over 20 samples at tt, and the hysteresis rises to 106 mV at ff_hot, so a hot die read 118.8 mV against 120 mV.
@@ -172,3 +172,38 @@ The plan of the modulator was reviewed against the specification before any circ
      - low
      - The figures are restated from the CI run named in the README.
      - the four comparator mismatch rows at ss_cold and ff_hot
+   * - R33
+     - The held code's depth drifted from its gain depth at 27 C by -0.026 at ff_hot and +0.019 at ss_cold, because I_DAC mirrored the bench's reference while G_m follows 1/R_D and its temperature coefficient. With half a step and three sigma of offset a die near a step edge read about 0.738 at 70 C.
+     - high
+     - I_DAC is V_X / R_X. R_X is ten res_high_po segments equal to R_D's, and V_X is the V_GS of a long NMOS fed by a copy of the reference at a little below its zero-temperature-coefficient density, forced across R_X by an lvt follower. The drift reads +0.0006 at ss_cold and +0.0019 at ff_hot, and code 3 is chosen at every locked corner (signoff sim loop_dc at the three corners on commit f193875).
+     - depth_drift_ss_cold and depth_drift_ff_hot, vx_phase_margin, startup, and the step-edge die and passive crossings of ``make crossings``
+   * - R34
+     - The model's noiseless SNDR read 77.1, 88.8 and 69.5 dB against the loop's 81.7, 75.6 and 72.6 dB, with its third harmonic from the held-output cubic alone and no second harmonic, so the model was 5 dB optimistic at ss_cold with noise.
+     - high
+     - The model takes separate rise and fall delays and kicks with their slope terms, the transconductor's transfer (offset, square and cube) at the loop's own integrator common mode, and its output conductance there, all from block simulations at the corner. loop_sine runs the model's noiseless record beside its own and prints the difference and both records' HD2 and HD3.
+     - model_against_loop (pending at ss_cold, with its state in signoff/pending), tests of sndr.harmonics_dbc
+   * - R35
+     - CI's loop runs at reltol 4e-4 and a 200 ns step counted 46, 2 and 20 numerical pulses under 1 us in the full-scale sine, among which a real chatter would hide, and read 4 to 9 dB low.
+     - medium
+     - loop_sine's sine record runs at the setting chosen from a recorded sweep of step and tolerance (doc/failures.rst), and its count on that record is a row.
+     - loop_sine_short_pulses
+   * - R36
+     - The comparator testbenches fed vcm and the tail line from ideal sources, and every comparator fixture tied the DAC's integrator side to ideal sources, so kick_mv and q_kick left out the DAC's coupling into the integrator.
+     - medium
+     - Both comparator testbenches and the model's fixture take vcm and vbn_comp from adsm_bias and put the DAC on the integrator nodes, with its unit sources held off because I_DAC would swamp the ramp. kick_mv at tt rose from 7.95 to 8.78 mV (signoff sim comparator at tt on commit 3079285 against its parent).
+     - comparator, the comparator of camadsm_core, model_agreement
+   * - R37
+     - The documents said the loop's third harmonic set CI's SNDR at ss_cold and ff_hot, where the numerical floor set it. The startup testbench's reference was on before the supply ramped. gm_noise left out the DAC's noise. Two sizing comments no longer held, and the datasheet gave the comparator's power without its bias line and the demodulator's power apart from the modulator's.
+     - low
+     - Each corrected: the reference ramps with each supply of the startup testbench, gm_noise prints dac_noise_uvrms and noise_with_dac_uvrms, the comments of adsm_bias and of the comparator's second stage are mended, and the datasheet states both powers.
+     - startup, gm_noise, comparator (power_uw)
+   * - R39
+     - A row holding the model within 3 dB of the loop both ways cannot hold at tt, where two terms of opposite sign leave the loop about 5 dB above the model.
+     - high
+     - The row is one-sided: the model's noiseless SNDR at most 3 dB above the loop's, both above 85 dB counting as agreement.
+     - model_against_loop
+   * - R40
+     - A tight tolerance on every loop run would take the loop testbenches to about an hour on 8 cores.
+     - medium
+     - Only loop_sine's sine record runs at the tight setting. The trim search and loop_dc keep reltol 4e-4 and 200 ns and print their count, and the model's noiseless record runs inside loop_sine, not as a second transistor sine.
+     - loop_sine, CI time in the README
