@@ -21,6 +21,8 @@ ZERO_STOP = 300e-6
 SINE_CYCLES = 8
 SINE_HZ = 312.5
 SHORTEST_PULSE = 1e-6
+SINE_STEP = 20e-9
+SINE_RELTOL = 1e-4
 
 
 class Bench:
@@ -30,13 +32,13 @@ class Bench:
         self.short = {}
         self.cpu_per_ms = []
 
-    def transient(self, name, temp, vdd, code, differential, stop):
+    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol="4e-4"):
         """One run: its printed values and the rising and falling edges of outp."""
         if np.isscalar(differential):
             positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
         else:
             positive, negative = differential
-        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}")
+        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol)
         result = spice.run(self.corner, name, text)
         shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
         if shift is None:
@@ -123,14 +125,21 @@ def run_sine(bench):
     amplitude = FULL_SCALE / 2
     positive = f"sin({COMMON_MODE:g} {amplitude:g} {SINE_HZ:g} {start:g})"
     negative = f"sin({COMMON_MODE:g} {-amplitude:g} {SINE_HZ:g} {start:g})"
-    _, rising, falling = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative), stop + 1e-6)
+
+    # the search keeps the loose default, but at 200 ns the full-scale low time of about 2.7 us
+    # spans too few steps and the record fills with numerical pulses (doc/failures.rst)
+    _, rising, falling = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative), stop + 1e-6,
+                                         f"{SINE_STEP:g}", f"{SINE_RELTOL:g}")
     value = sndr.sndr_db(rising, falling, start, stop, signal_hz=SINE_HZ)
     shift = bench.same_draw()
 
     print(f"code = {code}")
     print(f"sndr_db = {value:.3f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
-    print(f"short_pulses = {sum(bench.short.values())}")
+    print(f"sine_step_ns = {SINE_STEP * 1e9:g}")
+    print(f"sine_reltol = {SINE_RELTOL:g}")
+    print(f"short_pulses = {bench.short['corner_sine']}")
+    print(f"search_short_pulses = {sum(count for name, count in bench.short.items() if name != 'corner_sine')}")
     print(f"cpu_s_per_ms = {bench.cpu_per_ms[-1]:.2f}")
 
 

@@ -6,7 +6,7 @@ camadsm whole modulator, one transient
 
 * reltol sets how far the integrator nodes, near 1.1 V, may be off at each step, so it
 * bounds the sine's SNDR (doc/failures.rst, SNDR set by the simulator's tolerance)
-.option num_threads=1 reltol=4e-4
+.option num_threads=1 reltol=@reltol@
 
 .param code=@code@
 .param common_mode=1.0
