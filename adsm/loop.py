@@ -22,7 +22,7 @@ SINE_CYCLES = 8
 SINE_HZ = 312.5
 SHORTEST_PULSE = 1e-6
 AGREEMENT_DB = 85.0
-SINE_STEP = 20e-9
+SINE_STEP = 200e-9
 SINE_RELTOL = 1e-4
 
 
@@ -133,8 +133,8 @@ def run_sine(bench):
     positive = f"sin({COMMON_MODE:g} {amplitude:g} {SINE_HZ:g} {start:g})"
     negative = f"sin({COMMON_MODE:g} {-amplitude:g} {SINE_HZ:g} {start:g})"
 
-    # the search keeps the loose default, but at 200 ns the full-scale low time of about 2.7 us
-    # spans too few steps and the record fills with numerical pulses (doc/failures.rst)
+    # the search keeps reltol 4e-4, at which the sine record fills with numerical pulses and reads
+    # several dB low, and the record runs at 1e-4, the coarsest setting of the sweep in doc/failures.rst
     # the model's noiseless record runs beside the loop's, because benches share no results
     with ThreadPoolExecutor(2) as pool:
         record = pool.submit(model.noiseless_record, bench, code)
