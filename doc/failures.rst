@@ -85,20 +85,29 @@ Full-scale start at code 2 over the row
    Once the resistor under the DAC diode was taken out, ss_cold picked code 2 at 27 C, and a copy of the startup deck with its full-scale cases at code 2 settled in 201.8 us at ss_cold against the 200 us row (code 3 settled in 170.5 us). A PMOS master at twice the current read 205.2 us, so vbp_gm was not the limit. The DAC bias legs at 300 nA into 32-unit diodes, the same current density, read 119.7 us, because the DAC gates slew twice as fast and I_DAC, to which the full-scale period is four to five times as sensitive as to the depth, settles sooner. The bias legs now carry 300 nA, and the startup testbench runs its full-scale cases at codes 2 and 3.
 
 Numerical pulses in the full-scale sine record
-   In the CI run on commit 72ebe23, loop_sine at reltol 4e-4 with a 200 ns step counted 46, 2 and 20 output pulses under 1 us after 100 us at tt, ss_cold and ff_hot (that count also took in the trim search's runs), and read 73.1, 66.8 and 68.4 dB. The full-scale low time is 2.3 to 3.2 us, which a 200 ns step crosses in only a dozen steps. The pulses are the simulator's, but a real chatter of the comparator would be lost among them. The sine record alone was then swept over step and tolerance at the codes that CI had chosen (3, 2 and 4), with the extracted comparator and DAC, through ``signoff sim`` of a command testbench that was not kept, on commit 656f5b8 with the deck's reltol made a field. Pulses count from 100 us, and CPU time is that of the ngspice run itself, three runs at a time.
+   In the CI run on commit 72ebe23, loop_sine at reltol 4e-4 with a 200 ns step counted 46, 2 and 20 output pulses under 1 us after 100 us at tt, ss_cold and ff_hot (that count also took in the trim search's runs), and read 73.1, 66.8 and 68.4 dB. The full-scale low time is 2.3 to 3.2 us. The pulses are the simulator's, but a real chatter of the comparator would be lost among them. The sine record alone was then swept over step and tolerance at the codes that CI had chosen (3, 2 and 4), with the extracted comparator and DAC, through ``signoff sim`` of a command testbench that was not kept, on commit 656f5b8 with the deck's reltol made a field. Pulses count from 100 us, and CPU time is that of the ngspice run itself, three runs at a time.
 
    ======  ======  =======  ======  ========  =========
    Step    reltol  Corner   Pulses  SNDR, dB  CPU, s/ms
    ======  ======  =======  ======  ========  =========
+   200 ns  1e-4    tt       0       80.7      26.9
+   200 ns  1e-4    ss_cold  0       76.1      21.8
+   200 ns  1e-4    ff_hot   0       72.8      33.8
    100 ns  2e-4    tt       0       79.8      24.7
    100 ns  2e-4    ss_cold  0       67.6      22.1
    100 ns  2e-4    ff_hot   0       72.1      28.8
+   100 ns  1e-4    tt       0       82.2      32.2
+   100 ns  1e-4    ss_cold  0       75.1      27.2
+   100 ns  1e-4    ff_hot   0       72.0      36.7
+   50 ns   1e-4    tt       0       81.0      37.0
+   50 ns   1e-4    ss_cold  0       74.6      32.1
+   50 ns   1e-4    ff_hot   0       72.2      41.3
    20 ns   1e-4    tt       0       81.7      64.3
    20 ns   1e-4    ss_cold  0       75.6      59.4
    20 ns   1e-4    ff_hot   0       72.6      66.7
    ======  ======  =======  ======  ========  =========
 
-   At 100 ns and 2e-4 no pulse is left (the shortest pulses after 100 us are the full-scale low times of 2.3 to 3.2 us), but the record reads 1.9 dB below the one at 20 ns and 1e-4 at tt (79.8 against 81.7 dB) and 8.0 dB below at ss_cold, so the simulator still sets the figure at those corners. The runs at 50 ns and 2e-4 were not made, so the sine record now runs at 20 ns and reltol 1e-4. It is the reference record and leaves no pulse, which makes it the coarsest setting measured that meets both conditions at every corner. Its sine run took 1537 to 1724 s of wall time a corner in this sweep, against 580 to 756 s at 100 ns, and its CPU time of 59 to 67 s per simulated millisecond is above the 41 to 47 s of earlier runs at the same setting. The trim search keeps 4e-4 and 200 ns. loop_sine prints the setting (sine_step_ns, sine_reltol), its short_pulses counts the sine record alone and is held at 0 at every corner by the row loop_sine_short_pulses, and the search's own count is printed as search_short_pulses.
+   The tolerance, not the step, sets both the pulses and the reading. At 2e-4 no pulse is left (the shortest pulses after 100 us are the full-scale low times of 2.3 to 3.2 us), but the record reads 1.9 dB below the 20 ns record at tt and 8.0 dB below at ss_cold. At 1e-4 every step from 200 to 20 ns leaves no pulse and reads within 1 dB of the 20 ns record at every corner (at tt 80.7 against 81.7 dB, also above 80 dB). The 200 ns and 1e-4 runs were made six at a time and the others three to six at a time, so their CPU times are loaded ones. The sine record now runs at reltol 1e-4 with a 200 ns step, the coarsest setting that meets both conditions, at about half the CPU time of 20 ns. The trim search keeps 4e-4 and 200 ns. loop_sine prints the setting (sine_step_ns, sine_reltol), its short_pulses counts the sine record alone and is held at 0 at every corner by the row loop_sine_short_pulses, and the search's own count is printed as search_short_pulses.
 
 Measurements
 ------------
