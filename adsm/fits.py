@@ -51,6 +51,20 @@ def output_conductance(voltage, current):
     return conductance
 
 
+def switched_charge(difference, toggled, held, frequency):
+    """Charge per toggle and volt of held difference, from the current into the held nodes with the
+    switches toggling at frequency and with them still, the still current averaged over both states."""
+    difference, toggled, held = _checked(difference, toggled, held)
+    if difference.size < 2 or np.ptp(difference) <= 0:
+        raise MeasurementError("a switched charge needs at least two distinct held differences")
+    if not frequency > 0:
+        raise MeasurementError(f"the toggle frequency is not positive ({frequency})")
+    extra = np.polyfit(difference, held, 1)[0] - np.polyfit(difference, toggled, 1)[0]
+    if extra <= 0:
+        raise MeasurementError(f"toggling adds no conductance ({extra:.3e} S)")
+    return extra / (2 * frequency)
+
+
 def flicker_white(frequency, density):
     """A and B of density = A / f + B (V^2/Hz), fitted in relative error."""
     frequency, density = _checked(frequency, density)

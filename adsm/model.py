@@ -18,6 +18,9 @@ RAMP_CURRENTS = (32e-9, 80e-9, 160e-9, 288e-9)
 NOISE_STEP = 1e-6
 SINE_CYCLES = 16
 MODEL_ZERO_STOP = 1e-3
+SWITCH_SWING = 0.1
+SWITCH_SETTLE = 40e-6
+SWITCH_PERIODS = 8
 ZERO_RUN = "corner_zero"
 
 BLOCKS = """\
@@ -161,6 +164,58 @@ def dac_current(corner, code, common_mode):
     return 1e-9 * spice.value(spice.run(corner, "dac_current", deck), f"idac_code{code}_na")
 
 
+def dac_switching(corner, code, common_mode, frequency):
+    """Charge per toggle and volt of integrator difference that the DAC's common nodes carry from one side to the other."""
+    high = corner.vdd
+    period = 1 / frequency
+    toggle = f"pulse(0 {high:g} 0 5n 5n {period / 2 - 5e-9:.6g} {period:.6g})"
+    untoggle = f"pulse({high:g} 0 0 5n 5n {period / 2 - 5e-9:.6g} {period:.6g})"
+    cases = [(difference, state) for state in ("toggled", "high", "low") for difference in (-SWITCH_SWING, SWITCH_SWING)]
+    levels = [code & 1, code >> 1 & 1, code >> 2 & 1]
+    copies = []
+    for index, (difference, state) in enumerate(cases):
+        positive, negative = {"toggled": (toggle, untoggle), "high": (f"dc {high:g}", "dc 0"),
+                              "low": ("dc 0", f"dc {high:g}")}[state]
+        trims = "\n".join(f"rtrim{bit}_{index} {'vdd' if level else 'vss'} trim{bit}_{index} 1k"
+                           for bit, level in enumerate(levels))
+        copies.append(f"""\
+ibias{index} vdd ibias{index} 500n
+rbias{index} vdd ibias{index} 1g
+xbias{index} vdd vss ibias{index} vbn_gm{index} vbp_gm{index} vbn_cmfb{index} vcm{index} vbn_comp{index} vbp_dac{index} vbn_dac{index} adsm_bias
+xdac{index} vdd vss ctlp{index} ctln{index} intp{index} intn{index} trim0_{index} trim1_{index} trim2_{index} vbp_dac{index} vbn_dac{index} adsm_dac
+vintp{index} intp{index} 0 {common_mode + difference / 2:.5f}
+vintn{index} intn{index} 0 {common_mode - difference / 2:.5f}
+vctlp{index} ctlpsource{index} 0 {positive}
+vctln{index} ctlnsource{index} 0 {negative}
+rctlp{index} ctlpsource{index} ctlp{index} 1k
+rctln{index} ctlnsource{index} ctln{index} 1k
+{trims}
+""")
+    start = np.ceil(SWITCH_SETTLE * frequency) * period
+    stop = start + SWITCH_PERIODS * period
+    measures = "\n".join(f"meas tran currentp{index} avg i(vintp{index}) from={start:.6g} to={stop:.6g}\n"
+                         f"meas tran currentn{index} avg i(vintn{index}) from={start:.6g} to={stop:.6g}\n"
+                         f"let current{index} = (currentp{index} - currentn{index}) / 2\n"
+                         f"echo \"switch_current_{index} = $&current{index}\""
+                         for index in range(len(cases)))
+    # the averaged current is a few hundred pA on a 150 nA DAC, so this deck runs tighter than the others
+    body = f"""\
+.option reltol=1e-5
+{"".join(copies)}
+.control
+set numdgt=15
+tran 5n {stop:.6g}
+{measures}
+.endc
+.end
+"""
+    result = spice.run(corner, "dac_switching", block_deck(corner, "dac_switching", body))
+    current = [spice.value(result, f"switch_current_{index}") for index in range(len(cases))]
+    difference = np.array([-SWITCH_SWING, SWITCH_SWING])
+    held = 0.5 * (np.array(current[2:4]) + np.array(current[4:6]))
+    return fits.switched_charge(difference, np.array(current[0:2]), held, frequency)
+
+
 def ramp(current, length):
     """Down, up twice as long, then down twice as long, as a PWL of the ramp current.
 
@@ -218,7 +273,7 @@ def trip_points(corner, common_mode):
 
 
 def edge_delays(corner, common_mode, current, capacitance, trips):
-    """Slope, delay and kick of the rising and falling edges for one ramp current."""
+    """Slope, delay, kick and the integrator difference at the edge, for the rising and falling edges at one ramp current."""
     length = 0.2 * capacitance / current
     name = f"delay_{current * 1e9:.0f}n"
     time, difference, output = comparator_run(corner, name, common_mode, ramp(current, length), 5 * length + 1e-6)
@@ -238,7 +293,7 @@ def edge_delays(corner, common_mode, current, capacitance, trips):
         early, before, after = np.interp(edge[0] + np.array([-1.5e-6, -1e-6, gap]), time, difference)
         slope = sign * (before - early) / 0.5e-6
         kick = -sign * (after - before - (1e-6 + gap) / 0.5e-6 * (before - early))
-        found.append((slope, edge[0] - crossing[0], kick))
+        found.append((slope, edge[0] - crossing[0], kick, sign * float(np.interp(edge[0], time, difference))))
     return found
 
 
@@ -317,12 +372,17 @@ def characterise(bench, code=None):
     common_mode = spice.value(zero, "integrator_cm")
 
     with ThreadPoolExecutor(3) as pool:
+        switching = pool.submit(dac_switching, corner, code, common_mode, transistor_fc)
         transfer = pool.submit(transconductor, corner, common_mode)
         trips = pool.submit(trip_points, corner, common_mode)
         idac = pool.submit(dac_current, corner, code, common_mode)
         trips, idac = trips.result(), idac.result()
-        edges = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), RAMP_CURRENTS))
+        measured = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), RAMP_CURRENTS))
         offset, gm, a2, a3, gout = transfer.result()
+        csw = switching.result()
+
+    # the fixture's kick holds the switched charge as well, which the model carries on its own term
+    edges = [[(slope, delay, kick - csw * level / cint) for slope, delay, kick, level in pair] for pair in measured]
     slopes = np.array([edge[0] for pair in edges for edge in pair])
     delays = np.array([edge[1] for pair in edges for edge in pair])
     kicks = np.array([edge[2] for pair in edges for edge in pair])
@@ -338,8 +398,8 @@ def characterise(bench, code=None):
                   "tau_rise": rise.tau, "tau_fall": fall.tau, "gain_rise": rise.gain, "gain_fall": fall.gain,
                   "tau_out_rise": rise.tau_out, "tau_out_fall": fall.tau_out,
                   "qkick_rise": rise.kick * cint, "qkick_rise_slope": rise.kick_slope * cint,
-                  "qkick_fall": fall.kick * cint, "qkick_fall_slope": fall.kick_slope * cint}
-    return SimpleNamespace(code=code, parameters=parameters, offset=offset, gm=gm, a2=a2, a3=a3, gout=gout,
+                  "qkick_fall": fall.kick * cint, "qkick_fall_slope": fall.kick_slope * cint, "csw": csw}
+    return SimpleNamespace(code=code, parameters=parameters, offset=offset, gm=gm, a2=a2, a3=a3, gout=gout, csw=csw,
                            cint=cint, idac=idac, flicker=flicker, white=white, noise_total=noise_total, trips=trips,
                            kicks=kicks, slopes=slopes, delays=delays, fitted=fitted, gain=gain, tau=tau,
                            tau_out=tau_out, rise=rise, fall=fall, common_mode=common_mode,
@@ -408,6 +468,7 @@ def run(bench):
     print(f"gm_offset_mv = {1e3 * offset / gm:.4f}")
     print(f"rout_diff_mohm = {1e-6 / model.gout:.3f}")
     print(f"c_eff_pf = {cint * 1e12:.5f}")
+    print(f"dac_switched_ff = {model.csw * 1e15:.4f}")
     print(f"idac_na = {idac * 1e9:.4f}")
     print(f"vh_rise_mv = {trips[0] * 1e3:.4f}")
     print(f"vh_fall_mv = {trips[1] * 1e3:.4f}")

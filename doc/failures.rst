@@ -111,3 +111,10 @@ Kick taken edge by edge
 
 Third harmonic at ss_cold not in the model
    With the transconductor fitted at the loop's integrator common mode, its output conductance and the delays of each edge, the model's noiseless HD3 at ss_cold is -86.7 dBc, against -76.2 dBc in the transistor loop at reltol 1e-4 and a 20 ns step. The cubic is small there (a3 = -5.1e-4), the transconductor's differential output resistance at integrator_cm is 215 MOhm in place of the 72 MOhm that the transconductor had before its stacked loads, and a sweep of the held integrator nodes in a copy of the DAC fixture at ss_cold gave the DAC's differential output resistance as 4.5 GOhm with outp high and 5.2 GOhm with it low. The same transconductor sweep with the held difference at -100 and +100 mV gave the same G_m to 0.01 % and a3 within 4 %, so the swing of the integrator does not bend the transconductor either. None of these is large enough to account for the loop's third harmonic, so its source is still open and the model stays optimistic at ss_cold. loop_sine at ss_cold, still at reltol 4e-4 and a 200 ns step, read the loop at 66.8 dB with HD2 at -73.2 dBc and HD3 at -79.2 dBc, the model at 86.6 dB, and model_minus_loop_db at 19.9 dB (signoff sim loop_sine --corner ss_cold on commit d56ca1f). These diagnostic sweeps were copies of the model testbench's decks at ss_cold and are not part of any testbench.
+
+Charge carried across by the DAC's common nodes
+   On the V_X bias at ss_cold and code 3, the transistor loop's full-scale sine reads 76.7 dB with HD2 at -83.9 dBc and HD3 at -77.6 dBc, against 88.4 dB, -103.4 dBc and -88.5 dBc for the model of the same code (a copy of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2, no pulse under 1 us after 100 us, 1315 s of CPU time). The loop's static transfer at 0, ±0.1, ±0.2, ±0.3 and ±0.4 V (500 us each, same setting) holds the third harmonic, so the term is static. Its odd part rises by 3.9e-4 of the gain from 0.1 to 0.4 V against 7.8e-5 in the model, and it sits 5e-4 below the model at small inputs and meets it at full scale, as a loss that scales with the toggle rate and so with 1 - v_n^2 would. integrator_cm_v stays between 1.0296 and 1.0298 V over the inputs, so the common mode does not move the blocks.
+
+   The DAC's source and sink common nodes follow the integrator side they feed, and at every toggle they move across to the other side, which takes their charge times the integrator difference of that moment with them. Both edges leave from unequal levels once the input tilts the slopes, so the charge does not return and acts as a leak at the toggle rate. A copy of the DAC at ss_cold with its integrator nodes held at ±100 mV and its steering toggled at 80 kHz took 4.9 nS from the held difference, about 31 fF of charge per toggle and volt, of which the DAC's static output resistance of 4.5 GOhm accounts for 0.2 nS. The model then read 76.0 dB with HD3 at -76.1 dBc with the fixture's kicks left as they were, which double-counts that charge, and 76.2 dB with HD2 at -96.8 dBc and HD3 at -76.3 dBc with it taken out of the kicks, so the model reads 0.5 dB below the loop at ss_cold (the model's record from adsm.model.noiseless_record on the working tree of the fix, at ss_cold and code 3). The model testbench now measures this charge at the transistor loop's zero-input frequency (dac_switched_ff, 29.4 fF at ss_cold and 41.9 fF at tt), takes it out of the comparator fixture's kicks, and carries it on its own term.
+
+   The same leak is expansive where the transconductor's cubic is compressive, so at tt the model's HD3 fell from -77.2 to -85.4 dBc and its noiseless SNDR rose to 85.2 dB at code 3. The loop's second harmonic (about -82 dBc at tt and -84 dBc at ss_cold) has no source in the model yet. Its static transfer at ss_cold holds an offset of -1.85e-4 in depth at zero input that shrinks with the toggle rate, a charge of about 0.27 fC a period, where the model holds +7.5e-5.

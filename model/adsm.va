@@ -35,6 +35,9 @@ parameter real qkick_rise_slope = 0.0;
 parameter real qkick_fall = 0.0;
 parameter real qkick_fall_slope = 0.0;
 
+// dac switched charge
+parameter real csw = 0.0 from [0:inf);
+
 // outputs
 parameter real rout = 1e3 from (0:inf);
 
@@ -77,7 +80,11 @@ analog begin
     // charge stays a function of steer, because a capacitive kick returns on the next edge what
     // it took, and a per-edge charge would pump a current that the transistor loop does not show
     I(integrator) <+ ddt(cint * V(integrator) + 0.25 * (q_rise + q_fall) * steer) - current + idac * steer
-                     + gout * V(integrator);
+                     + gout * V(integrator) + 0.5 * csw * V(integrator) * ddt(steer) * tanh(V(state) / 0.05);
+
+    // the dac's common nodes follow the side they feed, so each toggle moves csw times the difference
+    // of that moment across. Unlike the kick it does not return when the two edges leave from unequal
+    // levels, and at the toggle rate it acts as a leak that shrinks toward full scale.
 
     I(outp, vss) <+ (V(outp, vss) - 0.5 * V(vdd, vss) * (1.0 + steer)) / rout;
     I(outn, vss) <+ (V(outn, vss) - 0.5 * V(vdd, vss) * (1.0 - steer)) / rout;

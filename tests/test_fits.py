@@ -59,6 +59,27 @@ def test_output_conductance_rejects_a_negative_slope_or_missing_input():
         fits.output_conductance([], [])
 
 
+def test_switched_charge_of_30_femtofarad_at_80_khz():
+    difference = np.array([-0.1, 0.1])
+    held = 2e-12 - difference / 4.5e9
+    toggled = held - difference * 30e-15 * 2 * 80e3
+    assert fits.switched_charge(difference, toggled, held, 80e3) == pytest.approx(30e-15, rel=1e-9)
+
+
+def test_switched_charge_rejects_swapped_records_and_bad_input():
+    difference = np.array([-0.1, 0.1])
+    held = -difference / 4.5e9
+    toggled = held - difference * 30e-15 * 2 * 80e3
+    with pytest.raises(MeasurementError):
+        fits.switched_charge(difference, held, toggled, 80e3)
+    with pytest.raises(MeasurementError):
+        fits.switched_charge(difference, toggled, held, 0.0)
+    with pytest.raises(MeasurementError):
+        fits.switched_charge(difference, toggled, [np.nan, 0.0], 80e3)
+    with pytest.raises(MeasurementError):
+        fits.switched_charge([0.1, 0.1], toggled, held, 80e3)
+
+
 def test_flicker_white_recovers_both_parts():
     frequency = np.logspace(0, 3, 61)
     flicker, white = fits.flicker_white(frequency, 7e-11 / frequency + 8e-13)
