@@ -134,13 +134,15 @@ The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 
 
 model/adsm.va is the loop in Verilog-A for OpenVAF, continuous in time, with every state on a node. v is the differential integrator voltage, s the comparator's regenerative state, y its output stage and d the DAC's steering.
 
-    C_I dv/dt = I_os + G_m (x + a2 x^2 - a3 x^3) - G_out v - I_DAC d - (q_kick / 2) dd/dt,    x = V(inp) - V(inn) + v_noise
+    C_I dv/dt = I_os + G_m (x + a2 x^2 - a3 x^3) - G_out v - I_DAC d - (q_kick / 2) dd/dt - (C_sw / 2) v |dd/dt|,    x = V(inp) - V(inn) + v_noise
     tau ds/dt = tanh(g s + w) - s,    w = w_f (v - (V_H,rise - V_H,fall) / 2) / ((V_H,rise + V_H,fall) / 2)
     tau_out dy/dt = tanh(s / 0.05) - y,    d = tanh(y / 0.05),    outp = vdd (1 + d) / 2
 
 w_f = g m - atanh(m) with m = sqrt(1 - 1/g) is the drive at which the low branch of s folds, so the trip points lie exactly at +V_H,rise and -V_H,fall. The regenerative stage gives the part of the comparator's delay that falls with overdrive, and the output stage adds tau_out ln 2. A start term in w holds the state off its metastable point for the first 20 ns, and the model's decks start with uic.
 
 Each edge has its own g, tau and tau_out. While outp is low the rising edge's g and tau are in force, and while it is high the falling edge's. tau_out follows the sign of s, so it changes with the edge that is under way. The kick is a line in the slope ahead of each edge, with the rising edge's slope (I + I_DAC) / C_I and the falling edge's (I_DAC - I) / C_I, where I is the transconductor's current. q_kick is the mean of the two edges' lines, because a charge that depended on the edge would not return on the next edge and would pump a current into the integrator that the transistor loop does not show (doc/failures.rst, kick taken edge by edge).
+
+The DAC's source and sink common nodes follow the integrator side they feed and cross to the other side at every toggle, which moves C_sw v of charge toward the new side. That charge does not return when the two edges leave from unequal levels, so it acts as a leak at the toggle rate that shrinks toward full scale and gives an expansive third harmonic (doc/failures.rst, charge carried across by the DAC's common nodes). The model takes |dd/dt| as dd/dt times the sign of s, which has already turned when d moves.
 
 The model testbench (`python3 -m adsm.model`) takes every parameter from block simulations at its own corner, searches the trim as loop_dc does, and runs the transistor loop at zero input at the chosen code. The transconductor and the comparator are then simulated with the integrator nodes at that run's integrator_cm_v.
 
@@ -150,8 +152,9 @@ The model testbench (`python3 -m adsm.model`) takes every parameter from block s
 | G_out | rout_diff_mohm (1 / G_out) | the same fixture at zero input, held output difference swept from -150 to +150 mV, slope of the differential current |
 | C_I | c_eff_pf | adsm_cint with the transconductor, the comparator and the DAC switches on its nodes, slopes of a 40 nA differential ramp |
 | I_DAC | idac_na | the DAC testbench at the chosen code, integrator nodes at the loop's common mode |
+| C_sw | dac_switched_ff | the DAC at the chosen code with its integrator nodes held at ±100 mV, steering toggled at the transistor loop's zero-input frequency against held high and held low, extra conductance over twice the frequency |
 | V_H,rise, V_H,fall | vh_rise_mv, vh_fall_mv | comparator fixture, 8 nA ramp, common mode held at integrator_cm_v |
-| q_kick lines | kick_rise_intercept_mv, kick_rise_mv_per_v_per_us and the fall pair (charge = C_I kick) | comparator fixture, line through the four ramps' kicks of each edge |
+| q_kick lines | kick_rise_intercept_mv, kick_rise_mv_per_v_per_us and the fall pair (charge = C_I kick) | comparator fixture, line through the four ramps' kicks of each edge after C_sw times the difference at the edge is taken off |
 | g, tau, tau_out of each edge | regeneration_gain_rise, regeneration_tau_rise_ns, output_tau_rise_ns and the fall set | comparator fixture, ramps of 32, 80, 160 and 288 nA, each edge fitted to its own delays |
 | v_noise | noise_flicker_v2, noise_white_v2_per_hz | .noise of the gm_noise fixture, fitted to A / f + B, played as a PWL with a 1 us step |
 
@@ -183,7 +186,7 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 The figures are from `signoff sim signoff/camadsm.toml model --corner CORNER --samples 0`, at tt and ss_cold on commit 7667b56 and at ff_hot on commit 8dfe9b6. The one change between the two, which keeps the kick's last sample on the fixture's ramp, leaves the tt and ss_cold kicks unchanged. The even term a2 is nil because the schematic's pair has no mismatch in these runs. The transconductor's cubic sets the model's third harmonic at tt and ff_hot.
 
-Against the transistor loop at reltol 1e-4 and a 20 ns step (81.7, 75.6 and 72.6 dB at tt, ss_cold and ff_hot, HD3 -90.6, -76.2 and -77.0 dBc, HD2 about -82, -85 and -75 dBc), the model's noiseless SNDR is 4.5 dB below at tt, 11.0 dB above at ss_cold and 3.0 dB below at ff_hot. At ss_cold the loop's third harmonic has a source that the model does not hold (doc/failures.rst, third harmonic at ss_cold not in the model), so the model_against_loop row is open there. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
+On the V_X bias the transistor loop reads 82.0, 76.7 and 73.0 dB at tt, ss_cold and ff_hot (codes 3, 3 and 4, HD2 -82.6, -83.9 and -75.2 dBc, HD3 -90.6, -77.6 and -76.9 dBc) in copies of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2. With the DAC's switched charge, the model's noiseless SNDR at the same codes is 3.2 dB above the loop at tt, 0.5 dB below it at ss_cold and 4.9 dB above it at ff_hot, because the loop's second harmonic has no source in the model, so the model_against_loop row is open at tt and ff_hot. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
