@@ -186,7 +186,7 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 The figures are from `signoff sim signoff/camadsm.toml model --corner CORNER --samples 0`, at tt and ss_cold on commit 7667b56 and at ff_hot on commit 8dfe9b6. The one change between the two, which keeps the kick's last sample on the fixture's ramp, leaves the tt and ss_cold kicks unchanged. The even term a2 is nil because the schematic's pair has no mismatch in these runs. The transconductor's cubic sets the model's third harmonic at tt and ff_hot.
 
-On the V_X bias the transistor loop reads 82.0, 76.7 and 73.0 dB at tt, ss_cold and ff_hot (codes 3, 3 and 4, HD2 -82.6, -83.9 and -75.2 dBc, HD3 -90.6, -77.6 and -76.9 dBc) in copies of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2. With the DAC's switched charge, the model's noiseless SNDR at the same codes is 3.2 dB above the loop at tt, 0.5 dB below it at ss_cold and 4.9 dB above it at ff_hot, because the loop's second harmonic has no source in the model, so the model_against_loop row is open at tt and ff_hot. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
+On the V_X bias the transistor loop reads 82.0, 76.7 and 73.0 dB at tt, ss_cold and ff_hot (codes 3, 3 and 4, HD2 -82.6, -83.9 and -75.2 dBc, HD3 -90.6, -77.6 and -76.9 dBc) in copies of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2. With the DAC's switched charge, the model's noiseless SNDR at the same codes is 3.2 dB above the loop at tt, 0.5 dB below it at ss_cold and 4.9 dB above it at ff_hot, because the loop's second harmonic has no source in the model, so the model_against_loop row is open at tt and ff_hot. The search on this tree picks code 3 at ff_hot, where the model testbench reads 77.0 dB noiseless. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
