@@ -136,3 +136,12 @@ Kick taken edge by edge
 
 Third harmonic at ss_cold not in the model
    With the transconductor fitted at the loop's integrator common mode, its output conductance and the delays of each edge, the model's noiseless HD3 at ss_cold is -86.7 dBc, against -76.2 dBc in the transistor loop at reltol 1e-4 and a 20 ns step. The cubic is small there (a3 = -5.1e-4), the transconductor's differential output resistance at integrator_cm is 215 MOhm in place of the 72 MOhm that the transconductor had before its stacked loads, and a sweep of the held integrator nodes in a copy of the DAC fixture at ss_cold gave the DAC's differential output resistance as 4.5 GOhm with outp high and 5.2 GOhm with it low. The same transconductor sweep with the held difference at -100 and +100 mV gave the same G_m to 0.01 % and a3 within 4 %, so the swing of the integrator does not bend the transconductor either. None of these is large enough to account for the loop's third harmonic, so its source is still open and the model stays optimistic at ss_cold. loop_sine at ss_cold, still at reltol 4e-4 and a 200 ns step, read the loop at 66.8 dB with HD2 at -73.2 dBc and HD3 at -79.2 dBc, the model at 86.6 dB, and model_minus_loop_db at 19.9 dB (signoff sim loop_sine --corner ss_cold on commit d56ca1f). These diagnostic sweeps were copies of the model testbench's decks at ss_cold and are not part of any testbench.
+
+Charge carried across by the DAC's common nodes
+   On the V_X bias at ss_cold and code 3, the transistor loop's full-scale sine reads 76.7 dB with HD2 at -83.9 dBc and HD3 at -77.6 dBc, against 88.4 dB, -103.4 dBc and -88.5 dBc for the model of the same code (a copy of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2, no pulse under 1 us after 100 us, 1315 s of CPU time). The loop's static transfer at 0, ±0.1, ±0.2, ±0.3 and ±0.4 V (500 us each, same setting) holds the third harmonic, so the term is static. Its odd part rises by 3.9e-4 of the gain from 0.1 to 0.4 V against 7.8e-5 in the model, and it sits 5e-4 below the model at small inputs and meets it at full scale, as a loss that scales with the toggle rate and so with 1 - v_n^2 would. integrator_cm_v stays between 1.0296 and 1.0298 V over the inputs, so the common mode does not move the blocks.
+
+   The DAC's source and sink common nodes follow the integrator side they feed, and at every toggle they move across to the other side, which takes their charge times the integrator difference of that moment with them. Both edges leave from unequal levels once the input tilts the slopes, so the charge does not return and acts as a leak at the toggle rate. A copy of the DAC at ss_cold with its integrator nodes held at ±100 mV and its steering toggled at 80 kHz took 4.9 nS from the held difference, about 31 fF of charge per toggle and volt, of which the DAC's static output resistance of 4.5 GOhm accounts for 0.2 nS. The model then read 76.0 dB with HD3 at -76.1 dBc with the fixture's kicks left as they were, which double-counts that charge, and 76.2 dB with HD2 at -96.8 dBc and HD3 at -76.3 dBc with it taken out of the kicks, so the model reads 0.5 dB below the loop at ss_cold (the model's record from adsm.model.noiseless_record on the working tree of the fix, at ss_cold and code 3). The model testbench now measures this charge at the transistor loop's zero-input frequency (dac_switched_ff, 29.4 fF at ss_cold and 41.9 fF at tt), takes it out of the comparator fixture's kicks, and carries it on its own term.
+
+   The same leak is expansive where the transconductor's cubic is compressive, so it takes back the cubic at tt and ff_hot, and there the model now reads above the loop. The same copies of the loop deck read 82.0 dB at tt (code 3, HD2 -82.6 dBc, HD3 -90.6 dBc) and 73.0 dB at ff_hot (code 4, HD2 -75.2 dBc, HD3 -76.9 dBc), against 85.2 dB and 77.8 dB for the model's noiseless record at those codes, so model_against_loop reads 3.2 and 4.9 dB there. The search on this tree picks code 3 at ff_hot, so the ff_hot pair was not run at the code that loop_sine would use. The model testbench itself passes its rows at every corner on commit 7e55f36 (signoff sim model at tt, ss_cold and ff_hot, codes 3, 3 and 3): sndr_db 78.3, 73.8 and 75.3 dB, sndr_noiseless_db 85.1, 76.1 and 77.0 dB, fc_error_pct 0.76, 0.02 and 0.73, and dac_switched_ff 41.9, 29.4 and 48.0 fF. The model's HD3 at ff_hot, -81.6 dBc, is below the loop's, and at ss_cold the model's static curvature is 5.4e-4 against the loop's 3.9e-4, so the measured charge may be about 40 % larger than the one the loop sees, which was not pursued further.
+
+   The model's remaining optimism is the loop's second harmonic, which has no source in the model. The loop's static transfer at ss_cold holds an offset of -1.85e-4 in depth at zero input that shrinks with the toggle rate, a charge of about 0.27 fC a period, where the model holds +7.5e-5. The DAC driven by the extracted comparator from a triangle at 86 kHz, with its integrator nodes held, moved -0.06 fC a period beyond its static currents weighted by the measured duty, so the DAC's edges are not that source either.
