@@ -70,7 +70,7 @@ Loop transient too slow for the sine record
    The first whole-loop runs took 40 s of CPU time per simulated millisecond at reltol 1e-4, so the 32 ms sine record would have taken over 20 minutes. The time per step grows with the number of devices, and 84 of the 207 were static DAC unit devices. Each group of equal DAC units is now one instance with m and mult (mult scales the kit's mismatch draw as for separate units), which leaves 128 MOSFETs in the modulator, and the loop decks use a 200 ns step.
 
 SNDR set by the simulator's tolerance
-   At reltol 1e-3 the sine testbench read 68.3 dB at tt, and the same deck read 91.9 dB at reltol 1e-4 with a 100 ns step. ngspice accepts a step when each node is within reltol of its own value, and the integrator nodes sit near 1.1 V, so 1e-3 allows about 1 mV of error on a 200 mV triangle. The loop decks now run at reltol 4e-4, at which the sine read 77.7 dB at tt (85.0 dB at 2e-4), for no more CPU time than 1e-3 with the 200 ns step. At tt the reading is then held by the simulator's tolerance. That holds at tt only: copies of loop_sine at reltol 1e-4 with a 100 ns step on commit 64fa6a9 read 94.1 dB at tt but 73.8 dB at ss_cold and 73.9 dB at ff_hot, against 78.8, 73.0 and 71.8 dB at 4e-4. At ss_cold and ff_hot the third harmonic, -73.9 and -74.2 dBc in those runs, sets the figure, and it is the circuit's own. The sine is 8 cycles at 312.5 Hz (25.6 ms) in place of 250 Hz (32 ms), which keeps the second and third harmonics in band and brought loop_sine at ff_hot from 11 to 8 minutes.
+   At reltol 1e-3 the sine testbench read 68.3 dB at tt, and the same deck read 91.9 dB at reltol 1e-4 with a 100 ns step. ngspice accepts a step when each node is within reltol of its own value, and the integrator nodes sit near 1.1 V, so 1e-3 allows about 1 mV of error on a 200 mV triangle. The loop decks now run at reltol 4e-4, at which the sine read 77.7 dB at tt (85.0 dB at 2e-4), for no more CPU time than 1e-3 with the 200 ns step. At tt the reading is then held by the simulator's tolerance. That holds at tt only: copies of loop_sine at reltol 1e-4 with a 100 ns step on commit 64fa6a9 read 94.1 dB at tt but 73.8 dB at ss_cold and 73.9 dB at ff_hot, against 78.8, 73.0 and 71.8 dB at 4e-4. At ss_cold and ff_hot the third harmonic, -73.9 and -74.2 dBc in those runs, sets the figure, and it is the circuit's own. That no longer held for the design of commit 72ebe23, whose CI figures at 4e-4 (73.1, 66.8 and 68.4 dB) were set at every corner by the simulator's floor, the SNR without harmonic lobes reading 73.6, 68.2 and 72.1 dB. At reltol 1e-4 the second harmonic limits tt and ff_hot and the third ss_cold. The sine is 8 cycles at 312.5 Hz (25.6 ms) in place of 250 Hz (32 ms), which keeps the second and third harmonics in band and brought loop_sine at ff_hot from 11 to 8 minutes.
 
 Limit cycle below 95 kHz at tt
    The first whole loop ran at 87.6 kHz at tt. The comparator's delay is about 300 ns, twice what the plan assumed, and at 40 mV/us it adds 12 mV of overshoot to the 102 mV hysteresis. The floating integrating capacitor was cut from 3.0 to 2.5 pF (3.5 pF differential), which keeps the grounded halves and so the common-mode pole, and the loop now runs at 98.9 kHz at tt.
