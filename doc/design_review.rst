@@ -180,8 +180,8 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R34
      - The model's noiseless SNDR read 77.1, 88.8 and 69.5 dB against the loop's 81.7, 75.6 and 72.6 dB, with its third harmonic from the held-output cubic alone and no second harmonic, so the model was 5 dB optimistic at ss_cold with noise.
      - high
-     - The model takes separate rise and fall delays and kicks with their slope terms, the transconductor's transfer (offset, square and cube) at the loop's own integrator common mode, and its output conductance there, all from block simulations at the corner. loop_sine runs the model's noiseless record beside its own and prints the difference and both records' HD2 and HD3.
-     - model_against_loop (pending at ss_cold, with its state in signoff/pending), tests of sndr.harmonics_dbc
+     - The model takes separate rise and fall delays and kicks with their slope terms, the transconductor's transfer (offset, square and cube) at the loop's own integrator common mode, its output conductance there, and the charge that the DAC's common nodes carry across at each toggle, all from block simulations at the corner. loop_sine runs the model's noiseless record beside its own and prints the difference and both records' HD2 and HD3. The switched charge closed the gap at ss_cold, and the loop's second harmonic, which sets its SNDR at tt and ff_hot, has no source in the model yet.
+     - model_against_loop (pending at tt and ff_hot, where the model reads 3.1 and 4.2 dB above the loop in the CI run on commit 68bbe10, with its state in signoff/pending), tests of sndr.harmonics_dbc
    * - R35
      - CI's loop runs at reltol 4e-4 and a 200 ns step counted 46, 2 and 20 numerical pulses under 1 us in the full-scale sine, among which a real chatter would hide, and read 4 to 9 dB low.
      - medium

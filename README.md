@@ -22,34 +22,44 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 72ebe23 (2026-12-22), which ended SIGNOFF PASS for both configurations with nothing pending, in 1813 s on 8 cores. `.ci/run` on a clean clone of commit 1859a9a, which changes only documents and one shared SNDR helper, ended the same way in 1517 s. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise; the model's SNDR holds the transconductor's noise as an estimate from .noise.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 68bbe10 (2026-12-23), which ended in 2132 s on 8 cores with SIGNOFF PASS for camadsm_core and SIGNOFF OPEN for camadsm. The one open item is the project's own row model_against_loop, which is listed in signoff/pending with its best figures. Every locked row was met, and the four planted faults of camadsm and the one of camadsm_core were caught. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise. Rows marked "own" are the project's own rows, not limits of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
-| Modulation depth after trim | 0.74 to 0.86 | 0.794 | 0.839 | 0.767 | 0.781 to 0.807 (10, tt), 0.786 to 0.849 (10, ss_cold), 0.758 to 0.774 (10, ff_hot) | core extracted |
-| Trim code chosen | | 3 | 2 | 4 | | core extracted |
-| Limit-cycle frequency after trim | 65 to 160 kHz | 101.5 | 82.8 | 120.4 | | core extracted |
-| Power at zero input | at most 15 uW (tt) | 7.03 | 6.34 | 8.08 | | core extracted |
-| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 73.1 | 66.8 | 68.4 | | core extracted |
-| Start-up settling, slowest of four cases | at most 200 us | 119.1 | 115.0 | 116.1 | | core extracted |
+| Modulation depth after trim | 0.74 to 0.86 | 0.808 | 0.795 | 0.822 | 0.770 to 0.826 (10, tt), 0.780 to 0.826 (10, ss_cold), 0.780 to 0.826 (10, ff_hot) | core extracted |
+| Trim code chosen | | 3 | 3 | 3 | | core extracted |
+| Drift of the held code's gain depth from 27 C (own) | -0.010 to 0.010 | 0 | +0.0006 | +0.0019 | | core extracted |
+| Limit-cycle frequency after trim | 65 to 160 kHz | 99.7 | 87.0 | 113.4 | | core extracted |
+| Power at zero input | at most 15 uW (tt) | 9.33 | 8.55 | 10.59 | | core extracted |
+| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 82.0 | 77.7 | 72.9 | | core extracted |
+| HD2 and HD3 of that record | | -82.3 and -97.5 dBc | -85.3 and -78.6 dBc | -75.8 and -76.0 dBc | | core extracted |
+| Pulses under 1 us in that record (own) | 0 | 0 | 0 | 0 | | core extracted |
+| Start-up settling, slowest of four cases | at most 200 us | 83.7 | 100.6 | 71.9 | | core extracted |
 | Transconductor input noise, 1 Hz to 1 kHz | at most 150 uVrms | 36.9 | 40.6 | 33.0 | | schematic .noise |
-| Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0144 | 0.0057 | 0.0337 | 0.0140 to 0.0150 (10, tt) | schematic |
-| CMFB phase margin | at least 45 deg | 68.5 | 77.7 | 62.0 | | schematic |
-| Comparator trip point, rising | 80 to 120 mV | 99.6 | 95.7 | 106.7 | 95.6 to 107.3 (20, tt), 91.6 to 103.4 (20, ss_cold), 102.8 to 114.4 (20, ff_hot) | extracted |
-| Comparator trip point, falling | 80 to 120 mV | 99.5 | 95.3 | 106.9 | 94.0 to 104.6 (20, tt), 90.0 to 100.5 (20, ss_cold), 101.2 to 111.9 (20, ff_hot) | extracted |
-| Comparator outp to outn skew | at most 5 ns | 0.5 | 1.2 | 0.2 | 0.4 to 1.0 (20, tt) | extracted |
-| Comparator skew, drawn core alone | at most 5 ns | 0.6 | 1.1 | 0.2 | | extracted |
+| DAC noise referred to the input, steering held | | 43.5 | 46.1 | 40.9 | | schematic .noise |
+| Transconductor and DAC noise together | | 57.1 | 61.4 | 52.6 | | schematic .noise |
+| Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0144 | 0.0057 | 0.0337 | 0.0139 to 0.0150 (10, tt) | schematic |
+| CMFB phase margin | at least 45 deg | 68.5 | 77.7 | 62.1 | | schematic |
+| V_X loop phase margin (own) | at least 45 deg | 78.7 | 80.8 | 79.2 | | schematic |
+| Comparator trip point, rising | 80 to 120 mV | 100.0 | 95.8 | 107.2 | 94.9 to 109.3 (20, tt), 90.6 to 104.9 (20, ss_cold), 101.9 to 116.6 (20, ff_hot) | extracted |
+| Comparator trip point, falling | 80 to 120 mV | 99.8 | 95.7 | 107.4 | 95.8 to 107.0 (20, tt), 91.5 to 102.9 (20, ss_cold), 103.2 to 114.5 (20, ff_hot) | extracted |
+| Comparator outp to outn skew | at most 5 ns | 0.6 | 1.2 | 0.2 | 0.4 to 0.8 (20, tt) | extracted |
+| Comparator skew, drawn core alone | at most 5 ns | 0.6 | 1.2 | 0.2 | | extracted |
+| Comparator power, its tail line and vcm replica included | | 1.09 | 0.92 | 1.42 | | extracted |
 | DAC trim step | 5 to 7 % | 5.88 | 5.88 | 5.88 | | extracted |
-| SNDR, model with noise, full-scale sine | at least 56 dB (60 dB stretch) | 75.8 | 78.3 | 69.5 | | model |
-| Model against transistors, zero-input frequency | at most 5 % | 0.003 | 0.28 | 0.21 | | model and core extracted |
+| SNDR, model with noise, full-scale sine | at least 56 dB (60 dB stretch) | 78.3 | 73.8 | 75.3 | | model |
+| Model's noiseless SNDR minus the loop's (own, open) | at most 3 dB | +3.1 | -1.5 | +4.2 | | model and core extracted |
+| Model against transistors, zero-input frequency | at most 5 % | 0.76 | 0.02 | 0.73 | | model and core extracted |
 | Demodulator codes that differ from the reference, and SNDR misses | 0 | 0 | | | | register-transfer logic, model at tt |
 | Demodulator unknown output bits after reset | 0 | 0 | | | | register-transfer logic |
 | Demodulator routing and antenna violations | 0 | 0 | | | | routed, sky130hd |
 | Demodulator setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 4.386 and 0.148 | | | | routed, sky130hd |
 
-The drawn core passes DRC and LVS (comparator 6926 um2, DAC 13083 um2), and the four planted faults (comparator leg on the wrong phase, degeneration at half length against the loop and against the model, trim gate on the wrong bit, CIC integrator out of reset) are each caught. The loop testbenches ran at 15.6 to 31.7 s of CPU time per simulated millisecond, and loop_sine's sine run took 400 to 480 s a corner.
+The drawn core passes DRC and LVS (comparator 6926 um2, DAC 13083 um2), and the five planted faults (comparator leg on the wrong phase, degeneration at half length against the loop and against the model, trim gate on the wrong bit, CIC integrator out of reset) are each caught.
 
-The whole-loop decks run at reltol 4e-4 with a 200 ns step, which bounds their SNDR. At tt the tolerance holds the figure, and at ss_cold and ff_hot the loop's own third harmonic sets it (doc/failures.rst). The step also gives short numerical pulses where the full-scale low time is about 2.7 us: loop_sine counted 46, 2 and 20 pulses under 1 us after 100 us at tt, ss_cold and ff_hot, and copies of loop_dc decks with a 20 ns step showed none. The loop's SNDR figures are therefore lower bounds of the circuit's.
+The DAC current is V_X / R_X, with R_X ten res_high_po segments equal to R_D's, so the trim code found at 27 C holds the depth within 0.002 of its search value at the outer corners. The power rose from 7.0 to 9.3 uW at tt with the V_X branch and its reference copy. The DAC noise row is the DAC's units and bias lines with its steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states.
+
+The trim search and loop_dc run at reltol 4e-4 with a 200 ns step. loop_sine runs its sine record at reltol 1e-4 with a 200 ns step, the coarsest setting of a recorded sweep that leaves no pulse under 1 us at any corner and reads within 1 dB of the same record at a 20 ns step (doc/failures.rst). The sine record took 28 to 35 s of CPU time per simulated millisecond. At CI's former 4e-4 the records held 46, 2 and 20 numerical pulses and their SNDR (73.1, 66.8 and 68.4 dB on commit 72ebe23) was set by the simulator's floor at every corner. At 1e-4 the loop's own second harmonic limits tt and ff_hot, and its third harmonic limits ss_cold. The model's noiseless record runs inside loop_sine. It carries the DAC's switched charge, which closed a gap of 11 dB at ss_cold, but it lacks the loop's second harmonic and reads 3.1 and 4.2 dB above the loop at tt and ff_hot, so model_against_loop stays open after three recorded attempts.
 
 The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on commit 7d2652e (the cells of 72ebe23), outside CI, in 6.5 minutes on 8 cores. Every row held at each of them.
 

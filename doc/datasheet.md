@@ -1,6 +1,6 @@
 # camadsm datasheet
 
-camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The modulator draws 7.0 uW at the typical corner, its 500 nA reference included.
+camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The modulator draws 9.3 uW at the typical corner, its 500 nA reference included, and the demodulator about 1.7 to 2.5 mW at its 32.768 MHz clock.
 
 ```
                  ibias (500 nA)
@@ -67,44 +67,52 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C, high resistor
 
 ## Electrical characteristics
 
-Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 72ebe23 (`.ci/run` on a clean clone, SIGNOFF PASS), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, and its SNDR is bounded by the simulator's tolerance and step (see the README), so the loop SNDR is a lower bound; the model's SNDR holds the transconductor's noise as an estimate from .noise.
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 68bbe10 (`.ci/run` on a clean clone, every locked row met), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Modulation depth at +-0.4 V, after trim | 0.767 | 0.794 | 0.839 | | core extracted |
-| Modulation depth over 10 mismatch samples at each corner | 0.758 | | 0.849 | | core extracted |
-| Limit-cycle frequency at zero input | 82.8 | 101.5 | 120.4 | kHz | core extracted |
-| Carrier at full scale, 312.5 Hz sine, mean | | 69.6 | | kHz | model at tt, demodulator testbench |
-| Supply power at zero input, reference included | 6.34 | 7.03 | 8.08 | uW | core extracted |
-| SNDR, full-scale sine, 1 kHz band, transistors | 66.8 | 73.1 | | dB | core extracted |
-| SNDR, full-scale sine, 1 kHz band, with input noise | 69.5 | 75.8 | 78.3 | dB | model |
-| SNDR, the same without input noise | 69.5 | 77.1 | 88.8 | dB | model |
+| Modulation depth at +-0.4 V, after trim | 0.795 | 0.808 | 0.822 | | core extracted |
+| Modulation depth over 10 mismatch samples at each corner | 0.770 | | 0.826 | | core extracted |
+| Drift of the held code's gain depth from 27 C and 1.8 V | 0 | 0 | +0.0019 | | core extracted |
+| Limit-cycle frequency at zero input | 87.0 | 99.7 | 113.4 | kHz | core extracted |
+| Carrier at full scale, 312.5 Hz sine, mean | | 67.8 | | kHz | model at tt, demodulator testbench |
+| Supply power at zero input, reference included | 8.55 | 9.33 | 10.59 | uW | core extracted |
+| SNDR, full-scale sine, 1 kHz band, transistors | 72.9 | 82.0 | | dB | core extracted, reltol 1e-4 |
+| HD2 and HD3 of that record | | -82.3 and -97.5 | | dBc | core extracted |
+| SNDR, full-scale sine, 1 kHz band, with input noise | 73.8 | 78.3 | | dB | model |
+| SNDR, the same without input noise | 76.1 | 85.1 | | dB | model |
 | Peak SNDR and SNDR at -60 dB of full scale | | 75.8 and 19.9 | | dB | model, `make sweeps` at tt on commit 766ef9a |
 | Depth per volt and its deviation from a line over +-0.4 V | | 1.987 and 0.022 % | | 1/V | model, `make sweeps` at tt on commit 766ef9a |
-| Start-up after the supply ramp, slowest of four cases | 115.0 | 119.1 | 119.1 | us | core extracted |
+| Start-up after the supply ramp, slowest of four cases | 71.9 | 83.7 | 100.6 | us | core extracted |
 | Transconductor G_m | 294.5 | 317.4 | 346.3 | nA/V | schematic |
 | Transconductor THD, 0.8 Vpp at 1 kHz | 0.0057 | 0.0144 | 0.0337 | % | schematic |
 | Transconductor input noise, 1 Hz to 1 kHz | 33.0 | 36.9 | 40.6 | uVrms | schematic .noise |
-| CMFB phase margin | 62.0 | 68.5 | 77.7 | deg | schematic |
-| Comparator trip points | 95.3 | 99.6 | 106.9 | mV | extracted |
-| Comparator trip points over 20 samples at each corner | 90.0 | | 114.4 | mV | extracted |
-| Comparator outp to outn skew | 0.2 | 0.5 | 1.2 | ns | extracted |
-| Comparator delay, 40 mV/us ramp | 497.8 | 537.5 | 616.6 | ns | extracted |
-| Comparator kick into the integrator | 7.1 | 8.0 | 9.1 | mV | extracted |
-| Comparator current | 0.365 | 0.406 | 0.529 | uA | extracted |
-| I_DAC at code 3 | 149.1 | 159.7 | 170.3 | nA | extracted |
+| DAC noise referred to the input, steering held in one state | 40.9 | 43.5 | 46.1 | uVrms | schematic .noise |
+| CMFB phase margin | 62.1 | 68.5 | 77.7 | deg | schematic |
+| V_X and its loop's phase margin | | 0.740 V, 78.7 | 80.8 | deg | schematic |
+| Comparator trip points | 95.7 | 100.0 | 107.4 | mV | extracted |
+| Comparator trip points over 20 samples at each corner | 90.6 | | 116.6 | mV | extracted |
+| Comparator outp to outn skew | 0.2 | 0.6 | 1.2 | ns | extracted |
+| Comparator delay, 40 mV/us ramp | 487.4 | 530.5 | 615.2 | ns | extracted |
+| Comparator kick into the integrator, DAC switches on its nodes | 7.5 | 8.8 | 10.0 | mV | extracted |
+| Comparator current from its own supply | 0.365 | 0.406 | 0.528 | uA | extracted |
+| Comparator power, its tail line and vcm replica in adsm_bias included | 0.92 | 1.09 | 1.42 | uW | extracted |
+| I_DAC at code 3 | 147.9 | 156.9 | 168.4 | nA | extracted |
 | DAC trim step | 5.88 | 5.88 | 5.88 | % | extracted |
-| Model against transistors, zero-input frequency | | 0.003 | 0.28 | % | model |
+| Model against transistors, zero-input frequency | | 0.76 | 0.76 | % | model |
+| Model's noiseless SNDR minus the loop's | | +3.1 | +4.2 | dB | model and core extracted, open |
+
+The DAC noise is the DAC's units and bias lines into nodes held at the integrator common mode, with the steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states. The transconductor and the DAC together give 52.6 to 61.4 uVrms.
 
 ## Trim
 
 | Corner | Code chosen at 27 C and 1.8 V | I_DAC at that code |
 |---|---|---|
-| tt | 3 | 159.7 nA |
-| ss_cold | 2 | 140.3 nA |
-| ff_hot | 4 | 180.2 nA |
+| tt | 3 | 156.9 nA |
+| ss_cold | 3 | 147.9 nA |
+| ff_hot | 3 | 168.4 nA |
 
-Codes 0 to 7 give 131.6 to 197.3 nA at tt (dac testbench, same run). At the passive crossings the trim reaches its end codes, 7 with ss devices and low resistors and capacitors at 0 C and 1.7 V, and 0 with ff devices and high ones at 70 C and 1.9 V, and 10 mismatch samples there read 0.834 to 0.855 and 0.741 to 0.759 (`make crossings` on commit 7d2652e; the README has every crossing).
+Codes 0 to 7 give 129.3 to 193.9 nA at tt (dac testbench, same run). Because I_DAC follows R_D, the resistor corner no longer moves the code, and the passive crossings choose codes 3 and 4 (see the README for every crossing and the run that made it).
 
 ## Demodulator
 
@@ -123,14 +131,16 @@ Each value added to the first integrator is pwm as sampled two clk edges earlier
 | Figure | Value | Source |
 |---|---|---|
 | Codes that differ from the reference decimator (sine, held high, held low) | 0 | register-transfer logic in Icarus, model's outp at tt |
-| Decoded SNDR and its baseline | 67.3 and 65.2 dB | the same run, baseline from the model's PWM SNDR of 74.5 dB and a 69.6 kHz mean carrier |
+| Decoded SNDR and its baseline | 67.5 and 65.6 dB | the same run, baseline from the model's PWM SNDR of 79.9 dB and a 67.8 kHz mean carrier |
 | Unknown output bits after a mid-record reset | 0 | Icarus |
 | Routing and antenna violations | 0 | stock OpenROAD flow, sky130hd |
 | Worst setup and hold slack, ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | 4.386 and 0.148 ns | the same flow |
 | Cells and area, without taps and fill | 2492 and 24879 um2 | the same flow |
 | Power at 32.768 MHz, the flow's default activity | 1.70 mW slow, 2.47 mW fast | the same flow |
 
-The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 / 3 for the band B, the mean carrier f and the clock period T, so the decoded SNDR lies near 65 dB at 32.768 MHz whatever the modulator gives above it. The flow's figures are from the CI run on commit 72ebe23, which took 601 s for the flow.
+The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 / 3 for the band B, the mean carrier f and the clock period T, so the decoded SNDR lies near 65 dB at 32.768 MHz whatever the modulator gives above it. The flow's figures are from the CI run on commit 68bbe10, which took 538 s for the flow.
+
+The demodulator's power belongs to the digital supply and is not in the modulator's budget, but it is not small beside it. At 32.768 MHz the flow's default activity gives 1.70 mW at the slow corner and 2.47 mW at the fast one, about 180 to 270 times the modulator's 9.3 uW at tt. A channel that needs the modulator's power budget must clock the demodulator slower or share it among channels.
 
 ## Behavioural model
 
@@ -166,29 +176,30 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 76.0 | 78.3 | 69.6 |
-| sndr_noiseless_db | 77.2 | 86.6 | 69.6 |
-| hd2_noiseless_dbc | -104.0 | -102.7 | -93.1 |
-| hd3_noiseless_dbc | -77.2 | -86.7 | -69.6 |
-| fc_error_pct | 0.44 | 0.62 | 0.49 |
-| Code | 3 | 2 | 4 |
-| integrator_cm_v (V) | 1.090 | 1.023 | 1.142 |
+| sndr_db | 78.3 | 73.8 | 75.3 |
+| sndr_noiseless_db | 85.1 | 76.1 | 77.0 |
+| hd2_noiseless_dbc | -98.5 | -95.7 | -79.4 |
+| hd3_noiseless_dbc | -85.3 | -76.2 | -81.0 |
+| fc_error_pct | 0.76 | 0.02 | 0.73 |
+| Code | 3 | 3 | 3 |
+| integrator_cm_v (V) | 1.090 | 1.022 | 1.143 |
 | G_m (nA/V) | 317.5 | 294.5 | 346.7 |
 | a3 (1/V^2) | 3.69e-03 | -5.10e-04 | 8.39e-03 |
-| a2 (1/V) | 7e-10 | 5e-10 | 1e-10 |
+| a2 (1/V) | -1.2e-09 | -8.5e-10 | -3.1e-10 |
 | 1 / G_out (MOhm) | 221.6 | 214.7 | 228.5 |
 | C_I (pF) | 3.25 | 3.64 | 2.89 |
-| I_DAC (nA) | 159.7 | 140.3 | 180.2 |
+| I_DAC (nA) | 156.9 | 147.9 | 168.3 |
+| C_sw (fF) | 41.9 | 29.4 | 48.0 |
 | V_H,rise and V_H,fall (mV) | 100.0 and 100.0 | 96.0 and 95.9 | 107.2 and 107.7 |
-| Kick, rising edge (mV, and mV per V/us) | 5.29 and 13.5 | 4.24 and 14.0 | 6.66 and -2.7 |
-| Kick, falling edge (mV, and mV per V/us) | 6.73 and 35.0 | 6.01 and 33.7 | 7.76 and 34.0 |
-| Rising edge tau and tau_out (ns), g | 1.2 and 538, 1.25 | 1.7 and 714, 1.25 | 1.6 and 437, 2 |
-| Falling edge tau and tau_out (ns), g | 1.7 and 558, 1.25 | 1.9 and 609, 1.25 | 2.7 and 477, 1.25 |
+| Kick, rising edge (mV, and mV per V/us) | 3.97 and 8.4 | 3.44 and 9.9 | 4.84 and -7.7 |
+| Kick, falling edge (mV, and mV per V/us) | 5.41 and 29.7 | 5.22 and 30.0 | 5.92 and 27.8 |
+| Rising edge tau and tau_out (ns), g | 1.2 and 538, 1.25 | 1.7 and 716, 1.25 | 1.6 and 437, 2 |
+| Falling edge tau and tau_out (ns), g | 1.7 and 559, 1.25 | 1.9 and 609, 1.25 | 2.7 and 476, 1.25 |
 | Noise, 1 Hz to 1 kHz (uVrms) | 36.9 | 40.6 | 33.0 |
 
-The figures are from `signoff sim signoff/camadsm.toml model --corner CORNER --samples 0`, at tt and ss_cold on commit 7667b56 and at ff_hot on commit 8dfe9b6. The one change between the two, which keeps the kick's last sample on the fixture's ramp, leaves the tt and ss_cold kicks unchanged. The even term a2 is nil because the schematic's pair has no mismatch in these runs. The transconductor's cubic sets the model's third harmonic at tt and ff_hot.
+The figures are from the model testbench in the CI run on commit 68bbe10. The even term a2 is nil because the schematic's pair has no mismatch in these runs.
 
-On the V_X bias the transistor loop reads 82.0, 76.7 and 73.0 dB at tt, ss_cold and ff_hot (codes 3, 3 and 4, HD2 -82.6, -83.9 and -75.2 dBc, HD3 -90.6, -77.6 and -76.9 dBc) in copies of benches/loop.sp at reltol 1e-4 and a 20 ns step on commit 5c73ec2. With the DAC's switched charge, the model's noiseless SNDR at the same codes is 3.2 dB above the loop at tt, 0.5 dB below it at ss_cold and 4.9 dB above it at ff_hot, because the loop's second harmonic has no source in the model, so the model_against_loop row is open at tt and ff_hot. The search on this tree picks code 3 at ff_hot, where the model testbench reads 77.0 dB noiseless. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
+In the same CI run loop_sine read the transistor loop at 82.0, 77.7 and 72.9 dB at tt, ss_cold and ff_hot (code 3 at each, HD2 -82.3, -85.3 and -75.8 dBc, HD3 -97.5, -78.6 and -76.0 dBc, reltol 1e-4 and a 200 ns step), and the model's noiseless record of the same corner and code 3.1 dB above the loop at tt, 1.5 dB below it at ss_cold and 4.2 dB above it at ff_hot. The DAC's switched charge closed an 11 dB gap at ss_cold, where the loop's third harmonic is expansive. The model still has no source for the loop's second harmonic, which sets the loop's SNDR at tt and ff_hot, so the model_against_loop row is open at those corners after three recorded attempts (doc/failures.rst). loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
@@ -200,7 +211,7 @@ On the V_X bias the transistor loop reads 82.0, 76.7 and 73.0 dB at tt, ss_cold 
 
 ![Start-up at tt](startup_tt.png)
 
-The first two plots are from `make sweeps` on commit 766ef9a, the other two from the CI run on commit 72ebe23, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
+The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, and the other two from the CI run on commit 68bbe10, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
 
 ## Layout
 
@@ -224,15 +235,15 @@ The technique comes from "Asynchronous delta-sigma modulator in 28 nm FDSOI tech
 | Figure | camadsm, tt | Back-gated design, its Tables 1, 2 and 5 |
 |---|---|---|
 | Supply | 1.8 V | 1 V |
-| Comparator power | 0.73 uW static (extracted) | 0.17 uW at 100 kHz |
-| Comparator delay | 538 ns at a 40 mV/us ramp (extracted) | about 3 ns for a 100 mV overdrive into 1 pF |
-| Hysteresis over corners | 95.3 to 106.9 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
-| Hysteresis over mismatch | 90.0 to 114.4 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
+| Comparator power | 1.09 uW, its tail line and vcm replica included (extracted) | 0.17 uW at 100 kHz |
+| Comparator delay | 531 ns at a 40 mV/us ramp (extracted) | about 3 ns for a 100 mV overdrive into 1 pF |
+| Hysteresis over corners | 95.7 to 107.4 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
+| Hysteresis over mismatch | 90.6 to 116.6 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
 | Comparator area | 6926 um2 drawn | 528 um2 |
-| Transconductor power | not run on its own; 7.0 uW for the whole modulator | 3.7 uW |
+| Transconductor power | not run on its own; 9.3 uW for the whole modulator | 3.7 uW |
 | Transconductor THD | 0.014 % at 0.8 Vpp (schematic) | 0.047 % at 1 Vpp |
 | Transconductor noise | 36.9 uVrms, 1 Hz to 1 kHz (schematic) | 256 uVrms, 100 Hz to 10 kHz |
 | Transconductor offset | 2.1 to 2.3 mV, one sigma over 20 samples at tt (schematic, runs on a copy of commit 64fa6a9 with the same transconductor) | 5.2 mV, one sigma |
-| Total power | 7.0 uW | 4.1 uW |
+| Total power | 9.3 uW | 4.1 uW |
 
-The lvt comparator costs about four times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion so that its hysteresis follows absolute temperature alone. Its delay is about 170 times longer, which adds about 25 mV of overshoot at 100 kHz, and the integrating capacitor was made smaller to keep the limit cycle near 100 kHz. Its hysteresis spreads less over the corners than the back-gated design's, but its input devices had to be doubled in area to hold the mismatch spread inside 80 to 120 mV at the hot corner, and it is drawn 13 times larger. The resistor-degenerated transconductor is more linear and quieter in its narrower band, but it makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the 3-bit trim takes up with codes 2 to 4, and its 2.6 MOhm of res_high_po and its long stacked current sources are large. The transconductor is not drawn, so its area is not compared.
+The lvt comparator costs about six times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion so that its hysteresis follows absolute temperature alone. Its delay is about 170 times longer, which adds about 25 mV of overshoot at 100 kHz, and the integrating capacitor was made smaller to keep the limit cycle near 100 kHz. Its hysteresis spreads less over the corners than the back-gated design's, but its input devices had to be doubled in area to hold the mismatch spread inside 80 to 120 mV at the hot corner, and it is drawn 13 times larger. The resistor-degenerated transconductor is more linear and quieter in its narrower band, but it makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the DAC current drawn from a copy of R_D takes up, so the trim picks code 3 at every corner, and its 2.6 MOhm of res_high_po and its long stacked current sources are large. The transconductor is not drawn, so its area is not compared.
