@@ -61,19 +61,21 @@ The DAC current is V_X / R_X, with R_X ten res_high_po segments equal to R_D's, 
 
 The trim search and loop_dc run at reltol 4e-4 with a 200 ns step. loop_sine runs its sine record at reltol 1e-4 with a 200 ns step, the coarsest setting of a recorded sweep that leaves no pulse under 1 us at any corner and reads within 1 dB of the same record at a 20 ns step (doc/failures.rst). The sine record took 28 to 35 s of CPU time per simulated millisecond. At CI's former 4e-4 the records held 46, 2 and 20 numerical pulses and their SNDR (73.1, 66.8 and 68.4 dB on commit 72ebe23) was set by the simulator's floor at every corner. At 1e-4 the loop's own second harmonic limits tt and ff_hot, and its third harmonic limits ss_cold. The model's noiseless record runs inside loop_sine. It carries the DAC's switched charge, which closed a gap of 11 dB at ss_cold, but it lacks the loop's second harmonic and reads 3.1 and 4.2 dB above the loop at tt and ff_hot, so model_against_loop stays open after three recorded attempts.
 
-The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on commit 7d2652e (the cells of 72ebe23), outside CI, in 6.5 minutes on 8 cores. Every row held at each of them.
+The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on commit 68bbe10, outside CI, in 417 s on 8 cores. Every row held at each of them.
 
 | Testbench | ss_cold at 1.9 V | ff_hot at 1.7 V | ss, 0 C, 1.7 V, low R and C | ff, 70 C, 1.9 V, high R and C |
 |---|---|---|---|---|
-| loop_dc | code 2, depth 0.835, 84.1 kHz | code 4, depth 0.770, 119.6 kHz | code 7, depth 0.839, 124.7 kHz | code 0, depth 0.753, 78.9 kHz |
-| loop_dc, 10 mismatch samples | | | depth 0.834 to 0.855 | depth 0.741 to 0.759 |
-| comparator, trip points and skew | 95.6 and 95.5 mV, 0.8 ns | 106.7 and 106.7 mV, 0.4 ns | 96.1 and 95.7 mV, 1.2 ns | 106.4 and 106.6 mV, 0.2 ns |
+| loop_dc | code 3, depth 0.787, drift -0.0079, 88.1 kHz | code 3, depth 0.829, drift +0.0088, 112.3 kHz | code 3, depth 0.784, drift +0.0015, 132.7 kHz | code 4, depth 0.787, drift +0.0017, 75.9 kHz |
+| loop_dc, 10 mismatch samples | | | depth 0.771 to 0.821, codes 2 and 3 | depth 0.777 to 0.821, codes 3 and 4 |
+| comparator, trip points and skew | 96.0 and 95.9 mV, 0.7 ns | 107.1 and 107.3 mV, 0.3 ns | 96.3 and 96.3 mV, 1.2 ns | 106.7 and 107.1 mV, 0.2 ns |
 | gm_thd | 0.0057 %, 294.6 nA/V | 0.0338 %, 346.3 nA/V | 0.0267 %, 386.5 nA/V | 0.0093 %, 264.0 nA/V |
-| gm_noise | 40.7 uVrms | 32.9 uVrms | 30.8 uVrms | 43.5 uVrms |
+| gm_noise, and with the DAC's noise | 40.7 and 61.7 uVrms | 32.9 and 52.3 uVrms | 30.8 and 52.2 uVrms | 43.5 and 62.4 uVrms |
 | cmfb | 76.8 deg | 62.2 deg | 74.8 deg | 66.5 deg |
 | dac, trim step | 5.88 % | 5.88 % | 5.88 % | 5.88 % |
 
-At the passive crossings the trim uses its end codes, 7 and 0, and the worst sample at ff with high passives reads 0.741 against the 0.74 limit, so those crossings leave almost nothing for mismatch.
+The same target runs two dies at tt that are searched at 27 C and held at 0 C and 70 C. The kit's high resistors and capacitors (R_X moves with R_D, so the search stays at code 3 with a gain depth of 0.813) read depths of 0.808 and 0.819 with drifts of -0.0047 and +0.0059. A die at a trim step's edge, made by a patch to a copy of the tree whose degeneration segments are 2.1 % shorter than R_X's (crossings/step_edge.patch), searches to gain depths of 0.825 at code 3 and 0.779 at code 4 and takes code 4. It then reads 0.764 at 0 C and 0.784 at 70 C, with drifts of -0.0094 and +0.0053.
+
+The passive crossings no longer use the trim's end codes. The drift stays inside 0.010 everywhere, but it follows the supply as well as the temperature. At the supply crossings it reaches -0.0079 and +0.0088, and on the step-edge die at 0 C it reaches -0.0094, so little of the 0.010 budget is left at tt, 0 C and at ff, 1.7 V.
 
 ![Spectrum of the PWM output at tt](doc/spectrum_tt.png)
 
