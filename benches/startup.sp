@@ -25,7 +25,7 @@ xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimhigh trimhigh 0 outfastful
 cfastfullp outfastfullp 0 100f
 cfastfulln outfastfulln 0 100f
 
-* fast ramp, full scale, code 2, which ss_cold picks and which starts slowest
+* fast ramp, full scale, code 2, which a die at ss_cold can pick and which starts slowest
 vddcodetwo vddcodetwo 0 pwl(0 0 10u 0 11u {vdd})
 irefcodetwo vddcodetwo ibiascodetwo pwl(0 0 10u 0 11u 500n)
 rrefcodetwo vddcodetwo ibiascodetwo 1g
