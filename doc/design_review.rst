@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. The built design, with every row met, was then reviewed by one reviewer who had no part in it, who read the cells, testbenches, layout script and CI records and reran the loop's full-scale sine at reltol 1e-4 with a 20 ns step and at 5e-5 with 10 ns, which added R33 to R37. The plan's sections that answer them and the modes were read by one more reviewer, by hand calculation against the landed cells, which added R38 to R42; R38, R41 and R42 concern the modes and are not built yet. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. The built design, with every row met, was then reviewed by one reviewer who had no part in it, who read the cells, testbenches, layout script and CI records and reran the loop's full-scale sine at reltol 1e-4 with a 20 ns step and at 5e-5 with 10 ns, which added R33 to R37. The plan's sections that answer them and the modes were read by one more reviewer, by hand calculation against the landed cells, which added R38 to R42; R38, R41 and R42 concern the modes and are not built yet. The built V_X bias and the loop testbench changes were then reviewed by one reviewer who had no part in them, by reading, hand calculation and two short runs of its own at ss_cold (the vx_loop testbench, and a copy of its deck swept over supply and temperature with one ramped start-up), which added R43 to R49. Those marked open are not fixed yet. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,40 @@ The plan of the modulator was reviewed against the specification before any circ
      - medium
      - Only loop_sine's sine record runs at the tight setting. The trim search and loop_dc keep reltol 4e-4 and 200 ns and print their count, and the model's noiseless record runs inside loop_sine, not as a second transistor sine.
      - loop_sine, CI time in the README
+   * - R43
+     - The held code's drift follows the supply as well as the temperature, by about -0.04 per volt at ss and -0.035 per volt at ff in the crossings of ``make crossings``. Added to the step-edge die's -0.0094 at tt and 0 C, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 of depth_drift. This is a hand sum of the recorded crossings, not a run, and the depth there would still lie about 0.007 inside 0.74 at three sigma of offset.
+     - high
+     - Open. The fix is R44's. The step-edge die gets supply crossings in ``make crossings``.
+     - ``make crossings`` (step-edge die at 0 C and 70 C at 1.8 V only so far)
+   * - R44
+     - The lvt PMOS mirror that turns I_X into the DAC bias (xmx10 to xmx13 in adsm_bias) is not cascoded. Its diode sees 0.61 V and its output vdd - vbn_dac, 1.36 V at 2.0 V, and the copy's current ratio was 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck), so I_DAC rises about 0.7 % from 1.7 to 1.9 V. That is most of R43's supply term, while V_X itself moves 0.13 %. The NMOS copy xmd8 and xmd9 into vbp_dac adds to it.
+     - medium
+     - Open. Cascode the copy or match its drain voltage to the diode's, and check the follower's headroom again.
+     - to be covered by a figure of the DAC diode current at vdd +-0.1 V
+   * - R45
+     - At ss, 0 C and 1.7 V the reference copy's PMOS mirror has 0.31 V across it, and V_X falls 4.6 mV from 1.7 to 1.6 V against 0.7 mV from 1.8 to 1.7 V, so the knee lies less than 0.1 V below the minimum supply. Nothing fails inside the specified range.
+     - low
+     - Open. Less overdrive for the PMOS diode xmx3 and xmx4.
+     - the reviewer's supply sweep of V_X
+   * - R46
+     - At tt and 0 C the step-edge die (code 4) drifts -0.0094 and the high-resistor die (code 3) -0.0047, which the resistor ratio alone does not explain, and loop_dc's 4e-4 tolerance has not been ruled out.
+     - medium
+     - Open. The step-edge die is to be run with its code forced to 3 and to 4, and once at reltol 1e-4.
+     - ``make crossings``
+   * - R47
+     - The README said the trim holds the depth within 0.002 of its search value "at the outer corners" and the datasheet that the drift stays under 0.01 across the whole range, which the crossings and R43 contradict.
+     - low
+     - Both sentences now name the locked corners and the crossings' own figures.
+     - README and datasheet
+   * - R48
+     - The startup testbench drives the trim pins from a constant supply from t = 0, while the IP's own supply ramps from 10 us, and it has no probe on V_X.
+     - low
+     - Open. The trim pins are to follow the ramped supply.
+     - startup
+   * - R49
+     - The comparator testbenches hold the DAC's unit sources off, so the steering switches' inner nodes do not sit where they sit in the loop, and the channel charge in kick_mv is approximate.
+     - low
+     - The testbench comments say so. A comparison with the sources on at reduced current is not run.
+     - comparator, the comparator of camadsm_core
+
+The reviewer also checked and found sound: no second operating point of the V_X loop at power-up (a 1 us ramp of supply and reference at ss and 0 C reached the operating point's V_X of 0.7665 V by 30 us), the loop-gain method of vx_loop.sp (a node-impedance ratio with the loop opened at the follower's gate, about 2 % off near crossover from the coupling into that node), the follower's 0.33 V of headroom at ss_cold and 80.8 degrees of margin, the trim's removal of any fixed R_X to R_D ratio error, the DAC noise figure as a bound (the held state weights the DAC's noise by 1, against 0.8 at full scale), and depth_drift's code and tests.

@@ -57,7 +57,7 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 68
 
 The drawn core passes DRC and LVS (comparator 6926 um2, DAC 13083 um2), and the five planted faults (comparator leg on the wrong phase, degeneration at half length against the loop and against the model, trim gate on the wrong bit, CIC integrator out of reset) are each caught.
 
-The DAC current is V_X / R_X, with R_X ten res_high_po segments equal to R_D's, so the trim code found at 27 C holds the depth within 0.002 of its search value at the outer corners. The power rose from 7.0 to 9.3 uW at tt with the V_X branch and its reference copy. The DAC noise row is the DAC's units and bias lines with its steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states.
+The DAC current is V_X / R_X, with R_X ten res_high_po segments equal to R_D's, so the trim code found at 27 C holds the gain depth within 0.002 of its search value at the locked outer corners. At the crossings the drift reaches 0.0094 (see below), and a review estimates about 0.013 for a die at a step's edge at 0 C and 1.9 V, which is open (doc/design_review.rst, R43 and R44). The power rose from 7.0 to 9.3 uW at tt with the V_X branch and its reference copy. The DAC noise row is the DAC's units and bias lines with its steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states.
 
 The trim search and loop_dc run at reltol 4e-4 with a 200 ns step. loop_sine runs its sine record at reltol 1e-4 with a 200 ns step, the coarsest setting of a recorded sweep that leaves no pulse under 1 us at any corner and reads within 1 dB of the same record at a 20 ns step (doc/failures.rst). The sine record took 28 to 35 s of CPU time per simulated millisecond. At CI's former 4e-4 the records held 46, 2 and 20 numerical pulses and their SNDR (73.1, 66.8 and 68.4 dB on commit 72ebe23) was set by the simulator's floor at every corner. At 1e-4 the loop's own second harmonic limits tt and ff_hot, and its third harmonic limits ss_cold. The model's noiseless record runs inside loop_sine. It carries the DAC's switched charge, which closed a gap of 11 dB at ss_cold, but it lacks the loop's second harmonic and reads 3.1 and 4.2 dB above the loop at tt and ff_hot, so model_against_loop stays open after three recorded attempts.
 

@@ -28,7 +28,7 @@ The comparator's delay tau adds overshoot to the hysteresis and leaves the duty 
 
 The DAC current is trimmed in 3 bits, I_DAC = (14 + code) x 9.4 nA at tt, a step of 5.9 % of the code-3 current. The code is chosen at 27 C and 1.8 V for each die: the whole modulator runs at full-scale DC inputs of both signs, starting at code 3 and walking outward to the code whose gain depth, half the difference of the signed depths, lies closest to 0.8. The code is then held across supply and temperature. An input offset shifts both signed depths alike and is not trimmed as gain.
 
-The depth is G_m / I_DAC at the held code, so I_DAC is made to follow G_m. G_m is set mostly by the degeneration resistor R_D, and I_DAC is V_X / R_X, where R_X is ten res_high_po segments equal to R_D's and V_X is the gate-source voltage of a long NMOS fed by a copy of the reference, forced across R_X by an lvt follower. The resistor's corner and temperature coefficient then cancel in the ratio, and the NMOS runs a little below its zero-temperature-coefficient current density, so V_X falls slightly with temperature and takes up the pair's own drift. The held code's gain depth moves by less than 0.01 from 27 C to either end of the temperature and supply range.
+The depth is G_m / I_DAC at the held code, so I_DAC is made to follow G_m. G_m is set mostly by the degeneration resistor R_D, and I_DAC is V_X / R_X, where R_X is ten res_high_po segments equal to R_D's and V_X is the gate-source voltage of a long NMOS fed by a copy of the reference, forced across R_X by an lvt follower. The resistor's corner and temperature coefficient then cancel in the ratio, and the NMOS runs a little below its zero-temperature-coefficient current density, so V_X falls slightly with temperature and takes up the pair's own drift. The held code's gain depth moves by 0.0006 and 0.0019 from 27 C and 1.8 V to ss_cold and ff_hot, and by up to 0.0094 at the crossings of the README. The DAC bias mirror is not cascoded, so I_DAC rises by about 0.7 % from 1.7 to 1.9 V at ss and 0 C, and a die at a trim step's edge at 0 C and 1.9 V is estimated to drift about 0.013.
 
 ## Blocks
 
