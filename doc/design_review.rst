@@ -240,7 +240,7 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R49
      - The comparator testbenches hold the DAC's unit sources off, so the steering switches' inner nodes do not sit where they sit in the loop, and the channel charge in kick_mv is approximate.
      - low
-     - The testbench comments say so. A comparison with the sources on at reduced current is not run.
+     - Open. A comparison with the sources on at reduced current is not run.
      - comparator, the comparator of camadsm_core
 
 The reviewer also checked and found sound: no second operating point of the V_X loop at power-up (a 1 us ramp of supply and reference at ss and 0 C reached the operating point's V_X of 0.7665 V by 30 us), the loop-gain method of vx_loop.sp (a node-impedance ratio with the loop opened at the follower's gate, about 2 % off near crossover from the coupling into that node), the follower's 0.33 V of headroom at ss_cold and 80.8 degrees of margin, the trim's removal of any fixed R_X to R_D ratio error, the DAC noise figure as a bound (the held state weights the DAC's noise by 1, against 0.8 at full scale), and depth_drift's code and tests.
