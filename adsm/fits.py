@@ -16,18 +16,6 @@ def _checked(*arrays):
     return arrays
 
 
-def cubic(voltage, current):
-    """Offset, G_m and a3 of current = offset + G_m (v - a3 v^3), least squares."""
-    voltage, current = _checked(voltage, current)
-    if voltage.size < 4 or np.ptp(voltage) <= 0:
-        raise MeasurementError("a cubic fit needs at least four distinct inputs")
-    basis = np.column_stack([np.ones_like(voltage), voltage, voltage ** 3])
-    (offset, linear, third), *_ = np.linalg.lstsq(basis, current, rcond=None)
-    if linear <= 0:
-        raise MeasurementError(f"the transconductance is not positive ({linear:.3e} A/V)")
-    return offset, linear, -third / linear
-
-
 def transfer(voltage, current):
     """Offset, G_m, a2 and a3 of current = offset + G_m (v + a2 v^2 - a3 v^3), least squares."""
     voltage, current = _checked(voltage, current)

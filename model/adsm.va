@@ -76,15 +76,14 @@ analog begin
     q_rise = qkick_rise + qkick_rise_slope * slope_rise;
     q_fall = qkick_fall + qkick_fall_slope * slope_fall;
 
-    // every toggle moves the mean of the two edges' kicks toward the opposite trip point. The
-    // charge stays a function of steer, because a capacitive kick returns on the next edge what
-    // it took, and a per-edge charge would pump a current that the transistor loop does not show
+    // every toggle moves the mean of the two edges' kicks toward the opposite trip point, as a
+    // function of steer, because a capacitive kick returns on the next edge what it took
+    //
+    // the dac's common nodes follow the side they feed, so each toggle also moves csw times the
+    // difference of that moment across, which does not return when the two edges leave from
+    // unequal levels and acts as a leak at the toggle rate that shrinks toward full scale
     I(integrator) <+ ddt(cint * V(integrator) + 0.25 * (q_rise + q_fall) * steer) - current + idac * steer
                      + gout * V(integrator) + 0.5 * csw * V(integrator) * ddt(steer) * tanh(V(state) / 0.05);
-
-    // the dac's common nodes follow the side they feed, so each toggle moves csw times the difference
-    // of that moment across. Unlike the kick it does not return when the two edges leave from unequal
-    // levels, and at the toggle rate it acts as a leak that shrinks toward full scale.
 
     I(outp, vss) <+ (V(outp, vss) - 0.5 * V(vdd, vss) * (1.0 + steer)) / rout;
     I(outn, vss) <+ (V(outn, vss) - 0.5 * V(vdd, vss) * (1.0 - steer)) / rout;

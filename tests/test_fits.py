@@ -5,28 +5,6 @@ from adsm import fits
 from adsm.pwm import MeasurementError
 
 
-def test_cubic_recovers_gm_and_a3():
-    voltage = np.linspace(-0.4, 0.4, 81)
-    current = 2e-9 + 320e-9 * (voltage - 0.004 * voltage ** 3)
-    offset, gm, a3 = fits.cubic(voltage, current)
-    assert offset == pytest.approx(2e-9, rel=1e-6)
-    assert gm == pytest.approx(320e-9, rel=1e-6)
-    assert a3 == pytest.approx(0.004, rel=1e-4)
-
-
-def test_cubic_rejects_a_negative_transconductance():
-    voltage = np.linspace(-0.4, 0.4, 81)
-    with pytest.raises(MeasurementError):
-        fits.cubic(voltage, -320e-9 * voltage)
-
-
-def test_cubic_rejects_garbled_input():
-    with pytest.raises(MeasurementError):
-        fits.cubic([0.0, 0.1, np.nan, 0.3], [0.0, 1.0, 2.0, 3.0])
-    with pytest.raises(MeasurementError):
-        fits.cubic([0.0, 0.1], [0.0, 1.0, 2.0])
-
-
 def test_transfer_recovers_both_even_and_odd_terms():
     voltage = np.linspace(-0.4, 0.4, 81)
     current = -3e-9 + 320e-9 * (voltage + 0.02 * voltage ** 2 - 0.004 * voltage ** 3)
@@ -44,6 +22,8 @@ def test_transfer_rejects_garbled_input():
         fits.transfer([0.0, 0.1, 0.2, np.nan, 0.4], [0.0, 1.0, 2.0, 3.0, 4.0])
     with pytest.raises(MeasurementError):
         fits.transfer(np.linspace(-0.4, 0.4, 9), -320e-9 * np.linspace(-0.4, 0.4, 9))
+    with pytest.raises(MeasurementError):
+        fits.transfer([0.0, 0.1, 0.2, 0.3, 0.4], [0.0, 1.0, 2.0])
 
 
 def test_output_conductance_of_72_megohm():
