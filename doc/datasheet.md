@@ -89,7 +89,8 @@ Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure
 | Transconductor input noise, 1 Hz to 1 kHz | 33.0 | 36.9 | 40.6 | uVrms | schematic .noise |
 | DAC noise referred to the input, steering held in one state | 40.9 | 43.5 | 46.1 | uVrms | schematic .noise |
 | CMFB phase margin | 62.1 | 68.5 | 77.7 | deg | schematic |
-| V_X and its loop's phase margin | | 0.740 V, 78.7 | 80.8 | deg | schematic |
+| V_X | | 0.740 | | V | schematic |
+| V_X loop phase margin | 78.7 | 78.7 | 80.8 | deg | schematic |
 | Comparator trip points | 95.7 | 100.0 | 107.4 | mV | extracted |
 | Comparator trip points over 20 samples at each corner | 90.6 | | 116.6 | mV | extracted |
 | Comparator outp to outn skew | 0.2 | 0.6 | 1.2 | ns | extracted |
