@@ -22,7 +22,7 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 68bbe10 (2026-12-23), which ended in 2132 s on 8 cores with SIGNOFF PASS for camadsm_core and SIGNOFF OPEN for camadsm. The one open item is the project's own row model_against_loop, which is listed in signoff/pending with its best figures. Every locked row was met, and the four planted faults of camadsm and the one of camadsm_core were caught. `.ci/run` on a clean clone of commit 5ba6d7c, whose changes after 68bbe10 are documents only, ended the same way with the same figures in 2031 s. The commits after 5ba6d7c change documents and one comment of the startup testbench. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise. Rows marked "own" are the project's own rows, not limits of the specification.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 68bbe10 (2026-12-23), which ended in 2132 s on 8 cores with SIGNOFF PASS for camadsm_core and SIGNOFF OPEN for camadsm. The one open item is the project's own row model_against_loop, which is listed in signoff/pending with its best figures. Every locked row was met, and the four planted faults of camadsm and the one of camadsm_core were caught. `.ci/run` on a clean clone of commit 3c6d3aa with shared/ beside it, as CI runs it, ended the same way with the same figures in 2071 s, and its comparison with the locked limits passed. Its changes after 68bbe10 are documents, comments and the removal of an unused fit. The commits after 3c6d3aa change documents only. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise. Rows marked "own" are the project's own rows, not limits of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
