@@ -8,7 +8,7 @@ CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
 all: loop
 
-loop:
+loop: layout
 	signoff sim signoff/camadsm.toml loop_dc --corner $(CORNER) --samples 0 --out $(OUT)
 
 # drawn core, its extraction and the extracted DAC with each unit group merged
