@@ -7,85 +7,14 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from . import model, pwm, sndr, spice, trim
+from .loop_runs import Bench
+from .record import COMMON_MODE, FULL_SCALE, SETTLE, SINE_HZ, ZERO_RUN, ZERO_STOP
 
-SEARCH_TEMP = 27.0
-SEARCH_VDD = 1.8
-COMMON_MODE = 1.0
-FULL_SCALE = 0.4
-SETTLE = 100e-6
-DC_STOP = 500e-6
-ZERO_STOP = 300e-6
 SINE_CYCLES = 8
-SINE_HZ = 312.5
-SHORTEST_PULSE = 1e-6
 AGREEMENT_DB = 85.0
 SINE_STEP = 200e-9
 SINE_RELTOL = 1e-4
-
-
-class Bench:
-    def __init__(self, corner):
-        self.corner = corner
-        self.shifts = {}
-        self.short = {}
-        self.cpu_per_ms = []
-        self.search_runs = {}
-
-    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol="4e-4"):
-        """One run: its printed values and the rising and falling edges of outp."""
-        if np.isscalar(differential):
-            positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
-        else:
-            positive, negative = differential
-        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol)
-        result = spice.run(self.corner, name, text)
-        shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
-        if shift is None:
-            raise spice.SimulationError(f"{name}: no mismatch-shifted parameter printed")
-        time, voltage = pwm.read_waveform(result.waveform)
-        rising, falling = pwm.edges(time, voltage, vdd / 2)
-        # the run starts from a metastable operating point of the comparator's latch, which can
-        # chatter in its first microseconds, so only pulses after the settling time count
-        early = pwm.short_pulses(rising, falling, SHORTEST_PULSE)
-        short = pwm.short_pulses(rising, falling, SHORTEST_PULSE, SETTLE)
-        self.shifts[name] = shift
-        self.short[name] = short
-        self.cpu_per_ms.append(result.seconds / (stop * 1e3))
-        print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, "
-              f"{short} pulses under 1 us after {SETTLE * 1e6:g} us ({early - short} before), cpu {result.seconds:.1f} s", flush=True)
-        return result, rising, falling
-
-    def depth(self, name, temp, vdd, code, differential):
-        """Signed depth, or None where the loop has no limit cycle."""
-        _, rising, falling = self.transient(name, temp, vdd, code, differential, DC_STOP)
-        try:
-            return pwm.depth(rising, falling, SETTLE)
-        except pwm.MeasurementError as error:
-            print(f"run {name}: {error}", flush=True)
-            return None
-
-    def search(self):
-        def measure(code):
-            with ThreadPoolExecutor(2) as pool:
-                plus = pool.submit(self.depth, f"search_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE)
-                minus = pool.submit(self.depth, f"search_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE)
-                return plus.result(), minus.result()
-
-        code, runs = trim.search(measure)
-        self.search_runs = runs
-        for tried, (plus, minus) in sorted(runs.items()):
-            print(f"search code {tried}: depth {plus} and {minus}, gain depth {trim.gain_depth(plus, minus):.4f}", flush=True)
-        print(f"search chose code {code}", flush=True)
-        return code
-
-    def same_draw(self):
-        shifts = set(self.shifts.values())
-        if len(shifts) != 1:
-            raise spice.SimulationError(f"the mismatch draw changed between runs: {self.shifts}")
-        return shifts.pop()
 
 
 def run_dc(bench):
@@ -163,7 +92,7 @@ def run_sine(bench):
     print(f"sine_step_ns = {SINE_STEP * 1e9:g}")
     print(f"sine_reltol = {SINE_RELTOL:g}")
     print(f"short_pulses = {bench.short['corner_sine']}")
-    print(f"search_short_pulses = {sum(count for name, count in bench.short.items() if name not in ('corner_sine', model.ZERO_RUN))}")
+    print(f"search_short_pulses = {sum(count for name, count in bench.short.items() if name not in ('corner_sine', ZERO_RUN))}")
     print(f"cpu_s_per_ms = {result.seconds / ((stop + 1e-6) * 1e3):.2f}")
 
 

@@ -9,7 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import loop, model, pwm, sndr, spice
+from . import model, pwm, sndr, spice
+from .loop_runs import Bench
+from .record import COMMON_MODE, FULL_SCALE, SETTLE, SINE_HZ
 
 DC_POINTS = 41
 DC_STOP = 1e-3
@@ -20,19 +22,19 @@ LONG_CYCLES = 64
 def dc_point(corner, characterised, index, differential):
     half = differential / 2
     rising, falling = model.model_edges(corner, f"dc_{index}", characterised.parameters,
-                                        f"dc {loop.COMMON_MODE + half:g}", f"dc {loop.COMMON_MODE - half:g}", DC_STOP)
+                                        f"dc {COMMON_MODE + half:g}", f"dc {COMMON_MODE - half:g}", DC_STOP)
     try:
-        return pwm.depth(rising, falling, loop.SETTLE), pwm.median_frequency(rising, falling, loop.SETTLE)
+        return pwm.depth(rising, falling, SETTLE), pwm.median_frequency(rising, falling, SETTLE)
     except pwm.MeasurementError:
         return float("nan"), float("nan")
 
 
 def amplitude_point(corner, characterised, level_db):
-    start = loop.SETTLE
-    stop = start + model.SINE_CYCLES / loop.SINE_HZ
-    edges = model.sine_edges(corner, f"amplitude_{-level_db:02d}db", characterised, loop.SINE_HZ, start, stop + 1e-6,
+    start = SETTLE
+    stop = start + model.SINE_CYCLES / SINE_HZ
+    edges = model.sine_edges(corner, f"amplitude_{-level_db:02d}db", characterised, SINE_HZ, start, stop + 1e-6,
                              scale=10 ** (level_db / 20))
-    return sndr.sndr_db(*edges, start, stop, signal_hz=loop.SINE_HZ)
+    return sndr.sndr_db(*edges, start, stop, signal_hz=SINE_HZ)
 
 
 def main(argv):
@@ -40,14 +42,14 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        bench = loop.Bench(spice.Corner.from_environment())
+        bench = Bench(spice.Corner.from_environment())
         corner = bench.corner
-        characterised = model.characterise(bench)
-        inputs = np.linspace(-loop.FULL_SCALE, loop.FULL_SCALE, DC_POINTS)
-        start = loop.SETTLE
-        stop = start + LONG_CYCLES / loop.SINE_HZ
+        characterised = model.prepare(bench)
+        inputs = np.linspace(-FULL_SCALE, FULL_SCALE, DC_POINTS)
+        start = SETTLE
+        stop = start + LONG_CYCLES / SINE_HZ
         with ThreadPoolExecutor(2) as pool:
-            long_run = pool.submit(model.sine_edges, corner, "long", characterised, loop.SINE_HZ, start, stop + 1e-6)
+            long_run = pool.submit(model.sine_edges, corner, "long", characterised, SINE_HZ, start, stop + 1e-6)
             dc = list(pool.map(lambda item: dc_point(corner, characterised, *item), enumerate(inputs)))
             levels = list(pool.map(lambda level: amplitude_point(corner, characterised, int(level)), AMPLITUDES_DB))
             rising, falling = long_run.result()
@@ -68,7 +70,7 @@ def main(argv):
     print(f"depth_per_volt = {slope:.5f}")
     print(f"depth_nonlinearity_pct = {100 * np.max(np.abs(depths - slope * inputs - np.mean(depths - slope * inputs))) / 0.8:.4f}")
     print(f"peak_sndr_db = {max(levels):.3f}")
-    print(f"long_sndr_db = {sndr.sndr_db(rising, falling, start, stop, signal_hz=loop.SINE_HZ):.3f}")
+    print(f"long_sndr_db = {sndr.sndr_db(rising, falling, start, stop, signal_hz=SINE_HZ):.3f}")
     return 0
 
 

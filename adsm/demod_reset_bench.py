@@ -1,6 +1,6 @@
 """Reset test of the demodulator logic in Icarus.
 
-    python3 -m adsm.demod_reset [FOLDER]    prints unknown_outputs
+    python3 -m adsm.demod_reset_bench [FOLDER]    prints unknown_outputs
 """
 
 import os

@@ -1,6 +1,6 @@
 """Demodulator testbench: the logic in Icarus against the reference decimator.
 
-    python3 -m adsm.demodulator [FOLDER]
+    python3 -m adsm.demod_bench [FOLDER]
 """
 
 import os
@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import demod, demod_reset, loop, model, pwm, sndr, spice
+from . import decimator, demod_reset_bench, model, pwm, sndr, spice
+from .loop_runs import Bench
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "adsm_demod.sv"
@@ -18,7 +19,7 @@ HARNESS = ROOT / "tests" / "bench" / "adsm_demod_tb.sv"
 
 DEPTH = 0.8
 BAND_HZ = 1000.0
-CODE_RATE_HZ = 1.0 / (demod.RATIO * demod.PERIOD)
+CODE_RATE_HZ = 1.0 / (decimator.RATIO * decimator.PERIOD)
 SINE_CYCLES = 8
 SINE_CODES = 256
 SINE_HZ = SINE_CYCLES * CODE_RATE_HZ / SINE_CODES
@@ -29,7 +30,7 @@ FIRST_CODE = 4
 HELD_CODES = 12
 
 # rst_n released off the clk edges, before the first pwm edge matters
-RELEASE_FS = int(2.3 * demod.PERIOD_FS)
+RELEASE_FS = int(2.3 * decimator.PERIOD_FS)
 
 
 class BenchError(RuntimeError):
@@ -41,8 +42,8 @@ def model_record(stop):
 
     The model's parameters come from its own block simulations and trim search at that corner.
     """
-    bench = loop.Bench(spice.Corner.from_environment())
-    characterised = model.characterise(bench)
+    bench = Bench(spice.Corner.from_environment())
+    characterised = model.prepare(bench)
     edges = model.sine_edges(bench.corner, "model_sine", characterised, SINE_HZ, 0.0, stop)
     return edges, f"Verilog-A model at {bench.corner.name}, code {characterised.code}, noise seed {model.seed(bench.corner)}"
 
@@ -74,11 +75,11 @@ class Harness:
 
     def run(self, name, rising, falling, count):
         """Codes from the logic and from the reference for one record; count codes are compared."""
-        times_fs, levels = demod.edges_fs(rising, falling)
+        times_fs, levels = decimator.edges_fs(rising, falling)
         initial = 0 if levels.size == 0 or levels[0] == 1 else 1
-        release = demod.release_edge(RELEASE_FS)
-        last_edge = release + demod.RATIO * count + demod.LATENCY
-        stop_fs = int(demod.clock_edge_fs(last_edge + 1)) - demod.PERIOD_FS // 4
+        release = decimator.release_edge(RELEASE_FS)
+        last_edge = release + decimator.RATIO * count + decimator.LATENCY
+        stop_fs = int(decimator.clock_edge_fs(last_edge + 1)) - decimator.PERIOD_FS // 4
         inside = times_fs < stop_fs
         record = self.folder / f"{name}.edges"
         written = self.folder / f"{name}.codes"
@@ -91,8 +92,8 @@ class Harness:
             raise BenchError(f"the {name} record did not finish in Icarus (exit {run.returncode})")
         logic_edges, logic_codes = read_codes(written)
 
-        samples = demod.sample(times_fs, levels, last_edge + 1, initial)
-        reference, valid_edges = demod.decimate(samples, release, count)
+        samples = decimator.sample(times_fs, levels, last_edge + 1, initial)
+        reference, valid_edges = decimator.decimate(samples, release, count)
         return logic_edges, logic_codes, list(valid_edges), list(reference)
 
 
@@ -121,18 +122,18 @@ def main(argv):
 
         # sine record
         count = FIRST_CODE + SINE_CODES
-        stop = (demod.release_edge(RELEASE_FS) + demod.RATIO * count + 2 * demod.RATIO) * demod.PERIOD
+        stop = (decimator.release_edge(RELEASE_FS) + decimator.RATIO * count + 2 * decimator.RATIO) * decimator.PERIOD
         (rising, falling), source = model_record(stop)
         print(f"record: {source}")
         logic_edges, logic_codes, valid_edges, reference = harness.run("sine", rising, falling, count)
         failures += differences(logic_edges, logic_codes, valid_edges, reference)
 
         # baseline over the span the compared codes cover
-        start = (demod.release_edge(RELEASE_FS) + demod.RATIO * (FIRST_CODE - 1.5)) * demod.PERIOD
-        end = start + SINE_CODES * demod.RATIO * demod.PERIOD
+        start = (decimator.release_edge(RELEASE_FS) + decimator.RATIO * (FIRST_CODE - 1.5)) * decimator.PERIOD
+        end = start + SINE_CODES * decimator.RATIO * decimator.PERIOD
         pwm_sndr = sndr.sndr_db(rising, falling, start, end, BAND_HZ, SINE_HZ)
         carrier = pwm.frequency(rising[rising < end], falling[falling < end], start)
-        baseline = demod.baseline_db(pwm_sndr, carrier, DEPTH, BAND_HZ)
+        baseline = decimator.baseline_db(pwm_sndr, carrier, DEPTH, BAND_HZ)
 
         found = dict(zip(logic_edges, logic_codes))
         decoded = [found.get(edge) for edge in valid_edges[FIRST_CODE:]]
@@ -144,13 +145,13 @@ def main(argv):
             failures += decoded_sndr < baseline - SNDR_MARGIN_DB
 
         # held records decode to full scale of their sign once the support has passed
-        for name, level, full_scale in (("high", 1, demod.CODE_MAX), ("low", 0, demod.CODE_MIN)):
+        for name, level, full_scale in (("high", 1, decimator.CODE_MAX), ("low", 0, decimator.CODE_MIN)):
             held = harness.run(name, *held_record(level), HELD_CODES)
             failures += differences(*held)
             failures += sum(1 for value in held[3][FIRST_CODE - 1:] if value != full_scale)
 
-        unknown = demod_reset.unknown_outputs(folder / "reset", rtl=RTL)
-    except (BenchError, demod_reset.ResetTestError, subprocess.CalledProcessError,
+        unknown = demod_reset_bench.unknown_outputs(folder / "reset", rtl=RTL)
+    except (BenchError, demod_reset_bench.ResetTestError, subprocess.CalledProcessError,
             pwm.MeasurementError, spice.SimulationError) as error:
         print(f"demodulator failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,9 @@
+"""Input, timing and run names that the transistor loop and the model share for their records."""
+
+COMMON_MODE = 1.0
+FULL_SCALE = 0.4
+SETTLE = 100e-6
+DC_STOP = 500e-6
+ZERO_STOP = 300e-6
+SINE_HZ = 312.5
+ZERO_RUN = "corner_zero"
