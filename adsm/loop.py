@@ -1,14 +1,18 @@
 """Whole-modulator testbenches: trim search at 27 C and 1.8 V, then the corner's own runs.
 
     python3 -m adsm.loop dc      depth, depth_minus, depth_drift, fc_khz, power_uw, code
+    python3 -m adsm.loop dc --code 4 --reltol 1e-4
+                                 the same with the code held instead of searched, every run at that reltol
     python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 8 cycles at 312.5 Hz, beside the model's
 """
 
+import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import model, pwm, sndr, spice, trim
-from .loop_runs import Bench
+from .loop_runs import RELTOL, Bench
 from .record import COMMON_MODE, FULL_SCALE, SETTLE, SINE_HZ, ZERO_RUN, ZERO_STOP
 
 SINE_CYCLES = 8
@@ -17,9 +21,9 @@ SINE_STEP = 200e-9
 SINE_RELTOL = 1e-4
 
 
-def run_dc(bench):
+def run_dc(bench, code=None):
     corner = bench.corner
-    code = bench.search()
+    code = bench.search() if code is None else bench.hold(code)
     with ThreadPoolExecutor(3) as pool:
         plus = pool.submit(bench.depth, "corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
         minus = pool.submit(bench.depth, "corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
@@ -96,15 +100,40 @@ def run_sine(bench):
     print(f"cpu_s_per_ms = {result.seconds / ((stop + 1e-6) * 1e3):.2f}")
 
 
+def trim_code(text):
+    code = int(text)
+    if code not in trim.CODES:
+        raise ValueError(f"{code} is not a trim code")
+    return code
+
+
+def tolerance(text):
+    value = float(text)
+    if not (math.isfinite(value) and 0 < value < 1):
+        raise ValueError(f"{text} is not a relative tolerance")
+    return text
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m adsm.loop")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    dc = benches.add_parser("dc")
+    dc.add_argument("--code", type=trim_code, help=f"hold this trim code ({trim.CODES[0]} to {trim.CODES[-1]}) instead of searching")
+    dc.add_argument("--reltol", type=tolerance, default=RELTOL, help=f"transient reltol of every run (default {RELTOL})")
+    benches.add_parser("sine")
+    return parser.parse_args(argv)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
-        print("usage: python3 -m adsm.loop dc|sine", file=sys.stderr)
-        return 2
-    bench = Bench(spice.Corner.from_environment())
+    options = arguments(argv[1:])
+    bench = Bench(spice.Corner.from_environment(), getattr(options, "reltol", RELTOL))
     try:
-        (run_dc if argv[1] == "dc" else run_sine)(bench)
+        if options.bench == "dc":
+            run_dc(bench, options.code)
+        else:
+            run_sine(bench)
     except (spice.SimulationError, pwm.MeasurementError) as error:
-        print(f"loop {argv[1]} failed: {error}", file=sys.stderr)
+        print(f"loop {options.bench} failed: {error}", file=sys.stderr)
         return 1
     return 0
 

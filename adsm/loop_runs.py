@@ -55,23 +55,30 @@ class Bench:
             print(f"run {name}: {error}", flush=True)
             return None
 
-    def measure(self, code):
+    def measure(self, code, prefix="search"):
         """Signed depths of one code at both signs of full scale, at the search's temperature and supply."""
         with ThreadPoolExecutor(2) as pool:
-            plus = pool.submit(self.depth, f"search_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE)
-            minus = pool.submit(self.depth, f"search_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE)
+            plus = pool.submit(self.depth, f"{prefix}_{code}_plus", SEARCH_TEMP, SEARCH_VDD, code, FULL_SCALE)
+            minus = pool.submit(self.depth, f"{prefix}_{code}_minus", SEARCH_TEMP, SEARCH_VDD, code, -FULL_SCALE)
             return plus.result(), minus.result()
 
     def search(self):
         code, runs = trim.search(self.measure)
         self.search_runs = runs
-        self.report()
+        self.report("search code")
         print(f"search chose code {code}", flush=True)
         return code
 
-    def report(self):
+    def hold(self, code):
+        """A given code in place of the search, still run at the search's temperature and supply for depth_drift."""
+        self.search_runs = {code: self.measure(code, "held")}
+        self.report(f"held code at {SEARCH_TEMP:g} C")
+        print(f"code {code} held at reltol {self.reltol}, no search", flush=True)
+        return code
+
+    def report(self, label):
         for tried, (plus, minus) in sorted(self.search_runs.items()):
-            print(f"search code {tried}: depth {plus} and {minus}, gain depth {trim.gain_depth(plus, minus):.4f}", flush=True)
+            print(f"{label} {tried}: depth {plus} and {minus}, gain depth {trim.gain_depth(plus, minus):.4f}", flush=True)
 
     def same_draw(self):
         shifts = set(self.shifts.values())

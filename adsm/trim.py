@@ -1,6 +1,7 @@
 """Trim search: the code whose full-scale depth lies closest to the target."""
 
 OVERLOAD_DEPTH = 1.5
+CODES = range(8)
 
 
 def gain_depth(plus, minus):
@@ -30,7 +31,7 @@ def worst_depth(plus, minus, target=0.8):
     return plus if abs(plus - target) >= abs(-minus - target) else -minus
 
 
-def search(measure, start=3, codes=range(8), target=0.8):
+def search(measure, start=3, codes=CODES, target=0.8):
     """Walk outward from start while the gain depth comes closer to target.
 
     measure(code) gives (depth_plus, depth_minus), either None for a run with no
