@@ -91,6 +91,34 @@ while code < 8
   let code = code + 1
 end
 
+* code 3 at 1.7, 1.8 and 1.9 V, the corner's process and temperature kept
+let idacsupply = vector(3) * 0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+let point = 0
+while point < 3
+  let level = 1.7 + 0.1 * point
+  alter vdd dc = $&level
+  alter vtrim0 dc = $&level
+  alter vtrim1 dc = $&level
+  alter vctlp dc = $&level
+  alter vctln dc = 0
+  op
+  set highp = "$&i(vintp)"
+  set highn = "$&i(vintn)"
+  setplot const
+  alter vctlp dc = 0
+  alter vctln dc = $&level
+  op
+  set lowp = "$&i(vintp)"
+  set lown = "$&i(vintn)"
+  setplot const
+  let idacsupply[point] = ($highn - $highp + $lowp - $lown) / 4
+  let point = point + 1
+end
+let supplypct = 100 * (idacsupply[2] - idacsupply[0]) / idacsupply[1]
+
 let step = 100 * (idac[7] - idac[0]) / 7 / idac[3]
 let mismatch = 1e9 * (source[3] - sink[3])
 let shiftp = 1e6 * (vecmax(biasp) - vecmin(biasp))
@@ -119,5 +147,6 @@ echo "bias_shift_p_uv = $&shiftp"
 echo "bias_shift_n_uv = $&shiftn"
 echo "dac_supply_na = $&supply"
 echo "total_supply_na = $&supplyall"
+echo "idac_supply_pct = $&supplypct"
 .endc
 .end
