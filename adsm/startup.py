@@ -1,6 +1,6 @@
 """Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
 
-    python3 -m adsm.startup    prints settle_us, the slowest of the four cases
+    python3 -m adsm.startup    prints settle_us and vx_settle_us, the slowest of the four cases
 """
 
 import os
@@ -15,6 +15,7 @@ RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
              "startup_fast_full.data": 11e-6, "startup_fast_full_code2.data": 11e-6}
 TOLERANCE = 0.10
 FINAL_PERIODS = 5
+VX_TOLERANCE = 0.01
 
 
 def settle_time(rising, ramp_end):
@@ -34,6 +35,23 @@ def settle_time(rising, ramp_end):
     return rising[first_good] - ramp_end
 
 
+def settle_within(time, value, ramp_end, tolerance=VX_TOLERANCE):
+    """Time from ramp_end after which value stays within tolerance of its last sample."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise pwm.MeasurementError("no usable waveform")
+    final = value[-1]
+    if final <= 0:
+        raise pwm.MeasurementError(f"the final value {final} is not positive")
+    outside = np.nonzero(np.abs(value / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise pwm.MeasurementError("the value is still moving at the end of the record")
+    return max(time[outside[-1] + 1] - ramp_end, 0.0)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -42,15 +60,20 @@ def main():
         return 1
     try:
         settles = []
+        vx_settles = []
         for name, ramp_end in RAMP_ENDS.items():
             time, voltage = pwm.read_waveform(folder / name)
             rising, _ = pwm.edges(time, voltage, vdd / 2)
             settles.append(settle_time(rising, ramp_end))
-            print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp")
-    except pwm.MeasurementError as error:
+            time, vx = pwm.read_waveform(folder / name.replace(".data", ".vx"))
+            vx_settles.append(settle_within(time, vx, ramp_end))
+            print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp, "
+                  f"v_x within 1 % of {vx[-1]:.4f} V after {vx_settles[-1] * 1e6:.2f} us")
+    except (pwm.MeasurementError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
     print(f"settle_us = {max(settles) * 1e6:.3f}")
+    print(f"vx_settle_us = {max(vx_settles) * 1e6:.3f}")
     return 0
 
 

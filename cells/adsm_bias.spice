@@ -67,8 +67,8 @@ xmx8 vx_sink vx_drive vx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 * dominant pole of the loop, a gate capacitor of about 0.5 pF
 xmx9 vss vx_drive vss vss sky130_fd_pr__nfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* r_x, twenty segments of the degeneration's width and length, twice r_d
-* gives about 150 nA at tt, where the trim lands on code 3
+* r_x, nineteen segments of the degeneration's width and length, so it tracks r_d
+* gives about 150 nA at tt, where the trim lands on code 3 (code 4 with twenty)
 xrx1 vx rx1 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po w=0.35 l=258
@@ -87,8 +87,7 @@ xrx15 rx14 rx15 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrx16 rx15 rx16 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrx17 rx16 rx17 vss sky130_fd_pr__res_high_po w=0.35 l=258
 xrx18 rx17 rx18 vss sky130_fd_pr__res_high_po w=0.35 l=258
-xrx19 rx18 rx19 vss sky130_fd_pr__res_high_po w=0.35 l=258
-xrx20 rx19 vss vss sky130_fd_pr__res_high_po w=0.35 l=258
+xrx19 rx18 vss vss sky130_fd_pr__res_high_po w=0.35 l=258
 
 * i_x turns into the dac bias through lvt pmos, because a pmos diode of the dac's own devices
 * sits 1.1 V below vdd at ss_cold and leaves the follower no headroom
