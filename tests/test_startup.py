@@ -32,13 +32,13 @@ def test_still_drifting_fails():
 
 
 def test_vx_settles_after_its_last_excursion():
-    time = np.arange(0, 100e-6, 1e-6)
+    time = np.arange(100) * 1e-6
     vx = np.where(np.arange(100) < 40, 0.5, 0.74)
     assert startup.settle_within(time, vx, 11e-6) == pytest.approx(29e-6)
 
 
 def test_vx_tolerance_is_one_percent():
-    time = np.arange(0, 100e-6, 1e-6)
+    time = np.arange(100) * 1e-6
     vx = np.where(np.arange(100) < 40, 0.74 * 1.02, 0.74)
     assert startup.settle_within(time, vx, 11e-6) == pytest.approx(29e-6)
     vx = np.where(np.arange(100) < 40, 0.74 * 1.005, 0.74)
@@ -46,7 +46,7 @@ def test_vx_tolerance_is_one_percent():
 
 
 def test_vx_still_moving_fails():
-    time = np.arange(0, 100e-6, 1e-6)
+    time = np.arange(100) * 1e-6
     vx = 0.5 + 0.003 * np.arange(100)
     vx[-1] = 0.5
     with pytest.raises(pwm.MeasurementError):
