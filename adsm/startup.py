@@ -36,7 +36,7 @@ def settle_time(rising, ramp_end):
 
 
 def settle_within(time, value, ramp_end, tolerance=VX_TOLERANCE):
-    """Time from ramp_end after which value stays within tolerance of its last sample."""
+    """Time from ramp_end after which value stays within tolerance of its last sample, which must hold over the last tenth of the record."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
@@ -47,7 +47,7 @@ def settle_within(time, value, ramp_end, tolerance=VX_TOLERANCE):
     outside = np.nonzero(np.abs(value / final - 1) > tolerance)[0]
     if outside.size == 0:
         return 0.0
-    if outside[-1] == time.size - 1:
+    if time[-1] - time[outside[-1]] < 0.1 * (time[-1] - time[0]):
         raise pwm.MeasurementError("the value is still moving at the end of the record")
     return max(time[outside[-1] + 1] - ramp_end, 0.0)
 
