@@ -40,6 +40,9 @@ crossings: layout
 	patch -d build/crossings/step_edge -p1 < crossings/step_edge.patch
 	-cd build/crossings/step_edge && signoff sim crossings/camadsm_crossings.toml loop_dc --corner tt_cold,tt_hot \
 	  --samples 0 --out build/step_edge 2>&1 | tee ../step_edge.txt
+	-cd build/crossings/step_edge && signoff sim crossings/camadsm_crossings.toml loop_dc \
+	  --corner tt_cold_1v7,tt_cold_1v9,tt_hot_1v7,tt_hot_1v9 --samples 0 --out build/step_edge_supply 2>&1 \
+	  | tee ../step_edge_supply.txt
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
