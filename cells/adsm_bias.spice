@@ -122,7 +122,8 @@ xms2 ps1 vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1
 xms3 vss ready_gm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms4 aid_gm ready_gm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms5 aid_gm ready_gm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms6 vbp_gm aid_gm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.5 um wide, clear of the w=0.42 l=20 bin whose pclm is negative at ss
+xms6 vbp_gm aid_gm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up aid of the dac lines
 * ready_dac starts low and the aid drives vbn_dac up, which pulls vbp_dac down through the
