@@ -34,19 +34,23 @@ option num_threads=1
 save i(vbiassupply) i(vgmsupply) i(vcompsupply) i(vdacsupply) i(vrefsupply) i(vdd) outp vdd
 tran 100n 400u
 
-* averages over whole periods once the loop has settled
-meas tran bias avg i(vbiassupply) from=200u to=400u
-meas tran gm avg i(vgmsupply) from=200u to=400u
-meas tran comparator avg i(vcompsupply) from=200u to=400u
-meas tran dac avg i(vdacsupply) from=200u to=400u
-meas tran reference avg i(vrefsupply) from=200u to=400u
-meas tran supply avg i(vdd) from=200u to=400u
+* averages over ten whole periods once the loop has settled
 let half = v(vdd)[0] / 2
-meas tran period trig v(outp) val=$&half td=200u rise=1 targ v(outp) val=$&half td=200u rise=10
-if period = 0
+let start = 0
+let stop = 0
+meas tran start when v(outp)=$&half rise=1 td=200u
+meas tran stop when v(outp)=$&half rise=11 td=200u
+if stop <= start
   echo "power: no limit cycle"
   quit 1
 end
+meas tran bias avg i(vbiassupply) from=$&start to=$&stop
+meas tran gm avg i(vgmsupply) from=$&start to=$&stop
+meas tran comparator avg i(vcompsupply) from=$&start to=$&stop
+meas tran dac avg i(vdacsupply) from=$&start to=$&stop
+meas tran reference avg i(vrefsupply) from=$&start to=$&stop
+meas tran supply avg i(vdd) from=$&start to=$&stop
+let period = (stop - start) / 10
 let bias_na = 1e9 * bias
 let gm_na = 1e9 * gm
 let comparator_na = 1e9 * comparator
@@ -59,7 +63,7 @@ echo "comparator_na = $&comparator_na"
 echo "dac_na = $&dac_na"
 echo "reference_na = $&reference_na"
 echo "total_uw = $&total_uw"
-let carrier_khz = 9 / period / 1000
+let carrier_khz = 1 / period / 1000
 echo "carrier_khz = $&carrier_khz"
 .endc
 .end

@@ -58,7 +58,7 @@ Drift that follows the supply
    With I_DAC from V_X across R_X the held code's drift reads +0.0006 and +0.0019 at ss_cold and ff_hot, but the crossings of ``make crossings`` on commit 68bbe10 read -0.0079 at ss_cold with 1.9 V and +0.0088 at ff_hot with 1.7 V, about -0.04 per volt. The review of the built bias traced most of it to the lvt PMOS mirror that copies I_X into the DAC's diodes, which has no cascode: its diode sees 0.61 V and its output about 1.36 V at 2.0 V, and the copy's ratio read 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck). V_X itself moves 0.13 % from 1.7 to 1.9 V. By a hand sum, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 budget. The lvt copy is now cascoded from vbp_gm, the NMOS copy from vbn_cmfb, and the PMOS diode's drain is held near the units' drain voltage, which brings I_DAC's change from 1.7 to 1.9 V at code 3 to 0.19 % at tt and ss_cold (dac testbench, idac_supply_pct). Without the held diode drain it read 0.234 % at tt and 0.247 % at ss_cold, set by the units' own output conductance.
 
 Bias at half the IP's current
-   At tt, zero input and code 3 the bias drew 2577 nA beside the 500 nA reference, because the PMOS master ran 500 nA for start-up speed, the V_X reference copy and sense device 500 nA each, and three 300 nA DAC lines fed a DAC of 157 nA. The master is now one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's old density, and the DAC lines carry about 150 nA into diodes of 16 units. Start-up aids that draw no current once their detector node reaches vdd slew vbp_gm and the DAC lines. The power testbench reads 953 nA for the bias and 6.47 uW in all at tt (signoff sim power --corner tt). With R_X of twenty segments the search picked code 4 at tt (depth 0.779), so R_X is nineteen segments of R_D's geometry and the search picks code 3 (depth 0.784, loop_dc at tt).
+   At tt, zero input and code 3 the bias drew 2577 nA beside the 500 nA reference, because the PMOS master ran 500 nA for start-up speed, the V_X reference copy and sense device 500 nA each, and three 300 nA DAC lines fed a DAC of 157 nA. The master is now one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's old density, and the DAC lines carry about 150 nA into diodes of 16 units. Start-up aids that draw no current once their detector node reaches vdd slew vbp_gm and the DAC lines. The power testbench reads 953 nA for the bias and 6.47 uW in all at tt (signoff sim power --corner tt). With R_X of twenty segments the search picked code 4 at tt (depth 0.779), so R_X is nineteen segments of R_D's geometry and the search picks code 3 (depth 0.784, loop_dc at tt). At ss_cold the search now picks code 2 (depth 0.822, drift -0.0017). The DAC's diodes of 16 units mirror their own noise into 21 units at twice the ratio they had with 32, so the DAC's noise referred to the input rose from 43.5 to 59.1 uVrms at tt (gm_noise, dac_noise_uvrms), beside the transconductor's unchanged 36.9 uVrms.
 
 Vectors lost between operating points
    In the dac testbench every op made a new plot, so vectors set before it were out of reach and an indexed let failed without an error. Each result is now copied into the constants plot.
