@@ -1,5 +1,5 @@
 camadsm whole modulator, one transient
-* adsm.loop fills in each @name@ and runs one copy of this deck for each case
+* adsm.loop_runs fills in each @name@ and runs one copy of this deck for each case
 .include @header@
 .include @netlist@
 .include @cells@
