@@ -169,6 +169,12 @@ SINK_SWITCHES = [
 ]
 
 
+# steering quad: the p diffusions end STEER_GAP from the axis, and the shared tracks run
+# STEER_HALF past it on both sides
+STEER_GAP = 1.08
+STEER_HALF = 4.0
+
+
 def unit_row(cell, kind, x0, y0, pitch, width, bus, ends, gate, extent):
     """one row of unit stacks growing away from the bus, with a tap strip before, between
     and after the two devices of the stack; returns the right edge and the rail's y"""
@@ -249,12 +255,11 @@ def unit_row(cell, kind, x0, y0, pitch, width, bus, ends, gate, extent):
 def adsm_dac(layout):
     cell = layout.create_cell("adsm_dac")
 
-    # central bus, one met2 track a net, p-side nets at the top and n-side nets at the bottom
-    # the static trim tracks lie between the steering gates and the integrator nodes, to keep
-    # the comparator's edges off the integrator
-    names = (["source_group2", "source_group1", "source_group0", "source_common", "ctlp", "ctln",
+    # central bus, one met2 track a net, p-side nets at the top and n-side nets at the bottom;
+    # the steering nets stay off it
+    names = (["source_group2", "source_group1", "source_group0", "source_common",
               "trim0_bar", "trim1_bar", "trim2_bar", "trim0", "trim1", "trim2",
-              "intp", "intn", "sink_common", "sink_group0", "sink_group1", "sink_group2"])
+              "sink_common", "sink_group0", "sink_group1", "sink_group2"])
     bus = {name: round(-index * TRACK_PITCH, 3) for index, name in enumerate(names)}
     bus_bottom = bus["sink_group2"]
     ends = {name: [] for name in names}
@@ -263,16 +268,21 @@ def adsm_dac(layout):
     pitch = 3.0
     row_right = (len(UNIT_ORDER) - 1) * pitch + 2.0
     switch_x = row_right + 4.0
-    extent = switch_x + (len(SOURCE_SWITCHES) + len(SINK_SWITCHES)) * pitch
+    trims = [[switch for switch in switches if not switch[0].startswith("steer")]
+             for switches in (SOURCE_SWITCHES, SINK_SWITCHES)]
+    steer_x = switch_x + (len(trims[0]) + len(trims[1])) * pitch + 6.0
+    axis_x = steer_x + STEER_HALF
+    extent = axis_x + STEER_HALF + 6.0
     source_y = 1.0
     sink_y = bus_bottom - 1.0
     _, vdd_y = unit_row(cell, "p", 0.0, source_y, pitch, 2.0, bus, ends, "vbp_dac", extent)
     _, vss_y = unit_row(cell, "n", 0.0, sink_y, pitch, 0.5, bus, ends, "vbn_dac", extent)
 
-    # switches beside the rows, p above the bus and n below it
+    # trim switches and inverters beside the rows, p above the bus and n below it
     x = switch_x
-    rows = [("p", SOURCE_SWITCHES, source_y + 1.6, -1), ("n", SINK_SWITCHES, sink_y - 1.6 - 0.42, 1)]
-    for kind, switches, y, pad in rows:
+    p_y = source_y + 1.6
+    n_y = sink_y - 1.6 - 0.42
+    for kind, switches, y, pad in [("p", trims[0], p_y, -1), ("n", trims[1], n_y, 1)]:
         for _, drain, gate, source, lengths, lvt in switches:
             contacts, gates = mosfet(cell, x, y, 0.42, lengths, kind, gate_pad=pad, lvt=lvt)
             for net, (pin_x, pin_y) in zip([drain, gate, source], [contacts[0], gates[0], contacts[1]]):
@@ -286,6 +296,40 @@ def adsm_dac(layout):
                     ends[net].append(pin_x)
             x += pitch
 
+    # steering quad, drawn as a mirror image about axis_x beyond the end of every trim track:
+    # p and n sides each have their steering gate and integrator node on a straight met1 drop
+    # of their own, and only source_common and sink_common, carried the same length past both
+    # sides, cross them
+    steering = {switch[0]: switch for switch in SOURCE_SWITCHES + SINK_SWITCHES
+                if switch[0].startswith("steer")}
+    quad = [("steerpp", "steerpn", "p", p_y, -1), ("steernp", "steernn", "n", n_y, 1)]
+    drops = {}
+    for left, right, kind, y, pad in quad:
+        for name, side in [(left, -1), (right, 1)]:
+            _, drain, gate, source, lengths, lvt = steering[name]
+            length = 2 * (0.06 + 0.17 + GATE_SPACE) + lengths[0]
+            # gates of both rows on one line
+            offset = STEER_GAP + (0.35 - lengths[0]) / 2
+            x = axis_x - offset - length if side < 0 else axis_x + offset
+            contacts, gates = mosfet(cell, x, y, 0.42, lengths, kind, gate_pad=pad, lvt=lvt)
+            nets = [drain, source] if side < 0 else [source, drain]
+            pins = list(zip(nets, contacts)) + [(gate, gates[0])]
+            for net, (pin_x, pin_y) in pins:
+                if net in ("source_common", "sink_common"):
+                    wire(cell, "met1", pin_x, pin_y, pin_x, bus[net])
+                    via(cell, pin_x, bus[net])
+                else:
+                    drops.setdefault(net, []).append((pin_x, pin_y))
+    # the two rows' drains are 0.1 um apart, so each drop has one jog in the bus
+    jog_y = bus["trim0"]
+    for net, ((top_x, top_y), (bottom_x, bottom_y)) in drops.items():
+        wire(cell, "met1", top_x, top_y, top_x, jog_y)
+        wire(cell, "met1", top_x, jog_y, bottom_x, jog_y)
+        wire(cell, "met1", bottom_x, jog_y, bottom_x, bottom_y)
+        label(cell, "met1", net, top_x, jog_y)
+    for net in ("source_common", "sink_common"):
+        ends[net].append(axis_x + STEER_HALF)
+
     # bus tracks
     for net, points in ends.items():
         wire(cell, "met2", min(points), bus[net], max(points), bus[net])
@@ -296,7 +340,7 @@ def adsm_dac(layout):
     # ports
     label(cell, "met1", "vdd", 0.0, vdd_y)
     label(cell, "met1", "vss", 0.0, vss_y)
-    for net in ["ctlp", "ctln", "intp", "intn", "trim0", "trim1", "trim2"]:
+    for net in ["trim0", "trim1", "trim2"]:
         label(cell, "met2", net, max(ends[net]), bus[net])
     return cell
 
