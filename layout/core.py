@@ -169,8 +169,8 @@ SINK_SWITCHES = [
 ]
 
 
-# steering quad: the p diffusions end STEER_GAP from the axis, and the shared tracks run
-# STEER_HALF past it on both sides
+# steering quad: the p diffusions end STEER_GAP from the axis, and source_common and
+# sink_common run STEER_HALF past it
 STEER_GAP = 1.08
 STEER_HALF = 4.0
 
@@ -296,10 +296,10 @@ def adsm_dac(layout):
                     ends[net].append(pin_x)
             x += pitch
 
-    # steering quad, drawn as a mirror image about axis_x beyond the end of every trim track:
-    # p and n sides each have their steering gate and integrator node on a straight met1 drop
-    # of their own, and only source_common and sink_common, carried the same length past both
-    # sides, cross them
+    # steering quad, drawn as a mirror image about axis_x past the ends of the trim tracks, so
+    # that ctln and intn see what ctlp and intp see; each of the four nets is one met1 drop
+    # from the p row to the n row, and only source_common and sink_common, carried past both
+    # sides, cross the drops
     steering = {switch[0]: switch for switch in SOURCE_SWITCHES + SINK_SWITCHES
                 if switch[0].startswith("steer")}
     quad = [("steerpp", "steerpn", "p", p_y, -1), ("steernp", "steernn", "n", n_y, 1)]
