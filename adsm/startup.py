@@ -1,6 +1,6 @@
 """Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
 
-    python3 -m adsm.startup    prints settle_us and vx_settle_us, the slowest of the four cases
+    python3 -m adsm.startup    prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four cases
 """
 
 import os
@@ -61,19 +61,24 @@ def main():
     try:
         settles = []
         vx_settles = []
+        dac_settles = []
         for name, ramp_end in RAMP_ENDS.items():
             time, voltage = pwm.read_waveform(folder / name)
             rising, _ = pwm.edges(time, voltage, vdd / 2)
             settles.append(settle_time(rising, ramp_end))
             time, vx = pwm.read_waveform(folder / name.replace(".data", ".vx"))
             vx_settles.append(settle_within(time, vx, ramp_end))
+            time, vbp = pwm.read_waveform(folder / name.replace(".data", ".vbp"))
+            dac_settles.append(settle_within(time, vbp, ramp_end))
             print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp, "
-                  f"v_x within 1 % of {vx[-1]:.4f} V after {vx_settles[-1] * 1e6:.2f} us")
+                  f"v_x within 1 % of {vx[-1]:.4f} V after {vx_settles[-1] * 1e6:.2f} us, "
+                  f"vbp_dac within 1 % of {vbp[-1]:.4f} V after {dac_settles[-1] * 1e6:.2f} us")
     except (pwm.MeasurementError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
     print(f"settle_us = {max(settles) * 1e6:.3f}")
     print(f"vx_settle_us = {max(vx_settles) * 1e6:.3f}")
+    print(f"vbp_dac_settle_us = {max(dac_settles) * 1e6:.3f}")
     return 0
 
 

@@ -52,7 +52,7 @@ rtrimcodetwo vddcodetwo trimcodetwo 1k
 
 .control
 option num_threads=1
-save outfastp outslowp outfastfullp outcodetwop xfast.xbias.vx xslow.xbias.vx xfastfull.xbias.vx xcodetwo.xbias.vx
+save outfastp outslowp outfastfullp outcodetwop xfast.xbias.vx xslow.xbias.vx xfastfull.xbias.vx xcodetwo.xbias.vx xfast.vbp_dac xslow.vbp_dac xfastfull.vbp_dac xcodetwo.vbp_dac
 tran 100n 700u uic
 wrdata startup_fast.data v(outfastp)
 wrdata startup_slow.data v(outslowp)
@@ -62,5 +62,9 @@ wrdata startup_fast.vx v(xfast.xbias.vx)
 wrdata startup_slow.vx v(xslow.xbias.vx)
 wrdata startup_fast_full.vx v(xfastfull.xbias.vx)
 wrdata startup_fast_full_code2.vx v(xcodetwo.xbias.vx)
+wrdata startup_fast.vbp v(xfast.vbp_dac)
+wrdata startup_slow.vbp v(xslow.vbp_dac)
+wrdata startup_fast_full.vbp v(xfastfull.vbp_dac)
+wrdata startup_fast_full_code2.vbp v(xcodetwo.vbp_dac)
 .endc
 .end

@@ -130,6 +130,9 @@ xms6 vbp_gm aid_gm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 * nmos copy, until a weak copy of the source diode has charged ready_dac to vdd
 xms7 ready_dac vbp_dac ps2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms8 ps2 vbp_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 300 fF to vss, four times xms9's gate, so ready_dac starts low instead of riding up
+* with the supply through that gate
+xms10 vss ready_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms9 vbn_dac ready_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends

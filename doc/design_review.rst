@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. The built design, with every row met, was then reviewed by one reviewer who had no part in it, who read the cells, testbenches, layout script and CI records and reran the loop's full-scale sine at reltol 1e-4 with a 20 ns step and at 5e-5 with 10 ns, which added R33 to R37. The plan's sections that answer them and the modes were read by one more reviewer, by hand calculation against the landed cells, which added R38 to R42; R38, R41 and R42 concern the modes and are not built yet. The built V_X bias and the loop testbench changes were then reviewed by one reviewer who had no part in them, by reading, hand calculation and two short runs of its own at ss_cold (the vx_loop testbench, and a copy of its deck swept over supply and temperature with one ramped start-up), which added R43 to R49. Those marked open are not fixed yet. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
+The plan of the modulator was reviewed against the specification before any circuit was designed, by reading and hand calculation with the PDK's model parameters. A second reading added R15. After the first whole loop ran, the changes it forced (a smaller integrating capacitor, a true vcm replica, DAC unit groups as single instances, faster DAC bias legs, the loop decks' tolerance and sine length, and concurrent trim runs) were reviewed in the same way by a reviewer who had no part in them, with short simulations, which added R16 to R18. The landed first cut and the plan's later parts (drawn core, demodulator, remaining testbenches) were reviewed next, one by short simulations of its own and one by reading, hand calculation and short scripts, which added R19 to R26. The changes that those findings forced (stacked transconductor current sources, a faster PMOS master, a resistor under the DAC's PMOS diode, a larger comparator, a smaller floating capacitor, the drawn cells and their testbenches) were reviewed by a reviewer who had no part in them, with simulations at the locked corners and at the passive crossings, which added R27 to R32. The built design, with every row met, was then reviewed by one reviewer who had no part in it, who read the cells, testbenches, layout script and CI records and reran the loop's full-scale sine at reltol 1e-4 with a 20 ns step and at 5e-5 with 10 ns, which added R33 to R37. The plan's sections that answer them and the modes were read by one more reviewer, by hand calculation against the landed cells, which added R38 to R42; R38, R41 and R42 concern the modes and are not built yet. The built V_X bias and the loop testbench changes were then reviewed by one reviewer who had no part in them, by reading, hand calculation and two short runs of its own at ss_cold (the vx_loop testbench, and a copy of its deck swept over supply and temperature with one ramped start-up), which added R43 to R49. The same built design was reviewed once more by one reviewer who had no part in it, who measured each leaf on its own supply, ran loop_sine with the comparator and DAC as schematics, listed the extracted DAC's capacitances net by net and ran the README's first command on a fresh clone, which added R50 to R54. The bias redesign that answers R50 and R51 was then reviewed by one reviewer who had no part in it, with short runs of its own (operating points of the start-up aids, ramped starts with a late reference and a supply dip, the dac testbench at the supply crossings and over 10 mismatch samples, gm_noise at ss_cold) and by reading the cells and testbenches, which added R55 to R58. Those marked open are not fixed yet. Each finding below names the failing case, its severity, the change made and the testbench, row or test that covers it. Rows are those of signoff/camadsm.limits.toml, testbenches are those of signoff/camadsm.toml and tests are pytest cases under tests/. A row that is still pending is marked so, with its state in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -210,22 +210,22 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R43
      - The held code's drift follows the supply as well as the temperature, by about -0.04 per volt at ss and -0.035 per volt at ff in the crossings of ``make crossings``. Added to the step-edge die's -0.0094 at tt and 0 C, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 of depth_drift. This is a hand sum of the recorded crossings, not a run, and the depth there would still lie about 0.007 inside 0.74 at three sigma of offset.
      - high
-     - Open. The fix is R44's. The step-edge die gets supply crossings in ``make crossings``.
-     - ``make crossings`` (step-edge die at 0 C and 70 C at 1.8 V only so far)
+     - The mirrors that carry I_X into the DAC lines are cascoded (R51). I_DAC moves 0.14 to 0.19 % from 1.7 to 1.9 V, so the supply's share of the drift is about 0.0015 by hand.
+     - idac_supply at every corner; ``make crossings`` runs the step-edge die at 0 C and 70 C at 1.7 and 1.9 V (not run on the final commit, see the README)
    * - R44
      - The lvt PMOS mirror that turns I_X into the DAC bias (xmx10 to xmx13 in adsm_bias) is not cascoded. Its diode sees 0.61 V and its output vdd - vbn_dac, 1.36 V at 2.0 V, and the copy's current ratio was 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck), so I_DAC rises about 0.7 % from 1.7 to 1.9 V. That is most of R43's supply term, while V_X itself moves 0.13 %. The NMOS copy xmd8 and xmd9 into vbp_dac adds to it.
      - medium
-     - Open. Cascode the copy or match its drain voltage to the diode's, and check the follower's headroom again.
-     - to be covered by a figure of the DAC diode current at vdd +-0.1 V
+     - The lvt copy is cascoded from vbp_gm, the NMOS copy into vbp_dac from vbn_cmfb, and the PMOS diode's drain is held near the units' drain voltage. The follower keeps 0.33 V at ss_cold.
+     - idac_supply (idac_supply_pct at most 0.25 % at every corner), vx_loop
    * - R45
      - At ss, 0 C and 1.7 V the reference copy's PMOS mirror has 0.31 V across it, and V_X falls 4.6 mV from 1.7 to 1.6 V against 0.7 mV from 1.8 to 1.7 V, so the knee lies less than 0.1 V below the minimum supply. Nothing fails inside the specified range.
      - low
-     - Open. Less overdrive for the PMOS diode xmx3 and xmx4.
+     - The reference copy's PMOS mirror is 4 um wide at 16 nA/um, in deep weak inversion, so it keeps its current with 0.3 V across it.
      - the reviewer's supply sweep of V_X
    * - R46
      - At tt and 0 C the step-edge die (code 4) drifts -0.0094 and the high-resistor die (code 3) -0.0047, which the resistor ratio alone does not explain, and loop_dc's 4e-4 tolerance has not been ruled out.
      - medium
-     - Open. The step-edge die is to be run with its code forced to 3 and to 4, and once at reltol 1e-4.
+     - ``python3 -m adsm.loop dc --code N --reltol 1e-4`` holds a code. The benches loop_dc_code3 and loop_dc_code4 of the crossings configuration run the step-edge die at tt and 0 C with each code at reltol 1e-4.
      - ``make crossings``
    * - R47
      - The README said the trim holds the depth within 0.002 of its search value "at the outer corners" and the datasheet that the drift stays under 0.01 across the whole range, which the crossings and R43 contradict.
@@ -235,7 +235,7 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R48
      - The startup testbench drives the trim pins from a constant supply from t = 0, while the IP's own supply ramps from 10 us, and it has no probe on V_X.
      - low
-     - Open. The trim pins are to follow the ramped supply.
+     - Each instance's trim pins are fed through 1 kOhm from its own ramped supply, and the testbench prints vx_settle_us and vbp_dac_settle_us.
      - startup
    * - R49
      - The comparator testbenches hold the DAC's unit sources off, so the steering switches' inner nodes do not sit where they sit in the loop, and the channel charge in kick_mv is approximate.
@@ -243,4 +243,52 @@ The plan of the modulator was reviewed against the specification before any circ
      - Open. A comparison with the sources on at reduced current is not run.
      - comparator, the comparator of camadsm_core
 
+   * - R50
+     - The bias drew 2577 nA beside the 500 nA reference at tt, zero input and code 3, half of the IP's 9.35 uW. Its DAC lines carried 300 nA each into 32-unit diodes for a DAC of 157 nA, the V_X reference copy and sense device 500 nA each, and the PMOS master 500 nA for start-up speed. With these the low-power mode cannot reach 4.5 uW.
+     - high
+     - The master is one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's density, R_X is nineteen segments of R_D's geometry so that about 150 nA flows into DAC diodes of 16 units, and two start-up aids that draw no current once their detector nodes reach vdd slew vbp_gm and the DAC lines. The bias reads 953 nA and the IP 6.47 uW at tt. I_X still goes through an lvt PMOS diode, because a diode of the DAC's own PMOS devices leaves the follower no headroom at ss_cold.
+     - power testbench at every corner; bias_current, power_tt and power_leaves; startup
+   * - R51
+     - The held code's drift follows the supply (R43, R44), up to 0.0094 at the supply crossings of a nominal die.
+     - medium
+     - R44's cascodes. idac_supply_pct reads 0.14 to 0.19 % at the locked corners.
+     - idac_supply at every corner; ``make crossings``
+   * - R52
+     - The README's first command failed on a fresh clone, because the loop target did not build the layout.
+     - medium
+     - The loop target depends on the layout target, and .ci/run runs ``make`` and then ``make test``.
+     - .ci/run
+   * - R53
+     - The loop's second harmonic (-82.3 and -75.8 dBc at tt and ff_hot, extracted) came from the drawn DAC, whose p and n nets coupled unequally to the trim lines and the sink node (ctln 2.30 fF to trim0_bar against 0.15 fF on ctlp).
+     - medium
+     - The steering quad is drawn as a mirror image about its own axis, off the trim bus. The worst coupling difference between the mirror pairs is 0.002 fF, and loop_sine reads HD2 -98.8 dBc at tt. At ff_hot and ss_cold -82.3 and -77.2 dBc remain, which the comparator's own p and n asymmetry (its one-sided second stage and the left node's 12.8 fF to vss against 3.0 fF) is the likely source of. It is not redrawn, and the model's per-edge net charge with the DAC's sources on (R49) is not built. model_against_loop is met at every corner (-4.9, +1.1 and +2.1 dB).
+     - dac_symmetry with dac_coupling_asymmetry_ff; loop_sine's hd2_dbc at every corner; model_against_loop
+   * - R54
+     - adsm/loop.py and adsm/model.py imported each other, and model.py held the characterisation and the model testbench together. The reference decimator and the two demodulator testbenches had names alike.
+     - low
+     - The record's constants are in adsm/record.py, the loop runs in adsm/loop_runs.py, the characterisation in adsm/characterisation.py. The reference decimator is adsm/decimator.py, the testbenches adsm/demod_bench.py and adsm/demod_reset_bench.py.
+     - tests/test_imports.py (no import circle, each module imports alone)
+   * - R55
+     - The DAC lines' start-up aid never fired on a supply ramp. ready_dac had capacitance only to vdd and rose with the supply (1.797 V at the end of a 1 us ramp at tt), so vbp_dac stayed at vdd until about 55 us and the full-scale code-2 start at tt settled in 179.1 us against the 200 us row. With 300 fF from ready_dac to vss in a copy of the bias the same case settled in 62.8 us.
+     - high
+     - xms10, a 300 fF gate capacitor from ready_dac to vss, four times xms9's gate. The startup testbench prints vbp_dac_settle_us.
+     - startup at every corner
+   * - R56
+     - After a supply dip to 0.9 V for 20 us at ss_cold, full scale and code 3, ready_gm re-arms only part way and ready_dac not at all, so the loop gives no limit cycle for 127 us and settles 150.9 us after the dip, slower than a cold start.
+     - low
+     - None. Recovery from a supply dip is not specified. The datasheet states the figure.
+     - the reviewer's dip run only, not a testbench
+   * - R57
+     - The model's noise source holds the transconductor's density alone, while the DAC's, referred to the input, is now the larger part (62.6 against 40.6 uVrms at ss_cold). Added by hand, the model's SNDR falls by about 3 to 5 dB, to about 70.8 dB at worst, still above 56 dB.
+     - low
+     - Open. The model's noise fixture is to take the DAC's density beside the transconductor's. The datasheet states that the model's SNDR leaves the DAC's noise out.
+     - gm_noise prints noise_with_dac_uvrms; the model testbench
+   * - R58
+     - The datasheet described the old bias (ten R_X segments, 32-unit diodes, 300 nA lines, no cascode) and its figures.
+     - low
+     - The datasheet's bias description and figures follow the new bias and the final CI run.
+     - documents
+
 The reviewer also checked and found sound: no second operating point of the V_X loop at power-up (a 1 us ramp of supply and reference at ss and 0 C reached the operating point's V_X of 0.7665 V by 30 us), the loop-gain method of vx_loop.sp (a node-impedance ratio with the loop opened at the follower's gate, about 2 % off near crossover from the coupling into that node), the follower's 0.33 V of headroom at ss_cold and 80.8 degrees of margin, the trim's removal of any fixed R_X to R_D ratio error, the DAC noise figure as a bound (the held state weights the DAC's noise by 1, against 0.8 at full scale), and depth_drift's code and tests.
+
+The reviewer of the bias redesign also checked and found sound: the aids' standing current at ff_hot and 1.9 V (0.13 pA in xms6, both detector nodes at vdd, whose only junction pulls them toward vdd), no operating point with every line off, the gm aid firing on a ramp (vbp_gm from 1.741 V to 0.578 V by 14 us at tt), a reference that arrives 100 us after the supply (settling 141.6 us after it at ss_cold), the cascodes' headroom (the least is xmd13 at ff_hot and 1.9 V, 0.167 V against a saturation voltage of 0.066 V), I_DAC at the supply crossings (+0.18 % at ss_cold and +0.14 % at ff_hot from 1.7 to 1.9 V), the vx_loop margin at the four supply ends (68.7 to 69.7 degrees), I_DAC over 10 mismatch samples at tt (sigma 1.74 %, about 0.9 of a trim step at three sigma, inside the trim's range), and the power testbench's sums and failure path.

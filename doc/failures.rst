@@ -60,6 +60,9 @@ Drift that follows the supply
 Bias at half the IP's current
    At tt, zero input and code 3 the bias drew 2577 nA beside the 500 nA reference, because the PMOS master ran 500 nA for start-up speed, the V_X reference copy and sense device 500 nA each, and three 300 nA DAC lines fed a DAC of 157 nA. The master is now one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's old density, and the DAC lines carry about 150 nA into diodes of 16 units. Start-up aids that draw no current once their detector node reaches vdd slew vbp_gm and the DAC lines. The power testbench reads 953 nA for the bias and 6.47 uW in all at tt (signoff sim power --corner tt). With R_X of twenty segments the search picked code 4 at tt (depth 0.779), so R_X is nineteen segments of R_D's geometry and the search picks code 3 (depth 0.784, loop_dc at tt). At ss_cold the search now picks code 2 (depth 0.822, drift -0.0017). The DAC's diodes of 16 units mirror their own noise into 21 units at twice the ratio they had with 32, so the DAC's noise referred to the input rose from 43.5 to 59.1 uVrms at tt (gm_noise, dac_noise_uvrms), beside the transconductor's unchanged 36.9 uVrms.
 
+Start-up aid of the DAC lines that never fired
+   The aid that pulls vbn_dac up until ready_dac reaches vdd had no capacitance from ready_dac to vss, only xms9's gate and a drain junction to vdd, so ready_dac rose with the supply ramp and the aid stayed off. vbp_dac then sat at vdd for about 55 us and the full-scale start at code 2 settled in 179.1 us at tt, close to the 200 us row (startup testbench at tt, and the review of the bias, R55). A 300 fF gate capacitor from ready_dac to vss (xms10) holds the node low through the ramp. The startup testbench now prints vbp_dac_settle_us beside vx_settle_us.
+
 Vectors lost between operating points
    In the dac testbench every op made a new plot, so vectors set before it were out of reach and an indexed let failed without an error. Each result is now copied into the constants plot.
 
