@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from merge_units import logical_lines
+
 NETLIST = Path(__file__).resolve().parent.parent / "build" / "extracted" / "adsm_dac.spice"
 MIRROR = {"ctlp": "ctln", "ctln": "ctlp", "intp": "intn", "intn": "intp"}
 SCALES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -16,12 +18,7 @@ def farads(text):
 
 def couplings(text):
     """capacitance in fF between each pair of nets, both orders of a pair summed"""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = logical_lines(text)
     pairs = {}
     for line in lines:
         fields = line.split()
