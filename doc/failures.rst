@@ -72,6 +72,8 @@ Slivers, taps and junctions of the drawn DAC
 Layout fault stopped the build
    signoff extract exits non-zero and writes no netlist when a layout does not match its schematic, so the planted trim-gate fault stopped ``make layout`` before LVS could report it. The layout target allows the extraction to fail and merges only a netlist that was written, and the LVS check reports the mismatch.
 
+   The fourth attempt was in the layout, not in the model. With the DAC's steering drawn as a mirror image (next entry) and the redesigned bias, the CI run on commit 50b3d41 reads the loop at 88.9, 73.6 and 75.4 dB with HD2 at -98.8, -77.2 and -82.3 dBc at tt, ss_cold and ff_hot, and model_minus_loop_db at -4.9, +1.1 and +2.1 dB, so model_against_loop is met at every corner. The second harmonic left at ss_cold and ff_hot still has no source in the model. The per-edge net charge of the comparator with the DAC's sources on was not measured.
+
 Drawn DAC not a mirror image of itself
    The first drawn DAC ran ctlp, ctln, intp and intn on the shared met2 bus among the trim and common tracks, and its four steering switches sat at unlike places in the trim rows, so each steering net had neighbours that its partner did not. The extraction on commit f2f2a1f coupled ctln to trim0_bar by 2.30 fF against 0.15 fF for ctlp, intn to sink_common by 2.34 fF against 0.29 fF for intp, and intp to trim2 by 0.99 fF against 0.18 fF for intn. A charge that keeps its sign in both states of the loop breaks the mirror between them and gives a second harmonic, and loop_sine read HD2 at -82.3 dBc at tt with the drawn core against -91.8 dBc with the comparator and DAC as schematics (design review, R53). The steering switches are now a quad past the ends of the trim tracks, drawn as a mirror image about its own axis. Each steering net is one met1 drop from the p row to the n row, and only source_common and sink_common, carried past both sides, cross the drops. The worst difference between a coupling and its mirror partner's fell from 2.14 to 0.002 fF (dac_coupling_asymmetry_ff), and loop_sine at tt reads HD2 at -99.7 dBc, HD3 at -91.3 dBc and 89.6 dB (signoff sim loop_sine --corner tt on commit 8d1545b).
 

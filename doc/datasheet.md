@@ -28,17 +28,19 @@ The comparator's delay tau adds overshoot to the hysteresis and leaves the duty 
 
 The DAC current is trimmed in 3 bits, I_DAC = (14 + code) x 9.4 nA at tt, a step of 5.9 % of the code-3 current. The code is chosen at 27 C and 1.8 V for each die: the whole modulator runs at full-scale DC inputs of both signs, starting at code 3 and walking outward to the code whose gain depth, half the difference of the signed depths, lies closest to 0.8. The code is then held across supply and temperature. An input offset shifts both signed depths alike and is not trimmed as gain.
 
-The depth is G_m / I_DAC at the held code, so I_DAC is made to follow G_m. G_m is set mostly by the degeneration resistor R_D, and I_DAC is V_X / R_X, where R_X is ten res_high_po segments equal to R_D's and V_X is the gate-source voltage of a long NMOS fed by a copy of the reference, forced across R_X by an lvt follower. The resistor's corner and temperature coefficient then cancel in the ratio, and the NMOS runs a little below its zero-temperature-coefficient current density, so V_X falls slightly with temperature and takes up the pair's own drift. The held code's gain depth moves by 0.0006 and 0.0019 from 27 C and 1.8 V to ss_cold and ff_hot, and by up to 0.0094 at the crossings of the README. The DAC bias mirror is not cascoded, so I_DAC rises by about 0.7 % from 1.7 to 1.9 V at ss and 0 C, and a die at a trim step's edge at 0 C and 1.9 V is estimated to drift about 0.013.
+The depth is G_m / I_DAC at the held code, so I_DAC is made to follow G_m. G_m is set mostly by the degeneration resistor R_D, and I_DAC is V_X / R_X, where R_X is nineteen res_high_po segments of R_D's geometry and V_X is the gate-source voltage of a long NMOS fed by an eighth of the reference, forced across R_X by an lvt follower. The resistor's corner and temperature coefficient then cancel in the ratio, and the NMOS runs a little below its zero-temperature-coefficient current density, so V_X falls slightly with temperature and takes up the pair's own drift. I_X, about 150 nA, flows through an lvt PMOS diode whose cascoded copy feeds the DAC's NMOS diode, and a cascoded NMOS copy feeds the PMOS diode, whose drain is held near the units' drain voltage. I_DAC then moves by at most 0.19 % from 1.7 to 1.9 V at any corner.
+
+The bias draws no standing current for start-up. Two aids pull vbp_gm down and vbn_dac up while a weak copy of their line charges a detector node, and once that node reaches vdd they carry only leakage. Recovery from a supply dip is slower than a cold start, because the detector nodes re-arm only in part (150.9 us after a 20 us dip to 0.9 V at ss_cold, full scale, in a review run outside CI).
 
 ## Blocks
 
 | Cell | Contents | Drawn |
 |---|---|---|
-| adsm_bias | 500 nA reference diode, long-channel mirrors, a PMOS master of four copies, the vcm replica of the comparator's input stage, and a V_X loop that forces the V_GS of a long NMOS across R_X, ten segments equal to R_D's, whose current of about 300 nA biases the DAC's 32-unit diodes | no |
+| adsm_bias | 500 nA reference diode, long-channel mirrors from a PMOS master of about 100 nA, the vcm replica of the comparator's input stage, a V_X loop that forces the V_GS of a long NMOS across R_X (nineteen segments of R_D's geometry), cascoded copies of I_X into the DAC's 16-unit diodes, and two start-up aids | no |
 | adsm_gm | nfet_01v8_lvt pair with 2.6 MOhm of res_high_po between the sources, tails and loads in four-high stacks of 20 um devices, continuous CMFB | no |
 | adsm_cint | 2.1 pF floating and 2 x 2.0 pF grounded cap_mim_m3_1, 3.1 pF differential | no |
 | adsm_comparator | lvt inverter pair with switched legs at ten times the inverter's strength, tail from its own output, two matched output paths | yes |
-| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches | yes |
+| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches drawn as a mirror image about their own axis | yes |
 
 cells/adsm.spice joins the leaves, and the testbenches include it.
 
@@ -67,53 +69,70 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C, high resistor
 
 ## Electrical characteristics
 
-Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 68bbe10 (`.ci/run` on a clean clone, every locked row met), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise.
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 50b3d41 (`.ci/run` on a clean clone, every row met), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Modulation depth at +-0.4 V, after trim | 0.795 | 0.808 | 0.822 | | core extracted |
-| Modulation depth over 10 mismatch samples at each corner | 0.770 | | 0.826 | | core extracted |
-| Drift of the held code's gain depth from 27 C and 1.8 V | 0 | 0 | +0.0019 | | core extracted |
-| Limit-cycle frequency at zero input | 87.0 | 99.7 | 113.4 | kHz | core extracted |
-| Carrier at full scale, 312.5 Hz sine, mean | | 67.8 | | kHz | model at tt, demodulator testbench |
-| Supply power at zero input, reference included | 8.55 | 9.33 | 10.59 | uW | core extracted |
-| SNDR, full-scale sine, 1 kHz band, transistors | 72.9 | 82.0 | | dB | core extracted, reltol 1e-4 |
-| HD2 and HD3 of that record | | -82.3 and -97.5 | | dBc | core extracted |
-| SNDR, full-scale sine, 1 kHz band, with input noise | 73.8 | 78.3 | | dB | model |
-| SNDR, the same without input noise | 76.1 | 85.1 | | dB | model |
+| Modulation depth at +-0.4 V, after trim | 0.784 | 0.784 | 0.822 | | core extracted |
+| Modulation depth over 10 mismatch samples at each corner | 0.771 | | 0.835 | | core extracted |
+| Drift of the held code's gain depth from 27 C and 1.8 V | -0.0019 | 0 | +0.0021 | | core extracted |
+| Limit-cycle frequency at zero input | 84.2 | 102.8 | 117.2 | kHz | core extracted |
+| Carrier at full scale, 312.5 Hz sine, mean | | 71.5 | | kHz | model at tt, demodulator testbench |
+| Supply power at zero input, reference included | 5.83 | 6.45 | 7.20 | uW | core extracted |
+| SNDR, full-scale sine, 1 kHz band, transistors | 73.6 | 88.9 | | dB | core extracted, reltol 1e-4 |
+| HD2 and HD3 of that record | | -98.8 and -91.8 | | dBc | core extracted |
+| SNDR, full-scale sine, 1 kHz band, with the transconductor's noise | 72.9 | 77.9 | | dB | model |
+| SNDR, the same without input noise | 74.7 | 84.0 | | dB | model |
 | Peak SNDR and SNDR at -60 dB of full scale | | 75.8 and 19.9 | | dB | model, `make sweeps` at tt on commit 766ef9a |
 | Depth per volt and its deviation from a line over +-0.4 V | | 1.987 and 0.022 % | | 1/V | model, `make sweeps` at tt on commit 766ef9a |
-| Start-up after the supply ramp, slowest of four cases | 71.9 | 83.7 | 100.6 | us | core extracted |
+| Start-up after the supply ramp, slowest of four cases | 65.1 | 65.1 | 99.5 | us | core extracted |
+| V_X and vbp_dac within 1 % after the supply ramp | | 39.1 and 62.4 | 43.3 and 67.5 | us | core extracted |
 | Transconductor G_m | 294.5 | 317.4 | 346.3 | nA/V | schematic |
 | Transconductor THD, 0.8 Vpp at 1 kHz | 0.0057 | 0.0144 | 0.0337 | % | schematic |
 | Transconductor input noise, 1 Hz to 1 kHz | 33.0 | 36.9 | 40.6 | uVrms | schematic .noise |
-| DAC noise referred to the input, steering held in one state | 40.9 | 43.5 | 46.1 | uVrms | schematic .noise |
+| DAC noise referred to the input, steering held in one state | 55.7 | 59.1 | 62.6 | uVrms | schematic .noise |
 | CMFB phase margin | 62.1 | 68.5 | 77.7 | deg | schematic |
-| V_X | | 0.740 | | V | schematic |
-| V_X loop phase margin | 78.7 | 78.7 | 80.8 | deg | schematic |
-| Comparator trip points | 95.7 | 100.0 | 107.4 | mV | extracted |
-| Comparator trip points over 20 samples at each corner | 90.6 | | 116.6 | mV | extracted |
-| Comparator outp to outn skew | 0.2 | 0.6 | 1.2 | ns | extracted |
-| Comparator delay, 40 mV/us ramp | 487.4 | 530.5 | 615.2 | ns | extracted |
+| V_X | 0.712 | 0.739 | 0.763 | V | schematic |
+| V_X loop phase margin | 69.0 | 69.1 | 69.6 | deg | schematic |
+| I_DAC change from 1.7 to 1.9 V at code 3 | +0.14 | +0.19 | +0.19 | % | extracted DAC, schematic bias |
+| Comparator trip points | 95.7 | 100.2 | 107.6 | mV | extracted |
+| Comparator trip points over 20 samples at each corner | 90.4 | | 113.0 | mV | extracted |
+| Comparator outp to outn skew | 0.2 | 0.5 | 1.2 | ns | extracted |
+| Comparator delay, 40 mV/us ramp | 483.8 | 521.7 | 614.1 | ns | extracted |
 | Comparator kick into the integrator, DAC switches on its nodes | 7.5 | 8.8 | 10.0 | mV | extracted |
 | Comparator current from its own supply | 0.365 | 0.406 | 0.528 | uA | extracted |
 | Comparator power, its tail line and vcm replica in adsm_bias included | 0.92 | 1.09 | 1.42 | uW | extracted |
-| I_DAC at code 3 | 147.9 | 156.9 | 168.4 | nA | extracted |
+| I_DAC at code 3 | 152.2 | 161.8 | 174.3 | nA | extracted |
 | DAC trim step | 5.88 | 5.88 | 5.88 | % | extracted |
-| Model against transistors, zero-input frequency | | 0.76 | 0.76 | % | model |
-| Model's noiseless SNDR minus the loop's | | +3.1 | +4.2 | dB | model and core extracted, open |
+| Model against transistors, zero-input frequency | | 0.25 | 0.65 | % | model |
+| Model's noiseless SNDR minus the loop's | -4.9 | -4.9 | +2.1 | dB | model and core extracted |
 
-The DAC noise is the DAC's units and bias lines into nodes held at the integrator common mode, with the steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states. The transconductor and the DAC together give 52.6 to 61.4 uVrms.
+The DAC noise is the DAC's units and bias lines into nodes held at the integrator common mode, with the steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states. The transconductor and the DAC together give 64.8 to 74.6 uVrms. The DAC's diodes of 16 units mirror their own noise into 21 units, twice the ratio of the former 32-unit diodes, which is why the DAC's part rose from 43.5 to 59.1 uVrms at tt.
+
+### Power by leaf
+
+The power testbench (benches/power.sp) gives each leaf its own supply and averages each current over ten periods of the settled loop at zero input and code 3. adsm_cint draws none.
+
+| Leaf | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| adsm_bias, reference excluded | 953 | 878 | 1027 | nA |
+| Reference into ibias | 501 | 501 | 501 | nA |
+| adsm_gm with its CMFB | 1479 | 1484 | 1471 | nA |
+| adsm_comparator, extracted | 499 | 414 | 739 | nA |
+| adsm_dac, extracted | 161 | 152 | 173 | nA |
+| Total power | 6.47 | 5.83 | 7.43 | uW |
+
+The figures are from the CI run on commit 50b3d41. The demodulator, routed on sky130hd, draws 1.70 mW at the slow corner and 2.47 mW at the fast one by the flow's default activity, far above the modulator.
 
 ## Trim
 
 | Corner | Code chosen at 27 C and 1.8 V | I_DAC at that code |
 |---|---|---|
-| tt | 3 | 156.9 nA |
-| ss_cold | 3 | 147.9 nA |
-| ff_hot | 3 | 168.4 nA |
+| tt | 3 | 161.8 nA |
+| ss_cold | 2 | 143.2 nA |
+| ff_hot | 3 | 174.3 nA |
 
-Codes 0 to 7 give 129.3 to 193.9 nA at tt (dac testbench, same run). Because I_DAC follows R_D, the resistor corner no longer moves the code, and the passive crossings choose codes 3 and 4 (see the README for every crossing and the run that made it).
+Codes 0 to 7 give 133.2 to 199.8 nA at tt (dac testbench, same run). Because I_DAC follows R_D, the resistor corner does not move the code. The passive crossings have not been run on this bias (see the README).
 
 ## Demodulator
 
@@ -132,16 +151,16 @@ Each value added to the first integrator is pwm as sampled two clk edges earlier
 | Figure | Value | Source |
 |---|---|---|
 | Codes that differ from the reference decimator (sine, held high, held low) | 0 | register-transfer logic in Icarus, model's outp at tt |
-| Decoded SNDR and its baseline | 67.5 and 65.6 dB | the same run, baseline from the model's PWM SNDR of 79.9 dB and a 67.8 kHz mean carrier |
+| Decoded SNDR and its baseline | 66.7 and 65.4 dB | the same run, baseline from the model's PWM SNDR of 79.6 dB and a 71.5 kHz mean carrier |
 | Unknown output bits after a mid-record reset | 0 | Icarus |
 | Routing and antenna violations | 0 | stock OpenROAD flow, sky130hd |
 | Worst setup and hold slack, ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | 4.386 and 0.148 ns | the same flow |
 | Cells and area, without taps and fill | 2492 and 24879 um2 | the same flow |
 | Power at 32.768 MHz, the flow's default activity | 1.70 mW slow, 2.47 mW fast | the same flow |
 
-The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 / 3 for the band B, the mean carrier f and the clock period T, so the decoded SNDR lies near 65 dB at 32.768 MHz whatever the modulator gives above it. The flow's figures are from the CI run on commit 68bbe10, which took 538 s for the flow.
+The clock's time quantisation limits the decode. Its in-band power is 4 B f T^2 / 3 for the band B, the mean carrier f and the clock period T, so the decoded SNDR lies near 65 dB at 32.768 MHz whatever the modulator gives above it. The flow's figures are from the CI run on commit 50b3d41, which took 358 s for the flow.
 
-The demodulator's power belongs to the digital supply and is not in the modulator's budget, but it is not small beside it. At 32.768 MHz the flow's default activity gives 1.70 mW at the slow corner and 2.47 mW at the fast one, about 180 to 270 times the modulator's 9.3 uW at tt. A channel that needs the modulator's power budget must clock the demodulator slower or share it among channels.
+The demodulator's power belongs to the digital supply and is not in the modulator's budget, but it is not small beside it. At 32.768 MHz the flow's default activity gives 1.70 mW at the slow corner and 2.47 mW at the fast one, about 260 to 380 times the modulator's 6.45 uW at tt. A channel that needs the modulator's power budget must clock the demodulator slower or share it among channels.
 
 ## Behavioural model
 
@@ -177,30 +196,30 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 78.3 | 73.8 | 75.3 |
-| sndr_noiseless_db | 85.1 | 76.1 | 77.0 |
-| hd2_noiseless_dbc | -98.5 | -95.7 | -79.4 |
-| hd3_noiseless_dbc | -85.3 | -76.2 | -81.0 |
-| fc_error_pct | 0.76 | 0.02 | 0.73 |
-| Code | 3 | 3 | 3 |
-| integrator_cm_v (V) | 1.090 | 1.022 | 1.143 |
+| sndr_db | 77.9 | 72.9 | 75.4 |
+| sndr_noiseless_db | 84.0 | 74.7 | 77.4 |
+| hd2_noiseless_dbc | -97.5 | -94.0 | -79.4 |
+| hd3_noiseless_dbc | -84.2 | -74.7 | -82.0 |
+| fc_error_pct | 0.25 | 0.65 | 0.49 |
+| Code | 3 | 2 | 3 |
+| integrator_cm_v (V) | 1.090 | 1.022 | 1.142 |
 | G_m (nA/V) | 317.5 | 294.5 | 346.7 |
 | a3 (1/V^2) | 3.69e-03 | -5.10e-04 | 8.39e-03 |
-| a2 (1/V) | -1.2e-09 | -8.5e-10 | -3.1e-10 |
-| 1 / G_out (MOhm) | 221.6 | 214.7 | 228.5 |
-| C_I (pF) | 3.25 | 3.64 | 2.89 |
-| I_DAC (nA) | 156.9 | 147.9 | 168.3 |
-| C_sw (fF) | 41.9 | 29.4 | 48.0 |
-| V_H,rise and V_H,fall (mV) | 100.0 and 100.0 | 96.0 and 95.9 | 107.2 and 107.7 |
-| Kick, rising edge (mV, and mV per V/us) | 3.97 and 8.4 | 3.44 and 9.9 | 4.84 and -7.7 |
-| Kick, falling edge (mV, and mV per V/us) | 5.41 and 29.7 | 5.22 and 30.0 | 5.92 and 27.8 |
-| Rising edge tau and tau_out (ns), g | 1.2 and 538, 1.25 | 1.7 and 716, 1.25 | 1.6 and 437, 2 |
-| Falling edge tau and tau_out (ns), g | 1.7 and 559, 1.25 | 1.9 and 609, 1.25 | 2.7 and 476, 1.25 |
+| a2 (1/V) | 5.3e-10 | 5.9e-10 | -2.7e-10 |
+| 1 / G_out (MOhm) | 221.5 | 214.7 | 228.4 |
+| C_I (pF) | 3.25 | 3.63 | 2.89 |
+| I_DAC (nA) | 161.8 | 143.3 | 174.2 |
+| C_sw (fF) | 45.3 | 33.8 | 51.7 |
+| V_H,rise and V_H,fall (mV) | 100.2 and 100.1 | 96.1 and 96.0 | 107.3 and 107.8 |
+| Kick, rising edge (mV, and mV per V/us) | 3.76 and 7.8 | 3.23 and 9.1 | 4.59 and -8.5 |
+| Kick, falling edge (mV, and mV per V/us) | 5.25 and 30.0 | 5.05 and 30.1 | 5.72 and 28.0 |
+| Rising edge tau and tau_out (ns), g | 1.0 and 553, 1.25 | 1.5 and 728, 1.25 | 1.0 and 451, 2 |
+| Falling edge tau and tau_out (ns), g | 1.5 and 572, 1.25 | 1.6 and 623, 1.25 | 2.4 and 490, 1.25 |
 | Noise, 1 Hz to 1 kHz (uVrms) | 36.9 | 40.6 | 33.0 |
 
-The figures are from the model testbench in the CI run on commit 68bbe10. The even term a2 is nil because the schematic's pair has no mismatch in these runs.
+The figures are from the model testbench in the CI run on commit 50b3d41. The noise row is the transconductor's alone, and the DAC's noise (59.1 uVrms at tt) is not in the model's source. The even term a2 is nil because the schematic's pair has no mismatch in these runs.
 
-In the same CI run loop_sine read the transistor loop at 82.0, 77.7 and 72.9 dB at tt, ss_cold and ff_hot (code 3 at each, HD2 -82.3, -85.3 and -75.8 dBc, HD3 -97.5, -78.6 and -76.0 dBc, reltol 1e-4 and a 200 ns step), and the model's noiseless record of the same corner and code 3.1 dB above the loop at tt, 1.5 dB below it at ss_cold and 4.2 dB above it at ff_hot. The DAC's switched charge closed an 11 dB gap at ss_cold, where the loop's third harmonic is expansive. The model still has no source for the loop's second harmonic, which sets the loop's SNDR at tt and ff_hot, so the model_against_loop row is open at those corners after three recorded attempts (doc/failures.rst). loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
+In the same CI run loop_sine read the transistor loop at 88.9, 73.6 and 75.4 dB at tt, ss_cold and ff_hot (codes 3, 2 and 3, HD2 -98.8, -77.2 and -82.3 dBc, HD3 -91.8, -76.7 and -76.4 dBc, reltol 1e-4 and a 200 ns step), and the model's noiseless record of the same corner and code 4.9 dB below the loop at tt, 1.1 dB above it at ss_cold and 2.1 dB above it at ff_hot, so the model_against_loop row is met at every corner. The loop's second harmonic at tt went when the DAC's steering was drawn as a mirror image. The second harmonic left at ss_cold and ff_hot has no source in the model. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
@@ -212,16 +231,16 @@ In the same CI run loop_sine read the transistor loop at 82.0, 77.7 and 72.9 dB 
 
 ![Start-up at tt](startup_tt.png)
 
-The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, and the other two from the CI run on commit 68bbe10, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
+The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, and the other two from the CI run on commit 50b3d41, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
 
 ## Layout
 
-The drawn core is the comparator and the DAC with its trim units, drawn by layout/core.py. Each polarity's 21 unit current sources sit in one row in common centroid with a dummy at each end, and each group's middle nodes are tied across the row so that the units of a group are exactly parallel. The comparator's halves are mirror images about the cell's axis, and outp and outn run on mirrored tracks of equal length.
+The drawn core is the comparator and the DAC with its trim units, drawn by layout/core.py. Each polarity's 21 unit current sources sit in one row in common centroid with a dummy at each end, and each group's middle nodes are tied across the row so that the units of a group are exactly parallel. The comparator's halves are mirror images about the cell's axis, and outp and outn run on mirrored tracks of equal length. The DAC's four steering switches form a quad drawn as a mirror image about its own axis, past the end of the trim bus, so intp and intn, and ctlp and ctln, couple alike to every other net (0.002 fF at worst in the extracted netlist, dac_symmetry).
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
 | adsm_comparator | 6926 um2 | no error in KLayout's and Magic's decks | match |
-| adsm_dac | 13083 um2 | no error in KLayout's and Magic's decks | match |
+| adsm_dac | 13558 um2 | no error in KLayout's and Magic's decks | match |
 
 ![DAC](adsm_dac.png)
 
@@ -241,10 +260,10 @@ The technique comes from "Asynchronous delta-sigma modulator in 28 nm FDSOI tech
 | Hysteresis over corners | 95.7 to 107.4 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
 | Hysteresis over mismatch | 90.6 to 116.6 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
 | Comparator area | 6926 um2 drawn | 528 um2 |
-| Transconductor power | not run on its own; 9.3 uW for the whole modulator | 3.7 uW |
+| Transconductor power | 2.66 uW with its CMFB (power testbench at tt) | 3.7 uW |
 | Transconductor THD | 0.014 % at 0.8 Vpp (schematic) | 0.047 % at 1 Vpp |
 | Transconductor noise | 36.9 uVrms, 1 Hz to 1 kHz (schematic) | 256 uVrms, 100 Hz to 10 kHz |
 | Transconductor offset | 2.1 to 2.3 mV, one sigma over 20 samples at tt (schematic, runs on a copy of commit 64fa6a9 with the same transconductor) | 5.2 mV, one sigma |
-| Total power | 9.3 uW | 4.1 uW |
+| Total power | 6.45 uW | 4.1 uW |
 
 The lvt comparator costs about six times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion so that its hysteresis follows absolute temperature alone. Its delay is about 170 times longer, which adds about 25 mV of overshoot at 100 kHz, and the integrating capacitor was made smaller to keep the limit cycle near 100 kHz. Its hysteresis spreads less over the corners than the back-gated design's, but its input devices had to be doubled in area to hold the mismatch spread inside 80 to 120 mV at the hot corner, and it is drawn 13 times larger. The resistor-degenerated transconductor is more linear and quieter in its narrower band, but it makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the DAC current drawn from a copy of R_D takes up, so the trim picks code 3 at every corner, and its 2.6 MOhm of res_high_po and its long stacked current sources are large. The transconductor is not drawn, so its area is not compared.
