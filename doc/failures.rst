@@ -63,6 +63,9 @@ Bias at half the IP's current
 Start-up aid of the DAC lines that never fired
    The aid that pulls vbn_dac up until ready_dac reaches vdd had no capacitance from ready_dac to vss, only xms9's gate and a drain junction to vdd, so ready_dac rose with the supply ramp and the aid stayed off. vbp_dac then sat at vdd for about 55 us and the full-scale start at code 2 settled in 179.1 us at tt, close to the 200 us row (startup testbench at tt, and the review of the bias, R55). A 300 fF gate capacitor from ready_dac to vss (xms10) holds the node low through the ramp. The startup testbench now prints vbp_dac_settle_us beside vx_settle_us.
 
+Drift of one mismatch sample at the passive crossing
+   In ``make crossings`` on commit 01c9c55, one of the ten mismatch samples at ss, 0 C, 1.7 V with low resistors and capacitors (its ninth) searched to code 2 with a gain depth of 0.8236 at 27 C and 1.8 V and read 0.808 at the corner, a held-code drift of -0.0187, against -0.0006 to -0.0034 for the other nine samples and within 0.0036 for every nominal die. Its depth stayed inside 0.74 to 0.86. The cause is open. The sample was not rerun at reltol 1e-4 or with its code forced, and the drift rows hold only the nominal dies of ss_cold and ff_hot.
+
 Vectors lost between operating points
    In the dac testbench every op made a new plot, so vectors set before it were out of reach and an indexed let failed without an error. Each result is now copied into the constants plot.
 

@@ -67,7 +67,28 @@ The DAC's steering switches are drawn as a mirror image about their own axis, of
 
 The trim search and loop_dc run at reltol 4e-4 with a 200 ns step. loop_sine runs its sine record at reltol 1e-4 with a 200 ns step, the coarsest setting of a recorded sweep that leaves no pulse under 1 us at any corner and reads within 1 dB of the same record at a 20 ns step (doc/failures.rst). The sine record took 26 to 37 s of CPU time per simulated millisecond.
 
-The crossings of the specification's ranges that no locked corner covers are run by `make crossings`, outside CI. It was last run on commit 68bbe10, on the bias before its redesign, where every row held and the drift reached -0.0079 and +0.0088 at the supply crossings and -0.0094 on a die at a trim step's edge at 0 C. It has not been run on the redesigned bias. The target now also runs the step-edge die (crossings/step_edge.patch, its degeneration 4.7 % short, sized by hand for the new bias's code-3 to code-4 edge and not yet run) at 0 C and 70 C at 1.7 and 1.9 V, and at tt and 0 C with its code forced to 3 and to 4 at reltol 1e-4 (`python3 -m adsm.loop dc --code N --reltol 1e-4`). The redesigned bias's I_DAC moves +0.18 % at ss_cold and +0.14 % at ff_hot from 1.7 to 1.9 V (dac testbench in a review run at the supply crossings), which puts the supply's share of the drift near 0.0015 by hand against about 0.008 before.
+The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on a clean clone of commit 01c9c55, outside CI, on 8 cores. Every row held at each of them, and the held code's drift stayed within 0.0036 at every searched die. One mismatch sample at ss with low resistors and capacitors drifted -0.0187 (below).
+
+| Testbench | ss_cold at 1.9 V | ff_hot at 1.7 V | ss, 0 C, 1.7 V, low R and C | ff, 70 C, 1.9 V, high R and C |
+|---|---|---|---|---|
+| loop_dc | code 2, depth 0.821, drift -0.0027, 85.1 kHz | code 3, depth 0.795, drift +0.0031, 116.8 kHz | code 2, depth 0.809, drift -0.0014, 130.0 kHz | code 3, depth 0.807, drift +0.0025, 74.2 kHz |
+| loop_dc, 10 mismatch samples | | | depth 0.773 to 0.824, codes 2 and 3, drift -0.0187 to -0.0006 | depth 0.776 to 0.827, codes 3 and 4, drift +0.0008 to +0.0040 |
+| comparator, trip points and skew | 96.1 and 95.8 mV, 0.7 ns | 107.3 and 107.3 mV, 0.3 ns | 96.4 and 96.4 mV, 1.2 ns | 106.9 and 107.2 mV, 0.2 ns |
+| gm_thd | 0.0057 %, 294.6 nA/V | 0.0338 %, 346.3 nA/V | 0.0267 %, 386.5 nA/V | 0.0093 %, 264.0 nA/V |
+| gm_noise, and with the DAC's noise | 40.7 and 74.7 uVrms | 32.9 and 64.7 uVrms | 30.8 and 65.1 uVrms | 43.5 and 74.9 uVrms |
+| cmfb | 76.7 deg | 62.2 deg | 74.7 deg | 66.5 deg |
+| dac, trim step and I_DAC from 1.7 to 1.9 V | 5.88 %, +0.18 % | 5.88 %, +0.14 % | 5.88 % | 5.88 % |
+
+The same target runs dies at tt that are searched at 27 C and 1.8 V and held. The kit's high resistors and capacitors (code 3) drift -0.0024 at 0 C and +0.0027 at 70 C. The die at a trim step's edge is made by a patch to a copy of the tree whose degeneration segments are 4.7 % shorter than R_X's (crossings/step_edge.patch). It searches to code 3, whose gain depth at 0 C is 0.818 against 0.772 for code 4, so it sits near the middle between them.
+
+| Step-edge die, code 3 | 1.7 V | 1.8 V | 1.9 V |
+|---|---|---|---|
+| 0 C | depth 0.819, drift -0.0018 | depth 0.818, drift -0.0024 | depth 0.818, drift -0.0029 |
+| 70 C | depth 0.824, drift +0.0035 | depth 0.823, drift +0.0029 | depth 0.823, drift +0.0027 |
+
+With the code forced and every run at reltol 1e-4, the step-edge die at tt and 0 C drifts -0.0026 at code 3 and -0.0024 at code 4 (`python3 -m adsm.loop dc --code N --reltol 1e-4`, benches loop_dc_code3 and loop_dc_code4), so loop_dc's tolerance of 4e-4 does not set the drift. Across 1.7 to 1.9 V the drift now moves by at most 0.0011, against 0.04 per volt before the cascodes. loop_dc at 4e-4 counted 2 to 4 short pulses in some of these runs (ss_cold at 1.9 V, the step-edge die at 0 C, ff with high R and C), which it reports and which no row holds there.
+
+One of the ten mismatch samples at ss, 0 C, 1.7 V with low resistors and capacitors searched to a gain depth of 0.824 at code 2 and read 0.808 at the corner, a drift of -0.0187, while the other nine drifted -0.0006 to -0.0034. Its depth stayed inside 0.74 to 0.86. That is more than the 0.010 that the drift rows hold at the locked corners, where no row covers mismatch samples. Its cause has not been found (doc/failures.rst). The row power_tt printed as missed at ff with high R and C (7.07 uW) only because `signoff sim` prints every row at the corner it runs. That row judges tt alone.
 
 ![Spectrum of the PWM output at tt](doc/spectrum_tt.png)
 
