@@ -211,7 +211,7 @@ The plan of the modulator was reviewed against the specification before any circ
      - The held code's drift follows the supply as well as the temperature, by about -0.04 per volt at ss and -0.035 per volt at ff in the crossings of ``make crossings``. Added to the step-edge die's -0.0094 at tt and 0 C, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 of depth_drift. This is a hand sum of the recorded crossings, not a run, and the depth there would still lie about 0.007 inside 0.74 at three sigma of offset.
      - high
      - The mirrors that carry I_X into the DAC lines are cascoded (R51). I_DAC moves 0.14 to 0.19 % from 1.7 to 1.9 V, so the supply's share of the drift is about 0.0015 by hand.
-     - idac_supply at every corner; ``make crossings`` runs the step-edge die at 0 C and 70 C at 1.7 and 1.9 V (not run on the final commit, see the README)
+     - idac_supply at every corner; ``make crossings`` runs the step-edge die at 0 C and 70 C at 1.7 and 1.9 V (on commit 01c9c55 its drift stayed within 0.0035, see the README)
    * - R44
      - The lvt PMOS mirror that turns I_X into the DAC bias (xmx10 to xmx13 in adsm_bias) is not cascoded. Its diode sees 0.61 V and its output vdd - vbn_dac, 1.36 V at 2.0 V, and the copy's current ratio was 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck), so I_DAC rises about 0.7 % from 1.7 to 1.9 V. That is most of R43's supply term, while V_X itself moves 0.13 %. The NMOS copy xmd8 and xmd9 into vbp_dac adds to it.
      - medium
