@@ -246,12 +246,12 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R50
      - The bias drew 2577 nA beside the 500 nA reference at tt, zero input and code 3, half of the IP's 9.35 uW. Its DAC lines carried 300 nA each into 32-unit diodes for a DAC of 157 nA, the V_X reference copy and sense device 500 nA each, and the PMOS master 500 nA for start-up speed. With these the low-power mode cannot reach 4.5 uW.
      - high
-     - The master is one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's density, R_X is nineteen segments of R_D's geometry so that about 150 nA flows into DAC diodes of 16 units, and two start-up aids that draw no current once their detector nodes reach vdd slew vbp_gm and the DAC lines. The bias reads 953 nA and the IP 6.47 uW at tt. I_X still goes through an lvt PMOS diode, because a diode of the DAC's own PMOS devices leaves the follower no headroom at ss_cold.
+     - The master is one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's density, R_X is nineteen segments of R_D's geometry so that about 150 nA flows into DAC diodes of 16 units, and two start-up aids that draw no current once their detector nodes reach vdd slew vbp_gm and the DAC lines. The bias reads 953 nA and the IP 6.47 uW at tt (power testbench, core extracted, CI run on commit 50b3d41). I_X still goes through an lvt PMOS diode, because a diode of the DAC's own PMOS devices leaves the follower no headroom at ss_cold.
      - power testbench at every corner; bias_current, power_tt and power_leaves; startup
    * - R51
      - The held code's drift follows the supply (R43, R44), up to 0.0094 at the supply crossings of a nominal die.
      - medium
-     - R44's cascodes. idac_supply_pct reads 0.14 to 0.19 % at the locked corners.
+     - R44's cascodes. idac_supply_pct reads 0.14 to 0.19 % at the locked corners (extracted DAC and schematic bias, CI run on commit 50b3d41).
      - idac_supply at every corner; ``make crossings``
    * - R52
      - The README's first command failed on a fresh clone, because the loop target did not build the layout.
@@ -261,7 +261,7 @@ The plan of the modulator was reviewed against the specification before any circ
    * - R53
      - The loop's second harmonic (-82.3 and -75.8 dBc at tt and ff_hot, extracted) came from the drawn DAC, whose p and n nets coupled unequally to the trim lines and the sink node (ctln 2.30 fF to trim0_bar against 0.15 fF on ctlp).
      - medium
-     - The steering quad is drawn as a mirror image about its own axis, off the trim bus. The worst coupling difference between the mirror pairs is 0.002 fF, and loop_sine reads HD2 -98.8 dBc at tt. At ff_hot and ss_cold -82.3 and -77.2 dBc remain, which the comparator's own p and n asymmetry (its one-sided second stage and the left node's 12.8 fF to vss against 3.0 fF) is the likely source of. It is not redrawn, and the model's per-edge net charge with the DAC's sources on (R49) is not built. model_against_loop is met at every corner (-4.9, +1.1 and +2.1 dB).
+     - The steering quad is drawn as a mirror image about its own axis, off the trim bus. The worst coupling difference between the mirror pairs is 0.002 fF, and loop_sine reads HD2 -98.8 dBc at tt (core extracted, CI run on commit 50b3d41). At ff_hot and ss_cold -82.3 and -77.2 dBc remain, which the comparator's own p and n asymmetry (its one-sided second stage and the left node's 12.8 fF to vss against 3.0 fF) is the likely source of. It is not redrawn, and the model's per-edge net charge with the DAC's sources on (R49) is not built. model_against_loop is met at every corner (-4.9, +1.1 and +2.1 dB).
      - dac_symmetry with dac_coupling_asymmetry_ff; loop_sine's hd2_dbc at every corner; model_against_loop
    * - R54
      - adsm/loop.py and adsm/model.py imported each other, and model.py held the characterisation and the model testbench together. The reference decimator and the two demodulator testbenches had names alike.

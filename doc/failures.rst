@@ -55,13 +55,16 @@ Depth drift of the held code
    I_DAC mirrored the ideal reference while G_m follows 1/R_D and its temperature coefficient, so the held code's depth drifted by +0.019 at ss_cold and -0.026 at ff_hot from 27 C. I_DAC now comes from V_X / R_X, with R_X ten res_high_po segments equal to R_D's and V_X the V_GS of a long NMOS fed by a copy of the reference. The first sizing put the follower's drain on a PMOS diode of the DAC's own devices, which sits 1.1 V below vdd at ss_cold (vbp_dac 0.59 V against V_X near 0.8 V). An lvt PMOS diode of w=2 l=20 in its place still left the follower 20 mV of drain-source voltage at ss_cold. The diode and its copy are now lvt devices of w=5 l=4 at low density, and the sense device is 2 um wide, which lowers V_X to 0.77 V at ss_cold and leaves 0.32 V across the follower. The current goes through the lvt copy into the DAC's NMOS diode, and an NMOS copy of that diode feeds the PMOS diode.
 
 Drift that follows the supply
-   With I_DAC from V_X across R_X the held code's drift reads +0.0006 and +0.0019 at ss_cold and ff_hot, but the crossings of ``make crossings`` on commit 68bbe10 read -0.0079 at ss_cold with 1.9 V and +0.0088 at ff_hot with 1.7 V, about -0.04 per volt. The review of the built bias traced most of it to the lvt PMOS mirror that copies I_X into the DAC's diodes, which has no cascode: its diode sees 0.61 V and its output about 1.36 V at 2.0 V, and the copy's ratio read 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck). V_X itself moves 0.13 % from 1.7 to 1.9 V. By a hand sum, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 budget. The lvt copy is now cascoded from vbp_gm, the NMOS copy from vbn_cmfb, and the PMOS diode's drain is held near the units' drain voltage, which brings I_DAC's change from 1.7 to 1.9 V at code 3 to 0.19 % at tt and ss_cold (dac testbench, idac_supply_pct). Without the held diode drain it read 0.234 % at tt and 0.247 % at ss_cold, set by the units' own output conductance.
+   With I_DAC from V_X across R_X the held code's drift reads +0.0006 and +0.0019 at ss_cold and ff_hot, but the crossings of ``make crossings`` on commit 68bbe10 read -0.0079 at ss_cold with 1.9 V and +0.0088 at ff_hot with 1.7 V, about -0.04 per volt. The review of the built bias traced most of it to the lvt PMOS mirror that copies I_X into the DAC's diodes, which has no cascode: its diode sees 0.61 V and its output about 1.36 V at 2.0 V, and the copy's ratio read 1.0275 at ss, 0 C and 2.0 V (the reviewer's swept copy of the vx_loop deck). V_X itself moves 0.13 % from 1.7 to 1.9 V. By a hand sum, a die at a step's edge at tt, 0 C and 1.9 V would drift about -0.013 against the 0.010 budget. The lvt copy is now cascoded from vbp_gm, the NMOS copy from vbn_cmfb, and the PMOS diode's drain is held near the units' drain voltage, which brings I_DAC's change from 1.7 to 1.9 V at code 3 to 0.19, 0.18 and 0.14 % at tt, ss_cold and ff_hot (dac testbench, idac_supply_pct, extracted DAC and schematic bias, CI run on commit 50b3d41). Without the held diode drain it read 0.234 % at tt and 0.247 % at ss_cold, set by the units' own output conductance.
 
 Bias at half the IP's current
-   At tt, zero input and code 3 the bias drew 2577 nA beside the 500 nA reference, because the PMOS master ran 500 nA for start-up speed, the V_X reference copy and sense device 500 nA each, and three 300 nA DAC lines fed a DAC of 157 nA. The master is now one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's old density, and the DAC lines carry about 150 nA into diodes of 16 units. Start-up aids that draw no current once their detector node reaches vdd slew vbp_gm and the DAC lines. The power testbench reads 953 nA for the bias and 6.47 uW in all at tt (signoff sim power --corner tt). With R_X of twenty segments the search picked code 4 at tt (depth 0.779), so R_X is nineteen segments of R_D's geometry and the search picks code 3 (depth 0.784, loop_dc at tt). At ss_cold the search now picks code 2 (depth 0.822, drift -0.0017). The DAC's diodes of 16 units mirror their own noise into 21 units at twice the ratio they had with 32, so the DAC's noise referred to the input rose from 43.5 to 59.1 uVrms at tt (gm_noise, dac_noise_uvrms), beside the transconductor's unchanged 36.9 uVrms.
+   At tt, zero input and code 3 the bias drew 2577 nA beside the 500 nA reference, because the PMOS master ran 500 nA for start-up speed, the V_X reference copy and sense device 500 nA each, and three 300 nA DAC lines fed a DAC of 157 nA. The master is now one copy (about 100 nA), the V_X branch runs an eighth of the reference at the sense device's old density, and the DAC lines carry about 150 nA into diodes of 16 units. Start-up aids that draw no current once their detector node reaches vdd slew vbp_gm and the DAC lines. The power testbench reads 953 nA for the bias and 6.47 uW in all at tt (extracted comparator and DAC, schematic bias and transconductor, CI run on commit 50b3d41). With R_X of twenty segments the search picked code 4 at tt (depth 0.779), so R_X is nineteen segments of R_D's geometry and the search picks code 3 (depth 0.784, loop_dc at tt). At ss_cold the search now picks code 2 (depth 0.822, drift -0.0017). The DAC's diodes of 16 units mirror their own noise into 21 units at twice the ratio they had with 32, so the DAC's noise referred to the input rose from 43.5 to 59.1 uVrms at tt (gm_noise, dac_noise_uvrms), beside the transconductor's unchanged 36.9 uVrms.
+
+Start-up aid stopped the simulation at ss
+   The first start-up aid of vbp_gm pulled down through an nfet_01v8 of w=0.42 l=20, the bin whose pclm is negative at ss (see Operating point lost at ss). Both startup and loop_dc stopped at ss_cold with "Timestep too small" (signoff sim at ss_cold on the bias branch before commit 506e98e). The device is now 0.5 um wide, and both testbenches run at ss_cold.
 
 Start-up aid of the DAC lines that never fired
-   The aid that pulls vbn_dac up until ready_dac reaches vdd had no capacitance from ready_dac to vss, only xms9's gate and a drain junction to vdd, so ready_dac rose with the supply ramp and the aid stayed off. vbp_dac then sat at vdd for about 55 us and the full-scale start at code 2 settled in 179.1 us at tt, close to the 200 us row (startup testbench at tt, and the review of the bias, R55). A 300 fF gate capacitor from ready_dac to vss (xms10) holds the node low through the ramp. The startup testbench now prints vbp_dac_settle_us beside vx_settle_us.
+   The aid that pulls vbn_dac up until ready_dac reaches vdd had no capacitance from ready_dac to vss, only xms9's gate and a drain junction to vdd, so ready_dac rose with the supply ramp and the aid stayed off. vbp_dac then sat at vdd for about 55 us and the full-scale start at code 2 settled in 179.1 us at tt, close to the 200 us row (startup testbench at tt on commit 4655c82, core extracted, and the review of the bias, R55). A 300 fF gate capacitor from ready_dac to vss (xms10) holds the node low through the ramp. The startup testbench now prints vbp_dac_settle_us beside vx_settle_us, and the slowest case settles in 65.1, 99.5 and 72.3 us at tt, ss_cold and ff_hot (core extracted, CI run on commit 50b3d41).
 
 Drift of one mismatch sample at the passive crossing
    In ``make crossings`` on commit 01c9c55, one of the ten mismatch samples at ss, 0 C, 1.7 V with low resistors and capacitors (its ninth) searched to code 2 with a gain depth of 0.8236 at 27 C and 1.8 V and read 0.808 at the corner, a held-code drift of -0.0187, against -0.0006 to -0.0034 for the other nine samples and within 0.0036 for every nominal die. Its depth stayed inside 0.74 to 0.86. The cause is open. The sample was not rerun at reltol 1e-4 or with its code forced, and the drift rows hold only the nominal dies of ss_cold and ff_hot.
