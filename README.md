@@ -22,7 +22,7 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 50b3d41 (2026-12-23) with shared/ beside it, as CI runs it, which ended in 1897 s (31.6 minutes) on 8 cores with SIGNOFF PASS for camadsm and for camadsm_core. Every locked row and every row of the project's own was met, nothing stood on the pending list, the comparison with the locked limits passed, and the four planted faults of camadsm and the one of camadsm_core were caught. The commits after 50b3d41 change documents, the datasheet's plots and the DAC symmetry measurement's line reader (tested by pytest and run once by hand, 0.0020 fF), and CI was not run again on them. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise, and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 50b3d41 (2026-12-23) with shared/ beside it, as CI runs it, which ended in 1897 s (31.6 minutes) on 8 cores with SIGNOFF PASS for camadsm and for camadsm_core. Every locked row and every row of the project's own was met, nothing stood on the pending list, the comparison with the locked limits passed, and the four planted faults of camadsm and the one of camadsm_core were caught. The commits after 50b3d41 change documents, the datasheet's plots and the DAC symmetry measurement's line reader (tested by pytest and run once by hand, 0.0020 fF), and `.ci/run` on a fresh clone of commit f766988, which holds them, with shared/ copied beside it, an empty HOME and CI=true, ended the same way in 1883 s with SIGNOFF PASS for both configurations. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise, and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
