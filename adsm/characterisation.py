@@ -20,16 +20,20 @@ BLOCKS = """\
 .option num_threads=1
 vdd vdd 0 {{vdd}}
 vss vss 0 0
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 {lp_level}
+rlp lpsource lp 1k
 ibias vdd ibias 500n
 rbias vdd ibias 1g
-xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
 """
 
 
 def block_deck(corner, name, body):
     header = corner.folder / f"{name}.header.spice"
     header.write_text(spice.header_at(corner, corner.temp, corner.vdd))
-    return f"{name}\n" + BLOCKS.format(header=header, netlist=corner.netlist) + body
+    return f"{name}\n" + BLOCKS.format(header=header, netlist=corner.netlist, lp_level=0) + body
 
 
 def columns(path, count):
@@ -45,7 +49,7 @@ def columns(path, count):
 def transconductor(corner, common_mode):
     """Offset, G_m, a2, a3 and differential output conductance with the outputs held at the loop's common mode."""
     body = f"""\
-xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 vhold hold 0 {common_mode:.4f}
 vdifference difference 0 0
 eholdp holdp hold difference 0 0.5
@@ -77,12 +81,12 @@ wrdata gm_output.txt current
 def capacitance(corner):
     """Differential capacitance of the integrator nodes, loads included, from two current slopes."""
     body = """\
-xgm vdd vss common common intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xgm vdd vss common common intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 vcommon common 0 1.0
 xcint intp intn vss adsm_cint
-xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vdd vss intp intn outp outn vbn_comp pd adsm_comparator
 * the dac's sources are off so that only its switches load the nodes
-xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss pd adsm_dac
 vtrim trim0 0 0
 rtrim1 trim0 trim1 1k
 rtrim2 trim0 trim2 1k
@@ -115,9 +119,9 @@ wrdata capacitance.txt vd
 def noise_density(corner):
     """Input-referred density of the transconductor with its real loads, and its 1 Hz to 1 kHz total."""
     body = """\
-xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 xcint intp intn vss adsm_cint
-xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vdd vss intp intn outp outn vbn_comp pd adsm_comparator
 coutp outp vss 100f
 coutn outn vss 100f
 vinput input 0 dc 0 ac 1
@@ -172,8 +176,8 @@ def dac_switching(corner, code, common_mode, frequency):
         copies.append(f"""\
 ibias{index} vdd ibias{index} 500n
 rbias{index} vdd ibias{index} 1g
-xbias{index} vdd vss ibias{index} vbn_gm{index} vbp_gm{index} vbn_cmfb{index} vcm{index} vbn_comp{index} vbp_dac{index} vbn_dac{index} adsm_bias
-xdac{index} vdd vss ctlp{index} ctln{index} intp{index} intn{index} trim0_{index} trim1_{index} trim2_{index} vbp_dac{index} vbn_dac{index} adsm_dac
+xbias{index} vdd vss ibias{index} vbn_gm{index} vbp_gm{index} vbn_cmfb{index} vcm{index} vbn_comp{index} vbp_dac{index} vbn_dac{index} pd lp adsm_bias
+xdac{index} vdd vss ctlp{index} ctln{index} intp{index} intn{index} trim0_{index} trim1_{index} trim2_{index} vbp_dac{index} vbn_dac{index} pd adsm_dac
 vintp{index} intp{index} 0 {common_mode + difference / 2:.5f}
 vintn{index} intn{index} 0 {common_mode - difference / 2:.5f}
 vctlp{index} ctlpsource{index} 0 {positive}
@@ -222,7 +226,7 @@ def ramp(current, length):
 def comparator_run(corner, name, common_mode, source, stop):
     body = f"""\
 xcint intp intn vss adsm_cint
-xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vdd vss intp intn outp outn vbn_comp pd adsm_comparator
 vhold hold 0 {common_mode:.4f}
 rholdp hold intp 1g
 rholdn hold intn 1g
@@ -230,7 +234,7 @@ iramp vss intp {source}
 iramn intn vss {source}
 * the dac's switches sit on the integrator nodes with its sources off, so their coupling and
 * channel charge reach the kick while the dac current leaves the ramp alone
-xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss pd adsm_dac
 vtrim trimsource vss {{vdd}}
 rtrim0 trimsource trim0 1k
 rtrim1 trimsource trim1 1k

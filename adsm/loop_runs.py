@@ -22,13 +22,13 @@ class Bench:
         self.cpu_per_ms = []
         self.search_runs = {}
 
-    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol=None):
+    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol=None, lp="dc 0"):
         """One run: its printed values and the rising and falling edges of outp."""
         if np.isscalar(differential):
             positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
         else:
             positive, negative = differential
-        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol or self.reltol)
+        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol or self.reltol, lp=lp)
         result = spice.run(self.corner, name, text)
         shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
         if shift is None:

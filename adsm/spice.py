@@ -58,14 +58,15 @@ def first_device(netlist, cell="adsm_bias"):
     return found[1].lower(), found[2].lower()
 
 
-def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", reltol="4e-4"):
-    """benches/loop.sp for one case, with inp and inn as given (SPICE source text)."""
+def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", reltol="4e-4", pd="dc 0", lp="dc 0"):
+    """benches/loop.sp for one case, with inp, inn, pd and lp as given (SPICE source text)."""
     instance, model = first_device(corner.netlist)
     header = corner.folder / f"{name}.header.spice"
     header.write_text(header_at(corner, temp, vdd))
     fields = {"header": header, "netlist": corner.netlist, "cells": ROOT / "cells" / "adsm.spice",
               "code": code, "input_positive": positive, "input_negative": negative,
-              "step": step, "reltol": reltol, "stop": stop, "name": name, "device": f"{instance}.m{model}"}
+              "step": step, "reltol": reltol, "stop": stop, "name": name, "device": f"{instance}.m{model}",
+              "pd": pd, "lp": lp}
     text = (ROOT / "benches" / "loop.sp").read_text()
     missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
     if missing:

@@ -1,12 +1,19 @@
 cmfb
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 0
+rlp lpsource lp 1k
+
 ibias vdd ibias 500n
 rbias vdd ibias 1g
-xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
-xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 xcint intp intn vss adsm_cint
-xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vdd vss intp intn outp outn vbn_comp pd adsm_comparator
 coutp outp vss 100f
 coutn outn vss 100f
 

@@ -3,6 +3,13 @@ vdd vdd 0 {vdd}
 * own supply for the comparator's current
 vddcomp vddcomp 0 {vdd}
 vss vss 0 0
+
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 0
+rlp lpsource lp 1k
+
 vhalf half 0 {vdd/2}
 
 .include cells/adsm_bias.spice
@@ -11,9 +18,9 @@ vhalf half 0 {vdd/2}
 * bias and integrator of the modulator
 ibias vdd ibias 500n
 rbias vdd ibias 1g
-xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
 xcint intp intn vss adsm_cint
-xcomp vddcomp vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vddcomp vss intp intn outp outn vbn_comp pd adsm_comparator
 
 * common mode held at vcm, far slower than the ramps
 rholdp vcm intp 1g
@@ -26,7 +33,7 @@ iramn intn vss pwl(0 0 0.01u -8n 80u -8n 80.01u 8n 240u 8n 240.01u -8n 400u -8n 
 
 * outputs load the dac on the integrator nodes, its switches' coupling and channel charge included
 * the unit sources are held off, because i_dac would swamp the ramp
-xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss adsm_dac
+xdac vdd vss outp outn intp intn trim0 trim1 trim2 vdd vss pd adsm_dac
 vtrim trimsource vss {vdd}
 rtrim0 trimsource trim0 1k
 rtrim1 trimsource trim1 1k

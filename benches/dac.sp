@@ -1,11 +1,18 @@
 dac
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 0
+rlp lpsource lp 1k
+
 ibias vdd ibias 500n
 rbias vdd ibias 1g
-xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
 vdacsupply vdd vdddac 0
-xdac vdddac vss ctlp ctln intp intn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
+xdac vdddac vss ctlp ctln intp intn trim0 trim1 trim2 vbp_dac vbn_dac pd adsm_dac
 
 * integrator nodes held as ammeters
 .param hold = 1.2

@@ -1,12 +1,19 @@
 gm_noise
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 0
+rlp lpsource lp 1k
+
 ibias vdd ibias 500n
 rbias vdd ibias 1g
-xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
-xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
+xgm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 xcint intp intn vss adsm_cint
-xcomp vdd vss intp intn outp outn vbn_comp adsm_comparator
+xcomp vdd vss intp intn outp outn vbn_comp pd adsm_comparator
 coutp outp vss 100f
 coutn outn vss 100f
 
@@ -23,7 +30,7 @@ rdc intp intn 1e12 noisy=0
 
 * dac at code 3 with outp high, its units and bias lines into nodes held at the integrator common mode
 * the held nodes' currents, differenced by a noiseless ccvs, are the dac's noise into the integrator
-xdac vdd vss ctlhigh ctllow dacp dacn trimhigh trimhigh trimlow vbp_dac vbn_dac adsm_dac
+xdac vdd vss ctlhigh ctllow dacp dacn trimhigh trimhigh trimlow vbp_dac vbn_dac pd adsm_dac
 vctlhigh ctlhighsource 0 {vdd}
 rctlhigh ctlhighsource ctlhigh 1k
 rctllow 0 ctllow 1k
@@ -36,7 +43,7 @@ vholdn dacn dachold 0
 hsense sense 0 poly(2) vholdp vholdn 0 1 -1
 
 * a second transconductor with its outputs held, for g_m
-xgmheld vdd vss heldinp heldinn heldp heldn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xgmheld vdd vss heldinp heldinn heldp heldn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 eheld held 0 vcm 0 1
 vheldp held heldp 0
 vheldn held heldn 0

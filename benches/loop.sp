@@ -31,7 +31,13 @@ rtrim0 trimsource0 trim0 1k
 rtrim1 trimsource1 trim1 1k
 rtrim2 trimsource2 trim2 1k
 
-xdut vdd vss inp inn ibias trim0 trim1 trim2 outp outn adsm
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 @pd@
+vlp lpsource 0 @lp@
+rpd pdsource pd 1k
+rlp lpsource lp 1k
+
+xdut vdd vss inp inn ibias trim0 trim1 trim2 pd lp outp outn adsm
 cloadp outp 0 100f
 cloadn outn 0 100f
 

@@ -2,6 +2,13 @@ power
 * each leaf on its own supply through a 0 V ammeter, wired as in adsm
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* mode pins, CMOS levels through 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+vlp lpsource 0 0
+rlp lpsource lp 1k
+
 vbiassupply vdd vddbias 0
 vgmsupply vdd vddgm 0
 vcompsupply vdd vddcomp 0
@@ -10,11 +17,11 @@ vrefsupply vdd vddref 0
 iref vddref ibias 500n
 rref vddref ibias 1g
 
-xbias vddbias vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac adsm_bias
-xgm vddgm vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm adsm_gm
+xbias vddbias vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp adsm_bias
+xgm vddgm vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp adsm_gm
 xcint intp intn vss adsm_cint
-xcomp vddcomp vss intp intn outp outn vbn_comp adsm_comparator
-xdac vdddac vss outp outn intp intn trim0 trim1 trim2 vbp_dac vbn_dac adsm_dac
+xcomp vddcomp vss intp intn outp outn vbn_comp pd adsm_comparator
+xdac vdddac vss outp outn intp intn trim0 trim1 trim2 vbp_dac vbn_dac pd adsm_dac
 cloadp outp 0 100f
 cloadn outn 0 100f
 

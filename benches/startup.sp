@@ -5,7 +5,7 @@ camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale in
 vddfast vddfast 0 pwl(0 0 10u 0 11u {vdd})
 ireffast vddfast ibiasfast pwl(0 0 10u 0 11u 500n)
 rreffast vddfast ibiasfast 1g
-xfast vddfast 0 inp inn ibiasfast trimfast trimfast 0 outfastp outfastn adsm
+xfast vddfast 0 inp inn ibiasfast trimfast trimfast 0 pd lp outfastp outfastn adsm
 cfastp outfastp 0 100f
 cfastn outfastn 0 100f
 
@@ -13,7 +13,7 @@ cfastn outfastn 0 100f
 vddslow vddslow 0 pwl(0 0 10u 0 110u {vdd})
 irefslow vddslow ibiasslow pwl(0 0 10u 0 110u 500n)
 rrefslow vddslow ibiasslow 1g
-xslow vddslow 0 inp inn ibiasslow trimslow trimslow 0 outslowp outslown adsm
+xslow vddslow 0 inp inn ibiasslow trimslow trimslow 0 pd lp outslowp outslown adsm
 cslowp outslowp 0 100f
 cslown outslown 0 100f
 
@@ -21,7 +21,7 @@ cslown outslown 0 100f
 vddfastfull vddfastfull 0 pwl(0 0 10u 0 11u {vdd})
 ireffastfull vddfastfull ibiasfastfull pwl(0 0 10u 0 11u 500n)
 rreffastfull vddfastfull ibiasfastfull 1g
-xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimfastfull trimfastfull 0 outfastfullp outfastfulln adsm
+xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimfastfull trimfastfull 0 pd lp outfastfullp outfastfulln adsm
 cfastfullp outfastfullp 0 100f
 cfastfulln outfastfulln 0 100f
 
@@ -29,9 +29,14 @@ cfastfulln outfastfulln 0 100f
 vddcodetwo vddcodetwo 0 pwl(0 0 10u 0 11u {vdd})
 irefcodetwo vddcodetwo ibiascodetwo pwl(0 0 10u 0 11u 500n)
 rrefcodetwo vddcodetwo ibiascodetwo 1g
-xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimcodetwo 0 outcodetwop outcodetwon adsm
+xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimcodetwo 0 pd lp outcodetwop outcodetwon adsm
 ccodetwop outcodetwop 0 100f
 ccodetwon outcodetwon 0 100f
+
+* mode pins low through 1k
+vmodes modesource 0 0
+rpd modesource pd 1k
+rlp modesource lp 1k
 
 * zero input, code 3
 vin source 0 1.0
