@@ -1,12 +1,13 @@
 """Block simulations at a corner that give the behavioural model its parameters."""
 
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
 import numpy as np
 
 from . import fits, pwm, spice
-from .record import SETTLE, ZERO_RUN, ZERO_STOP
+from .record import LP_SETTLE, LP_ZERO_STOP, SETTLE, ZERO_RUN, ZERO_STOP
 
 GAINS = (1.25, 1.5, 2.0, 3.0, 4.0)
 RAMP_CURRENTS = (32e-9, 80e-9, 160e-9, 288e-9)
@@ -30,10 +31,17 @@ xbias vdd vss ibias vbn_gm vbp_gm vbn_cmfb vcm vbn_comp vbp_dac vbn_dac pd lp ad
 """
 
 
+def lp_corner(corner):
+    """The same corner with lp high, its runs in a folder of their own."""
+    folder = corner.folder / "lp"
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(corner, folder=folder, lp=True)
+
+
 def block_deck(corner, name, body):
     header = corner.folder / f"{name}.header.spice"
     header.write_text(spice.header_at(corner, corner.temp, corner.vdd))
-    return f"{name}\n" + BLOCKS.format(header=header, netlist=corner.netlist, lp_level=0) + body
+    return f"{name}\n" + BLOCKS.format(header=header, netlist=corner.netlist, lp_level=f"{corner.vdd:g}" if corner.lp else 0) + body
 
 
 def columns(path, count):
@@ -153,6 +161,10 @@ def dac_current(corner, code, common_mode):
     if ".param hold = 1.2" not in text:
         raise spice.SimulationError("benches/dac.sp holds its integrator nodes in a way this script does not know")
     text = text.replace(".param hold = 1.2", f".param hold = {common_mode:.4f}").split("\n", 1)[1]
+    if corner.lp:
+        if "vlp lpsource 0 0\n" not in text:
+            raise spice.SimulationError("benches/dac.sp sets lp in a way this script does not know")
+        text = text.replace("vlp lpsource 0 0\n", f"vlp lpsource 0 {corner.vdd:g}\n")
     header = corner.folder / "dac_current.header.spice"
     header.write_text(spice.header_at(corner, corner.temp, corner.vdd))
     deck = f"dac_current\n.include {header}\n.include {corner.netlist}\n{text}"
@@ -313,11 +325,13 @@ def characterise(bench, code=None):
         cint, (flicker, white, noise_total) = blocks.result()
 
     # transistor zero input at the held code, whose integrator common mode the blocks run at
-    zero, rising, falling = bench.transient(ZERO_RUN, corner.temp, corner.vdd, code, 0.0, ZERO_STOP)
+    settle = LP_SETTLE if corner.lp else SETTLE
+    zero, rising, falling = bench.transient(ZERO_RUN, corner.temp, corner.vdd, code, 0.0,
+                                            LP_ZERO_STOP if corner.lp else ZERO_STOP, lp=corner.lp)
     # a stray pulse in a short transistor run adds a whole period to the edge count, so both sides
     # take the median period
-    transistor_fc = pwm.median_frequency(rising, falling, SETTLE)
-    transistor_mean_fc = pwm.frequency(rising, falling, SETTLE)
+    transistor_fc = pwm.median_frequency(rising, falling, settle)
+    transistor_mean_fc = pwm.frequency(rising, falling, settle)
     common_mode = spice.value(zero, "integrator_cm")
 
     with ThreadPoolExecutor(3) as pool:
@@ -326,7 +340,9 @@ def characterise(bench, code=None):
         trips = pool.submit(trip_points, corner, common_mode)
         idac = pool.submit(dac_current, corner, code, common_mode)
         trips, idac = trips.result(), idac.result()
-        measured = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), RAMP_CURRENTS))
+        # the dac's current halves in lp, and the ramps with it
+        currents = [current / 2 for current in RAMP_CURRENTS] if corner.lp else RAMP_CURRENTS
+        measured = list(pool.map(lambda current: edge_delays(corner, common_mode, current, cint, trips), currents))
         offset, gm, a2, a3, gout = transfer.result()
         csw = switching.result()
 

@@ -1,9 +1,12 @@
 """Whole-modulator testbenches: trim search at 27 C and 1.8 V, then the corner's own runs.
 
-    python3 -m adsm.loop dc      depth, depth_minus, depth_drift, fc_khz, power_uw, code
+    python3 -m adsm.loop dc      depth, depth_minus, depth_drift, fc_khz, power_uw, code, then
+                                 lp_depth, lp_fc_khz and lp_power_uw at the same code in lp
     python3 -m adsm.loop dc --code 4 --reltol 1e-4
                                  the same with the code held instead of searched, every run at that reltol
     python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 8 cycles at 312.5 Hz, beside the model's
+    python3 -m adsm.loop sine --lp
+                                 the same in lp, at the code searched in normal mode
 """
 
 import argparse
@@ -11,9 +14,9 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import model, pwm, sndr, spice, trim
+from . import characterisation, model, pwm, sndr, spice, trim
 from .loop_runs import RELTOL, Bench
-from .record import COMMON_MODE, FULL_SCALE, SETTLE, SINE_HZ, ZERO_RUN, ZERO_STOP
+from .record import COMMON_MODE, FULL_SCALE, LP_SETTLE, LP_ZERO_STOP, SETTLE, SINE_HZ, ZERO_RUN, ZERO_STOP
 
 SINE_CYCLES = 8
 AGREEMENT_DB = 85.0
@@ -24,17 +27,25 @@ SINE_RELTOL = 1e-4
 def run_dc(bench, code=None):
     corner = bench.corner
     code = bench.search() if code is None else bench.hold(code)
+    # the same die and code in lp, with no second search
     with ThreadPoolExecutor(3) as pool:
         plus = pool.submit(bench.depth, "corner_plus", corner.temp, corner.vdd, code, FULL_SCALE)
         minus = pool.submit(bench.depth, "corner_minus", corner.temp, corner.vdd, code, -FULL_SCALE)
         zero = pool.submit(bench.transient, "corner_zero", corner.temp, corner.vdd, code, 0.0, ZERO_STOP)
+        lp_plus = pool.submit(bench.depth, "lp_plus", corner.temp, corner.vdd, code, FULL_SCALE, True)
+        lp_minus = pool.submit(bench.depth, "lp_minus", corner.temp, corner.vdd, code, -FULL_SCALE, True)
+        lp_zero = pool.submit(bench.transient, "lp_zero", corner.temp, corner.vdd, code, 0.0, LP_ZERO_STOP, lp=True)
         plus, minus, zero = plus.result(), minus.result(), zero.result()
+        lp_plus, lp_minus, lp_zero = lp_plus.result(), lp_minus.result(), lp_zero.result()
     zero, rising, falling = zero
+    lp_zero, lp_rising, lp_falling = lp_zero
     # the median period, because one numerical pulse pair from the 200 ns step adds a whole period
     # to the mean (6 % at ff with high passives); short_pulses counts such pulses
     frequency = pwm.median_frequency(rising, falling, SETTLE)
     mean_frequency = pwm.frequency(rising, falling, SETTLE)
     power = -spice.value(zero, "idd") * corner.vdd
+    lp_frequency = pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE)
+    lp_power = -spice.value(lp_zero, "idd") * corner.vdd
     shift = bench.same_draw()
 
     # an overloaded sign has no limit cycle and counts as a depth above 1
@@ -51,12 +62,18 @@ def run_dc(bench, code=None):
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
     print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")
+    print(f"lp_depth = {trim.worst_depth(lp_plus, lp_minus):.5f}")
+    for name, signed in (("lp_depth_plus", lp_plus), ("lp_depth_minus", lp_minus)):
+        print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
+    print(f"lp_fc_khz = {lp_frequency / 1e3:.4f}")
+    print(f"lp_power_uw = {lp_power * 1e6:.4f}")
+    print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
     print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
 
 
-def run_sine(bench):
+def run_sine(bench, lp=False):
     corner = bench.corner
     code = bench.search()
     length = SINE_CYCLES / SINE_HZ
@@ -70,9 +87,9 @@ def run_sine(bench):
     # several dB low, and the record runs at 1e-4, the coarsest setting of the sweep in doc/failures.rst
     # the model's noiseless record runs beside the loop's, because benches share no results
     with ThreadPoolExecutor(2) as pool:
-        record = pool.submit(model.noiseless_record, bench, code)
+        record = pool.submit(model.noiseless_record, Bench(characterisation.lp_corner(corner)) if lp else bench, code)
         result, rising, falling = bench.transient("corner_sine", corner.temp, corner.vdd, code, (positive, negative),
-                                                  stop + 1e-6, f"{SINE_STEP:g}", f"{SINE_RELTOL:g}")
+                                                  stop + 1e-6, f"{SINE_STEP:g}", f"{SINE_RELTOL:g}", lp)
         model_rising, model_falling, model_start, model_stop, _ = record.result()
     value = sndr.sndr_db(rising, falling, start, stop, signal_hz=SINE_HZ)
     hd2, hd3 = sndr.harmonics_dbc(rising, falling, start, stop, SINE_HZ)
@@ -81,6 +98,8 @@ def run_sine(bench):
     shift = bench.same_draw()
 
     print(f"code = {code}")
+    if lp:
+        print("lp: the record runs in lp at the code searched in normal mode, beside the model's lp record")
     print(f"sndr_db = {value:.3f}")
     print(f"hd2_dbc = {hd2:.3f}")
     print(f"hd3_dbc = {hd3:.3f}")
@@ -120,7 +139,8 @@ def arguments(argv):
     dc = benches.add_parser("dc")
     dc.add_argument("--code", type=trim_code, help=f"hold this trim code ({trim.CODES[0]} to {trim.CODES[-1]}) instead of searching")
     dc.add_argument("--reltol", type=tolerance, default=RELTOL, help=f"transient reltol of every run (default {RELTOL})")
-    benches.add_parser("sine")
+    sine = benches.add_parser("sine")
+    sine.add_argument("--lp", action="store_true", help="run the record in lp at the searched code")
     return parser.parse_args(argv)
 
 
@@ -131,7 +151,7 @@ def main(argv):
         if options.bench == "dc":
             run_dc(bench, options.code)
         else:
-            run_sine(bench)
+            run_sine(bench, options.lp)
     except (spice.SimulationError, pwm.MeasurementError) as error:
         print(f"loop {options.bench} failed: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import pwm, spice, trim
-from .record import COMMON_MODE, DC_STOP, FULL_SCALE, SETTLE
+from .record import COMMON_MODE, DC_STOP, FULL_SCALE, LP_DC_STOP, LP_SETTLE, SETTLE
 
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
@@ -22,13 +22,15 @@ class Bench:
         self.cpu_per_ms = []
         self.search_runs = {}
 
-    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol=None, lp="dc 0"):
-        """One run: its printed values and the rising and falling edges of outp."""
+    def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol=None, lp=False):
+        """One run, in lp when asked: its printed values and the rising and falling edges of outp."""
         if np.isscalar(differential):
             positive, negative = f"dc {COMMON_MODE + differential / 2:g}", f"dc {COMMON_MODE - differential / 2:g}"
         else:
             positive, negative = differential
-        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol or self.reltol, lp=lp)
+        settle = LP_SETTLE if lp else SETTLE
+        text = spice.deck(self.corner, name, temp, vdd, code, positive, negative, f"{stop:g}", step, reltol or self.reltol,
+                          lp="dc {vdd}" if lp else "dc 0", settle=f"{settle:g}")
         result = spice.run(self.corner, name, text)
         shift = next((value for key, value in result.values.items() if key.endswith("[delvto]")), None)
         if shift is None:
@@ -38,19 +40,19 @@ class Bench:
         # the run starts from a metastable operating point of the comparator's latch, which can
         # chatter in its first microseconds, so only pulses after the settling time count
         early = pwm.short_pulses(rising, falling, SHORTEST_PULSE)
-        short = pwm.short_pulses(rising, falling, SHORTEST_PULSE, SETTLE)
+        short = pwm.short_pulses(rising, falling, SHORTEST_PULSE, settle)
         self.shifts[name] = shift
         self.short[name] = short
         self.cpu_per_ms.append(result.seconds / (stop * 1e3))
         print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, "
-              f"{short} pulses under 1 us after {SETTLE * 1e6:g} us ({early - short} before), cpu {result.seconds:.1f} s", flush=True)
+              f"{short} pulses under 1 us after {settle * 1e6:g} us ({early - short} before), cpu {result.seconds:.1f} s", flush=True)
         return result, rising, falling
 
-    def depth(self, name, temp, vdd, code, differential):
+    def depth(self, name, temp, vdd, code, differential, lp=False):
         """Signed depth, or None where the loop has no limit cycle."""
-        _, rising, falling = self.transient(name, temp, vdd, code, differential, DC_STOP)
+        _, rising, falling = self.transient(name, temp, vdd, code, differential, LP_DC_STOP if lp else DC_STOP, lp=lp)
         try:
-            return pwm.depth(rising, falling, SETTLE)
+            return pwm.depth(rising, falling, LP_SETTLE if lp else SETTLE)
         except pwm.MeasurementError as error:
             print(f"run {name}: {error}", flush=True)
             return None

@@ -1,6 +1,7 @@
 """Verilog-A runs of the behavioural model, and the model testbench: characterisation at the corner, then the model loop.
 
-    python3 -m adsm.model    sndr_db, sndr_noiseless_db, fc_error_pct and every model parameter
+    python3 -m adsm.model    sndr_db, sndr_noiseless_db, fc_error_pct and every model parameter, then
+                             lp_sndr_db and the lp parameters at the same code
 """
 
 import subprocess
@@ -11,7 +12,7 @@ import numpy as np
 
 from . import characterisation, fits, pwm, sndr, spice
 from .loop_runs import Bench
-from .record import COMMON_MODE, FULL_SCALE, SETTLE, SINE_HZ, ZERO_RUN
+from .record import COMMON_MODE, FULL_SCALE, LP_SETTLE, SETTLE, SINE_HZ, ZERO_RUN
 
 SOURCE = spice.ROOT / "model" / "adsm.va"
 NOISE_STEP = 1e-6
@@ -115,6 +116,20 @@ def run(bench):
         hd2, hd3 = sndr.harmonics_dbc(*quiet.result(), start, stop, SINE_HZ)
         value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=SINE_HZ)
 
+    # lp at the same code, its parameters from block simulations in lp
+    lp_bench = Bench(characterisation.lp_corner(corner))
+    lp_model = prepare(lp_bench, code)
+    with ThreadPoolExecutor(3) as pool:
+        lp_zero = pool.submit(model_edges, lp_bench.corner, "model_zero", lp_model.parameters, f"dc {COMMON_MODE:g}",
+                              f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
+        lp_quiet = pool.submit(sine_edges, lp_bench.corner, "model_sine_noiseless", lp_model, SINE_HZ, start, stop + 1e-6, False)
+        lp_noisy = pool.submit(sine_edges, lp_bench.corner, "model_sine", lp_model, SINE_HZ, start, stop + 1e-6)
+        lp_fc = pwm.median_frequency(*lp_zero.result(), LP_SETTLE)
+        lp_noiseless = sndr.sndr_db(*lp_quiet.result(), start, stop, signal_hz=SINE_HZ)
+        lp_value = sndr.sndr_db(*lp_noisy.result(), start, stop, signal_hz=SINE_HZ)
+    if lp_bench.same_draw() != bench.same_draw():
+        raise spice.SimulationError("the lp runs drew another mismatch than the normal ones")
+
     band = np.sqrt(flicker * np.log(1e3) + white * 999)
     print(f"code = {code}")
     print(f"sndr_db = {value:.3f}")
@@ -160,6 +175,19 @@ def run(bench):
     print(f"noise_fit_uvrms = {band * 1e6:.3f}")
     print(f"noise_estimate_uvrms = {noise_total:.3f}")
     print(f"noise_seed = {seed(corner)}")
+    print(f"lp_sndr_db = {lp_value:.3f}")
+    print(f"lp_sndr_noiseless_db = {lp_noiseless:.3f}")
+    print(f"lp_fc_model_khz = {lp_fc / 1e3:.4f}")
+    print(f"lp_fc_transistor_khz = {lp_model.transistor_fc / 1e3:.4f}")
+    print(f"lp_fc_error_pct = {100 * abs(lp_fc / lp_model.transistor_fc - 1):.3f}")
+    print(f"lp_gm_na_per_v = {lp_model.gm * 1e9:.4f}")
+    print(f"lp_idac_na = {lp_model.idac * 1e9:.4f}")
+    print(f"lp_c_eff_pf = {lp_model.cint * 1e12:.5f}")
+    print(f"lp_vh_rise_mv = {lp_model.trips[0] * 1e3:.4f}")
+    print(f"lp_vh_fall_mv = {lp_model.trips[1] * 1e3:.4f}")
+    print(f"lp_regeneration_tau_ns = {lp_model.tau * 1e9:.3f}")
+    print(f"lp_integrator_cm_v = {lp_model.common_mode:.4f}")
+    print(f"lp_noise_estimate_uvrms = {lp_model.noise_total:.3f}")
     print(f"delvto_first_bias_device_v = {bench.same_draw():.6e}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
 

@@ -27,6 +27,7 @@ class Corner:
     netlist: Path
     folder: Path
     seed: str
+    lp: bool = False
 
     @classmethod
     def from_environment(cls):
@@ -58,7 +59,7 @@ def first_device(netlist, cell="adsm_bias"):
     return found[1].lower(), found[2].lower()
 
 
-def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", reltol="4e-4", pd="dc 0", lp="dc 0"):
+def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", reltol="4e-4", pd="dc 0", lp="dc 0", settle="100u"):
     """benches/loop.sp for one case, with inp, inn, pd and lp as given (SPICE source text)."""
     instance, model = first_device(corner.netlist)
     header = corner.folder / f"{name}.header.spice"
@@ -66,7 +67,7 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", r
     fields = {"header": header, "netlist": corner.netlist, "cells": ROOT / "cells" / "adsm.spice",
               "code": code, "input_positive": positive, "input_negative": negative,
               "step": step, "reltol": reltol, "stop": stop, "name": name, "device": f"{instance}.m{model}",
-              "pd": pd, "lp": lp}
+              "pd": pd, "lp": lp, "settle": settle}
     text = (ROOT / "benches" / "loop.sp").read_text()
     missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
     if missing:

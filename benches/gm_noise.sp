@@ -77,7 +77,7 @@ foreach device xm1 xm2 xms1 xms2 xms3 xms4
   let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8_lvt
   echo "contrib_{$device}_uvrms = $&part"
 end
-foreach device xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmk1 xmk2 xmk3 xmk4
+foreach device xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt1b xmt2b xmt3b xmt4b xmt5b xmt6b xmt7b xmt8b xmk1 xmk2 xmk3 xmk4
   let part = 1e6 * inoise_total.m.xgm.{$device}.msky130_fd_pr__nfet_01v8
   echo "contrib_{$device}_uvrms = $&part"
 end
@@ -93,5 +93,13 @@ foreach device xrd1 xrd2 xrd3 xrd4 xrd5 xrd6 xrd7 xrd8 xrd9 xrd10
   let part = 1e6 * sqrt(inoise_total_r.xgm.{$device}.rbody^2 + inoise_total_r.xgm.{$device}.rhead^2)
   echo "contrib_{$device}_uvrms = $&part"
 end
+
+* the same in lp
+op
+let lp_level = v(vdd)
+alter vlp dc = $&lp_level
+noise v(intp,intn) vinput dec 20 1 1k 1
+let lp_total = 1e6 * inoise_total
+echo "lp_noise_uvrms = $&lp_total"
 .endc
 .end

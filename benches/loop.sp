@@ -47,10 +47,10 @@ save outp outn i(vdd) xdut.vcm xdut.intp xdut.intn
 tran @step@ @stop@
 wrdata @name@.outp v(outp)
 
-meas tran vcm avg v(xdut.vcm) from=100u to=@stop@
+meas tran vcm avg v(xdut.vcm) from=@settle@ to=@stop@
 let integrator = (v(xdut.intp) + v(xdut.intn)) / 2
-meas tran integrator_cm avg integrator from=100u to=@stop@
-meas tran idd avg i(vdd) from=100u to=@stop@
+meas tran integrator_cm avg integrator from=@settle@ to=@stop@
+meas tran idd avg i(vdd) from=@settle@ to=@stop@
 print vcm integrator_cm idd
 
 * a changed mismatch draw between runs shows here

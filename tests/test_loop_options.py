@@ -49,3 +49,8 @@ def test_held_code_runs_only_itself_at_27_c(monkeypatch):
     assert bench.hold(4) == 4
     assert calls == [(4, "held")]
     assert loop.trim.depth_drift(bench.search_runs, 4, 0.80, -0.76) == pytest.approx(0.02)
+
+
+def test_sine_in_lp():
+    assert loop.arguments(["sine", "--lp"]).lp
+    assert not loop.arguments(["sine"]).lp
