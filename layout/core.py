@@ -168,6 +168,16 @@ SINK_SWITCHES = [
     ("invn2", "trim2_bar", "trim2", "vss", [0.5], False),
 ]
 
+# power-down switches as name, drain, gate, source and width; vbp_dac and vbn_dac are the rows' gate bars
+POWER_DOWN_SOURCE = [
+    ("pdp", "vbp_dac", "pd_b", "vdd", 0.42),
+    ("ipdp", "pd_b", "pd", "vdd", 0.84),
+]
+POWER_DOWN_SINK = [
+    ("pdn", "vbn_dac", "pd", "vss", 0.42),
+    ("ipdn", "pd_b", "pd", "vss", 0.42),
+]
+
 
 # steering quad: the p diffusions end STEER_GAP from the axis, and source_common and
 # sink_common run STEER_HALF past it
@@ -177,7 +187,7 @@ STEER_HALF = 4.0
 
 def unit_row(cell, kind, x0, y0, pitch, width, bus, ends, gate, extent):
     """one row of unit stacks growing away from the bus, with a tap strip before, between
-    and after the two devices of the stack; returns the right edge and the rail's y"""
+    and after the two devices of the stack; returns the gate bar's x and the rail's y"""
     prefix = "source" if kind == "p" else "sink"
     axis = "y" if kind == "p" else "-y"
     direction = 1 if kind == "p" else -1
@@ -249,7 +259,7 @@ def unit_row(cell, kind, x0, y0, pitch, width, bus, ends, gate, extent):
     box(cell, "met1", x0 - 3.0, along(taps[0]), x0 - 2.4, along(taps[2] + 0.5))
     rail_low, rail_high = sorted([along(taps[2] - 0.1), along(taps[2] + 0.6)])
     box(cell, "met1", x0 - 3.0, rail_low, extent, rail_high)
-    return right, along(taps[2] + 0.25)
+    return right + 1.0, along(taps[2] + 0.25)
 
 
 def adsm_dac(layout):
@@ -258,7 +268,7 @@ def adsm_dac(layout):
     # central bus, one met2 track a net, p-side nets at the top and n-side nets at the bottom;
     # the steering nets stay off it
     names = (["source_group2", "source_group1", "source_group0", "source_common",
-              "trim0_bar", "trim1_bar", "trim2_bar", "trim0", "trim1", "trim2",
+              "trim0_bar", "trim1_bar", "trim2_bar", "pd_b", "pd", "trim0", "trim1", "trim2",
               "sink_common", "sink_group0", "sink_group1", "sink_group2"])
     bus = {name: round(-index * TRACK_PITCH, 3) for index, name in enumerate(names)}
     bus_bottom = bus["sink_group2"]
@@ -267,7 +277,8 @@ def adsm_dac(layout):
     # unit rows
     pitch = 3.0
     row_right = (len(UNIT_ORDER) - 1) * pitch + 2.0
-    switch_x = row_right + 4.0
+    power_down_x = row_right + 4.0
+    switch_x = power_down_x + 2 * pitch
     trims = [[switch for switch in switches if not switch[0].startswith("steer")]
              for switches in (SOURCE_SWITCHES, SINK_SWITCHES)]
     steer_x = switch_x + (len(trims[0]) + len(trims[1])) * pitch + 6.0
@@ -275,8 +286,8 @@ def adsm_dac(layout):
     extent = axis_x + STEER_HALF + 6.0
     source_y = 1.0
     sink_y = bus_bottom - 1.0
-    _, vdd_y = unit_row(cell, "p", 0.0, source_y, pitch, 2.0, bus, ends, "vbp_dac", extent)
-    _, vss_y = unit_row(cell, "n", 0.0, sink_y, pitch, 0.5, bus, ends, "vbn_dac", extent)
+    vbp_x, vdd_y = unit_row(cell, "p", 0.0, source_y, pitch, 2.0, bus, ends, "vbp_dac", extent)
+    vbn_x, vss_y = unit_row(cell, "n", 0.0, sink_y, pitch, 0.5, bus, ends, "vbn_dac", extent)
 
     # trim switches and inverters beside the rows, p above the bus and n below it
     x = switch_x
@@ -287,6 +298,25 @@ def adsm_dac(layout):
             contacts, gates = mosfet(cell, x, y, 0.42, lengths, kind, gate_pad=pad, lvt=lvt)
             for net, (pin_x, pin_y) in zip([drain, gate, source], [contacts[0], gates[0], contacts[1]]):
                 if net == "vdd":
+                    wire(cell, "met1", pin_x, pin_y, pin_x, vdd_y)
+                elif net == "vss":
+                    wire(cell, "met1", pin_x, pin_y, pin_x, vss_y)
+                else:
+                    wire(cell, "met1", pin_x, pin_y, pin_x, bus[net])
+                    via(cell, pin_x, bus[net])
+                    ends[net].append(pin_x)
+            x += pitch
+
+    # power-down switches between the rows and the trim switches, each pulling a row's gate bar
+    bars = {"vbp_dac": vbp_x, "vbn_dac": vbn_x}
+    for kind, switches, y, pad in [("p", POWER_DOWN_SOURCE, p_y, -1), ("n", POWER_DOWN_SINK, n_y, 1)]:
+        x = power_down_x
+        for _, drain, gate, source, width in switches:
+            contacts, gates = mosfet(cell, x, y, width, [0.15], kind, gate_pad=pad)
+            for net, (pin_x, pin_y) in zip([drain, gate, source], [contacts[0], gates[0], contacts[1]]):
+                if net in bars:
+                    wire(cell, "met1", bars[net], pin_y, pin_x, pin_y)
+                elif net == "vdd":
                     wire(cell, "met1", pin_x, pin_y, pin_x, vdd_y)
                 elif net == "vss":
                     wire(cell, "met1", pin_x, pin_y, pin_x, vss_y)
@@ -340,7 +370,7 @@ def adsm_dac(layout):
     # ports
     label(cell, "met1", "vdd", 0.0, vdd_y)
     label(cell, "met1", "vss", 0.0, vss_y)
-    for net in ["trim0", "trim1", "trim2"]:
+    for net in ["trim0", "trim1", "trim2", "pd"]:
         label(cell, "met2", net, max(ends[net]), bus[net])
     return cell
 
@@ -385,6 +415,10 @@ COMPARATOR_DEVICES = {
     "mip": ("p", "split", "state_b", "vdd", 0.84, 0.15, False),
     "mnn": ("n", "outn", "split", "vss", 1, 0.15, False),
     "mnp": ("p", "outn", "split", "vdd", 2, 0.15, False),
+    "ipdp": ("p", "pd_b", "pd", "vdd", 0.84, 0.15, False),
+    "ipdn": ("n", "pd_b", "pd", "vss", 0.42, 0.15, False),
+    "pdb": ("p", "vbp", "pd_b", "vdd", 0.42, 0.15, False),
+    "pds": ("p", "second", "pd_b", "vdd", 0.42, 0.15, False),
 }
 
 # gap between slots, wide enough for the implants of two devices of one row side by side
@@ -397,9 +431,11 @@ FINGERS = {"mplh": 4, "mprh": 4, "mnlh": 2, "mnrh": 2}
 # left half from the edge inward, mirrored by the right half; the output paths sit at the edges
 LEFT_HALF = ["mpp", "mpn", "mgp", "mgn", "mplh", "mnlh", "mpls", "mnls", "mpl", "mnl", "mt1"]
 RIGHT_HALF = ["mnp", "mnn", "mip", "min", "mprh", "mnrh", "mprs", "mnrs", "mpr", "mnr", "mt2"]
-MIDDLE = ["m2l", "mk1", "m2m", "mb2", "msp1", "msn", "m2t", "msp2", "mbp", "mbn", "mb1", "mk2", "m2o", "m2r"]
+MIDDLE = ["ipdp", "ipdn", "m2l", "mk1", "m2m", "mb2", "msp1", "msn", "m2t", "msp2", "mbp", "mbn", "mb1", "mk2",
+          "m2o", "m2r", "pds", "pdb"]
 
-# bus tracks from the top down; outp and outn share one track, each on its own side
+# bus tracks from the top down; outp and outn share one track, each on its own side, and the
+# power-down nets take the middle of the leg_pr and leg_nr tracks, which only the halves use
 COMPARATOR_TRACKS = ["vdd", "vbp", "top", "leg_pl", "leg_pr", "inp", "left", "top2", "mirror",
                      "inn", "right", "state_stack", "second", "pass", "split", "state", "outp",
                      "state_b", "tail", "bottom", "leg_nl", "leg_nr", "vbn_comp", "vss"]
@@ -420,6 +456,8 @@ def adsm_comparator(layout):
     cell = layout.create_cell("adsm_comparator")
     tracks = {name: round(-index * TRACK_PITCH, 3) for index, name in enumerate(COMPARATOR_TRACKS)}
     tracks["outn"] = tracks["outp"]
+    tracks["pd_b"] = tracks["leg_pr"]
+    tracks["pd"] = tracks["leg_nr"]
     bus_top = tracks["vdd"] + 1.5
     bus_bottom = tracks["vss"] - 1.5
     ends = {}
@@ -491,7 +529,7 @@ def adsm_comparator(layout):
     # ports
     label(cell, "met1", "vdd", axis_x, vdd_y)
     label(cell, "met1", "vss", axis_x, vss_y)
-    for net in ["inp", "inn", "vbn_comp"]:
+    for net in ["inp", "inn", "vbn_comp", "pd"]:
         label(cell, "met2", net, (min(ends[net]) + max(ends[net])) / 2, tracks[net])
     label(cell, "met2", "outp", min(ends["outp"]), tracks["outp"])
     label(cell, "met2", "outn", max(ends["outn"]), tracks["outn"])
