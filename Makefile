@@ -4,7 +4,7 @@ CORNER ?= tt
 OUT ?= build/signoff/make
 CROSSING_BENCHES = comparator gm_thd gm_noise cmfb dac loop_dc
 
-.PHONY: all loop layout test pytest signoff crossings sweeps pictures deps clean
+.PHONY: all loop layout test pytest signoff crossings sweeps demod_record pictures deps clean
 
 all: loop
 
@@ -66,6 +66,12 @@ clean:
 # outside CI: model sweeps at tt, too long for CI
 sweeps: layout
 	signoff sim sweeps/camadsm_sweeps.toml model_sweep --corner tt --samples 0 --out build/sweeps
+
+# outside CI: the demodulator testbench's sine record at tt, cut to its first 32 codes after the support
+# the flow's activity power reads the committed tests/cases/demod_sine_tt.edges, so run this when the model changes
+demod_record: layout
+	signoff sim signoff/camadsm.toml demodulator --corner tt --samples 0 --out build/demod_record
+	$(PYTHON) -m adsm.demod_record build/demod_record/spec/demodulator/tt/logic/sine.edges tests/cases/demod_sine_tt.edges
 
 # datasheet pictures from a whole signoff run, the sweeps and the drawn core
 pictures: layout

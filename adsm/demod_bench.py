@@ -48,6 +48,16 @@ def model_record(stop):
     return edges, f"Verilog-A model at {bench.corner.name}, code {characterised.code}, noise seed {model.seed(bench.corner)}"
 
 
+def last_edge(count):
+    """clk edge that clocks out code count - 1 after the release."""
+    return decimator.release_edge(RELEASE_FS) + decimator.RATIO * count + decimator.LATENCY
+
+
+def stop_fs(count):
+    """End of a record whose count codes are compared, a quarter period before the next clk edge."""
+    return int(decimator.clock_edge_fs(last_edge(count) + 1)) - decimator.PERIOD_FS // 4
+
+
 def write_record(path, times_fs, levels, stop_fs, initial):
     lines = [f"{RELEASE_FS} {stop_fs} {initial}"]
     lines += [f"{time} {level}" for time, level in zip(times_fs, levels)]
@@ -78,12 +88,12 @@ class Harness:
         times_fs, levels = decimator.edges_fs(rising, falling)
         initial = 0 if levels.size == 0 or levels[0] == 1 else 1
         release = decimator.release_edge(RELEASE_FS)
-        last_edge = release + decimator.RATIO * count + decimator.LATENCY
-        stop_fs = int(decimator.clock_edge_fs(last_edge + 1)) - decimator.PERIOD_FS // 4
-        inside = times_fs < stop_fs
+        final = last_edge(count)
+        stop = stop_fs(count)
+        inside = times_fs < stop
         record = self.folder / f"{name}.edges"
         written = self.folder / f"{name}.codes"
-        write_record(record, times_fs[inside], levels[inside], stop_fs, initial)
+        write_record(record, times_fs[inside], levels[inside], stop, initial)
 
         run = subprocess.run(["vvp", "-n", str(self.image), f"+edges={record}", f"+codes={written}"],
                              capture_output=True, text=True)
@@ -92,7 +102,7 @@ class Harness:
             raise BenchError(f"the {name} record did not finish in Icarus (exit {run.returncode})")
         logic_edges, logic_codes = read_codes(written)
 
-        samples = decimator.sample(times_fs, levels, last_edge + 1, initial)
+        samples = decimator.sample(times_fs, levels, final + 1, initial)
         reference, valid_edges = decimator.decimate(samples, release, count)
         return logic_edges, logic_codes, list(valid_edges), list(reference)
 

@@ -25,9 +25,18 @@ module adsm_demod_tb;
   longint release_at, stop_at, at;
   int level;
 
+  // switching record of the dut for power analysis, when asked for
+  string vcd_path;
+
+  initial
+    if ($value$plusargs("vcd=%s", vcd_path)) begin
+      $dumpfile(vcd_path);
+      $dumpvars(0, dut);
+    end
+
   initial begin
     if (!$value$plusargs("edges=%s", edge_path) || !$value$plusargs("codes=%s", code_path)) begin
-      $display("usage: vvp IMAGE +edges=FILE +codes=FILE");
+      $display("usage: vvp IMAGE +edges=FILE +codes=FILE [+vcd=FILE]");
       $finish(1);
     end
     edge_file = $fopen(edge_path, "r");
