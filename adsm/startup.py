@@ -1,6 +1,7 @@
 """Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
 
-    python3 -m adsm.startup    prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four cases
+    python3 -m adsm.startup    prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four
+                               normal-mode cases, and lp_startup_us, the slowest of the three low-power cases
 """
 
 import os
@@ -13,6 +14,8 @@ from . import pwm
 
 RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
              "startup_fast_full.data": 11e-6, "startup_fast_full_code2.data": 11e-6}
+LOW_POWER_RAMP_ENDS = {"startup_low.data": 11e-6, "startup_low_full.data": 11e-6,
+                       "startup_low_full_code2.data": 11e-6}
 TOLERANCE = 0.10
 FINAL_PERIODS = 5
 VX_TOLERANCE = 0.01
@@ -73,12 +76,19 @@ def main():
             print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp, "
                   f"v_x within 1 % of {vx[-1]:.4f} V after {vx_settles[-1] * 1e6:.2f} us, "
                   f"vbp_dac within 1 % of {vbp[-1]:.4f} V after {dac_settles[-1] * 1e6:.2f} us")
+        low_power_settles = []
+        for name, ramp_end in LOW_POWER_RAMP_ENDS.items():
+            time, voltage = pwm.read_waveform(folder / name)
+            rising, _ = pwm.edges(time, voltage, vdd / 2)
+            low_power_settles.append(settle_time(rising, ramp_end))
+            print(f"{name}: settles {low_power_settles[-1] * 1e6:.2f} us after its ramp")
     except (pwm.MeasurementError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
     print(f"settle_us = {max(settles) * 1e6:.3f}")
     print(f"vx_settle_us = {max(vx_settles) * 1e6:.3f}")
     print(f"vbp_dac_settle_us = {max(dac_settles) * 1e6:.3f}")
+    print(f"lp_startup_us = {max(low_power_settles) * 1e6:.3f}")
     return 0
 
 

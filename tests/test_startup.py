@@ -56,3 +56,36 @@ def test_vx_still_moving_fails():
 def test_vx_garbled_fails():
     with pytest.raises(pwm.MeasurementError):
         startup.settle_within([0.0, 1e-6], [0.7, float("nan")], 0.0)
+
+
+def write_startup(folder, low_power_starts):
+    """Records of every case: normal loops steady from 40 us, low-power loops at 20 us from their own start."""
+    time = np.arange(0, 1200e-6, 100e-9)
+    steady = np.full_like(time, 0.74)
+    for name in startup.RAMP_ENDS:
+        outp = np.where((time >= 40e-6) & (np.mod(time - 40e-6, 10e-6) < 5e-6), 1.8, 0.0)
+        np.savetxt(folder / name, np.column_stack([time, outp]))
+        np.savetxt(folder / name.replace(".data", ".vx"), np.column_stack([time, steady]))
+        np.savetxt(folder / name.replace(".data", ".vbp"), np.column_stack([time, steady]))
+    for name, start in zip(startup.LOW_POWER_RAMP_ENDS, low_power_starts):
+        outp = np.where((time >= start) & (np.mod(time - start, 20e-6) < 10e-6), 1.8, 0.0)
+        np.savetxt(folder / name, np.column_stack([time, outp]))
+
+
+@pytest.mark.parametrize("starts", [(100e-6, 311e-6, 200e-6), (311e-6, 200e-6, 100e-6)])
+def test_lp_startup_is_the_slowest_low_power_case(tmp_path, monkeypatch, capsys, starts):
+    write_startup(tmp_path, starts)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert startup.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["lp_startup_us"]) == pytest.approx(300, abs=0.2)
+    assert float(figures["settle_us"]) == pytest.approx(29, abs=0.2)
+
+
+def test_missing_low_power_record_fails(tmp_path, monkeypatch):
+    write_startup(tmp_path, (100e-6, 200e-6, 300e-6))
+    (tmp_path / "startup_low_full.data").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert startup.main() == 1
