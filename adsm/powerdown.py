@@ -1,6 +1,7 @@
-"""Power-down current, held outputs and wake-up, from the powerdown testbench's waveforms.
+"""Power-down current, held outputs and wake-up, from the powerdown testbenches' waveforms.
 
-    python3 -m adsm.powerdown    prints pd_current_na, pd_current_op_na, wakeup_us, lp_wakeup_us and outputs_held
+    python3 -m adsm.powerdown normal    prints pd_current_na, pd_current_op_na, wakeup_us and outputs_held
+    python3 -m adsm.powerdown lp        the same of the lp testbench, each name with lp_ in front
 """
 
 import os
@@ -12,9 +13,8 @@ import numpy as np
 from . import pwm
 from .startup import settle_time
 
-CASES = {"normal": "powerdown_normal.data", "normal_full": "powerdown_normal_full.data",
-         "low": "powerdown_low.data", "low_full": "powerdown_low_full.data"}
-LOW_POWER = ("low", "low_full")
+MODES = {"normal": ("", {"normal": "powerdown_normal.data", "normal_full": "powerdown_normal_full.data"}),
+         "lp": ("lp_", {"low": "powerdown_low.data", "low_full": "powerdown_low_full.data"})}
 AVERAGE_WINDOW = 20e-6
 EDGE_GRACE = 2e-6
 ACTIVE_EDGES = 3
@@ -90,14 +90,18 @@ def operating_currents(path, count):
     return -row[1:2 * count:2], row[2 * count + 1]
 
 
-def main():
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: python3 -m adsm.powerdown {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    prefix, cases = MODES[argv[1]]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         print("powerdown: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
     try:
-        op_currents, op_pd = operating_currents(folder / "powerdown_op.data", len(CASES))
+        op_currents, op_pd = operating_currents(folder / "powerdown_op.data", len(cases))
         if op_pd < HIGH_LEVEL * vdd:
             raise pwm.MeasurementError(f"pd is {op_pd} V in the operating point")
         time, (pd,) = read_columns(folder / "powerdown_pd.data", 1)
@@ -106,28 +110,25 @@ def main():
         currents = {}
         held = {}
         wakeups = {}
-        for case, name in CASES.items():
+        for case, name in cases.items():
             time, (outp, outn, supply) = read_columns(folder / name, 3)
             currents[case] = average_current(time, supply, pd_fall - AVERAGE_WINDOW, pd_fall)
             held[case] = outputs_held(time, outp, outn, pd_rise + EDGE_GRACE, pd_fall, vdd)
             wakeups[case] = wakeup_time(time, outp, vdd, pd_rise, pd_fall)
             print(f"{case}: {currents[case] * 1e9:.3f} nA in power-down, outputs "
                   f"{'held' if held[case] else 'not held'}, wakes in {wakeups[case] * 1e6:.2f} us")
-        for case, current in zip(CASES, op_currents):
+        for case, current in zip(cases, op_currents):
             print(f"{case}: {current * 1e9:.3f} nA at the operating point with pd high")
     except (pwm.MeasurementError, OSError) as error:
         print(f"powerdown failed: {error}", file=sys.stderr)
         return 1
 
-    normal = [wakeups[case] for case in CASES if case not in LOW_POWER]
-    low = [wakeups[case] for case in LOW_POWER]
-    print(f"pd_current_na = {max(currents.values()) * 1e9:.3f}")
-    print(f"pd_current_op_na = {max(op_currents) * 1e9:.3f}")
-    print(f"wakeup_us = {max(normal) * 1e6:.3f}")
-    print(f"lp_wakeup_us = {max(low) * 1e6:.3f}")
-    print(f"outputs_held = {int(all(held.values()))}")
+    print(f"{prefix}pd_current_na = {max(currents.values()) * 1e9:.3f}")
+    print(f"{prefix}pd_current_op_na = {max(op_currents) * 1e9:.3f}")
+    print(f"{prefix}wakeup_us = {max(wakeups.values()) * 1e6:.3f}")
+    print(f"{prefix}outputs_held = {int(all(held.values()))}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

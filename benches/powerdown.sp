@@ -1,4 +1,4 @@
-camadsm power-down and wake-up in normal and low-power mode, at zero and full-scale input, code 3
+camadsm power-down and wake-up in normal mode, at zero and full-scale input, code 3
 .include cells/adsm.spice
 .csparam supply={vdd}
 
@@ -14,28 +14,12 @@ xnormalfull vddnormalfull 0 fullp fulln ibiasnormalfull trimhigh trimhigh trimlo
 cnormalfullp outnormalfullp 0 100f
 cnormalfulln outnormalfulln 0 100f
 
-* low-power mode, zero input
-vddlow vddlow 0 {vdd}
-xlow vddlow 0 inp inn ibiaslow trimhigh trimhigh trimlow pdlow modehigh outlowp outlown adsm
-clowp outlowp 0 100f
-clown outlown 0 100f
-
-* low-power mode, full scale
-vddlowfull vddlowfull 0 {vdd}
-xlowfull vddlowfull 0 fullp fulln ibiaslowfull trimhigh trimhigh trimlow pdlowfull modehigh outlowfullp outlowfulln adsm
-clowfullp outlowfullp 0 100f
-clowfulln outlowfulln 0 100f
-
 * references on their own supply
 vref vddref 0 {vdd}
 irefnormal vddref ibiasnormal 500n
 rrefnormal vddref ibiasnormal 1g
 irefnormalfull vddref ibiasnormalfull 500n
 rrefnormalfull vddref ibiasnormalfull 1g
-ireflow vddref ibiaslow 500n
-rreflow vddref ibiaslow 1g
-ireflowfull vddref ibiaslowfull 500n
-rreflowfull vddref ibiaslowfull 1g
 
 * pd high from 100 us to 160 us, 5 ns edges, each pin through 1k
 * vpdhold adds a static high for the operating point
@@ -43,12 +27,9 @@ vpdstep pdstep 0 pwl(0 0 100u 0 100.005u {vdd} 160u {vdd} 160.005u 0)
 vpdhold pdsource pdstep 0
 rpdnormal pdsource pdnormal 1k
 rpdnormalfull pdsource pdnormalfull 1k
-rpdlow pdsource pdlow 1k
-rpdlowfull pdsource pdlowfull 1k
 
 * mode and trim pins through 1k, code 3
 vpins pinhigh 0 {vdd}
-rlphigh pinhigh modehigh 1k
 rlplow 0 modelow 1k
 rtrimhigh pinhigh trimhigh 1k
 rtrimlow 0 trimlow 1k
@@ -65,20 +46,18 @@ rfullp sourcefullp fullp 1k
 rfulln sourcefulln fulln 1k
 
 .control
-option num_threads=1
+option num_threads=1 reltol=4e-4
 
 * operating point with pd high
 alter vpdhold dc = $&supply
 op
-wrdata powerdown_op.data i(vddnormal) i(vddnormalfull) i(vddlow) i(vddlowfull) v(pdnormal)
+wrdata powerdown_op.data i(vddnormal) i(vddnormalfull) v(pdnormal)
 alter vpdhold dc = 0
 
-save v(pdsource) outnormalp outnormaln outnormalfullp outnormalfulln outlowp outlown outlowfullp outlowfulln i(vddnormal) i(vddnormalfull) i(vddlow) i(vddlowfull)
-tran 100n 1300u
+save v(pdsource) outnormalp outnormaln outnormalfullp outnormalfulln i(vddnormal) i(vddnormalfull)
+tran 100n 550u
 wrdata powerdown_pd.data v(pdsource)
 wrdata powerdown_normal.data v(outnormalp) v(outnormaln) i(vddnormal)
 wrdata powerdown_normal_full.data v(outnormalfullp) v(outnormalfulln) i(vddnormalfull)
-wrdata powerdown_low.data v(outlowp) v(outlown) i(vddlow)
-wrdata powerdown_low_full.data v(outlowfullp) v(outlowfulln) i(vddlowfull)
 .endc
 .end

@@ -2,9 +2,11 @@
 .subckt adsm_dac vdd vss ctlp ctln intp intn trim0 trim1 trim2 vbp_dac vbn_dac pd
 
 * power-down, the unit gates pulled to their off rails at the rows
-xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* every pfet_01v8 here is 0.35 um long or more, because the kit's model leaks about 27 nA per um
+* at l=0.15 with its gate off at ff and 70 C, which alone would break the power-down budget
+xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xipdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdp vbp_dac pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdp vbp_dac pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdn vbn_dac pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * source units, 14 always on, then groups of 1, 2 and 4

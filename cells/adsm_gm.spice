@@ -2,9 +2,11 @@
 .subckt adsm_gm vdd vss inp inn intp intn vbn_gm vbp_gm vbn_cmfb vcm pd lp
 
 * mode inverters
-xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* every pfet_01v8 here is 0.35 um long or more, because the kit's model leaks about 27 nA per um
+* at l=0.15 with its gate off at ff and 70 C, which alone would break the power-down budget
+xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xipdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xilpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xilpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xilpn lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
@@ -95,7 +97,7 @@ xmd2 dp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.5
 * power-down
 * the lines go to their rails in the bias, and the cmfb diode's gate is pulled up here
 * intp and intn are shorted, so wake-up starts inside the hysteresis window
-xpdc cmfb pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdc cmfb pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdsn intp pd intn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdsp intp pd_b intn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * both are also pulled to vss, which turns the comparator's nmos inputs off while its top is

@@ -88,7 +88,7 @@ def test_missing_waveform_fails(tmp_path):
         powerdown.read_columns(tmp_path / "absent.data", 3)
 
 
-def write_bench(folder, op_currents, pd_currents, wake_periods):
+def write_bench(folder, cases, op_currents, pd_currents, wake_periods):
     """wrdata files of a whole bench: loops at 10 us, pd from 100 us to 160 us."""
     time = np.arange(0, 1300e-6, 100e-9)
     pd = np.where((time > 100e-6) & (time < 160e-6), VDD, 0.0)
@@ -97,7 +97,7 @@ def write_bench(folder, op_currents, pd_currents, wake_periods):
     for current in op_currents:
         row += [VDD, -current]
     np.savetxt(folder / "powerdown_op.data", [row + [VDD, VDD]])
-    for (case, name), current, start in zip(powerdown.CASES.items(), pd_currents, wake_periods):
+    for (case, name), current, start in zip(cases.items(), pd_currents, wake_periods):
         outp = square(time, 0.0, 10e-6) * (time < 100e-6) + square(time, start, 10e-6)
         outn = VDD - outp
         supply = np.where((time > 101e-6) & (time < 161e-6), -current, -3e-6)
@@ -108,26 +108,32 @@ def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
+@pytest.mark.parametrize("mode", ["normal", "lp"])
 @pytest.mark.parametrize("order", [1, -1])
-def test_main_picks_the_worst(tmp_path, monkeypatch, capsys, order):
-    currents = [4e-9, 9e-9, 2e-9, 6e-9][::order]
-    op = [3e-9, 1e-9, 8e-9, 2e-9][::order]
-    starts = [170e-6, 200e-6, 240e-6, 300e-6][::order]
-    write_bench(tmp_path, op, currents, starts)
+def test_main_picks_the_worst(tmp_path, monkeypatch, capsys, order, mode):
+    prefix, cases = powerdown.MODES[mode]
+    currents = [4e-9, 9e-9][::order]
+    op = [8e-9, 3e-9][::order]
+    starts = [170e-6, 240e-6][::order]
+    write_bench(tmp_path, cases, op, currents, starts)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert powerdown.main() == 0
+    assert powerdown.main(["powerdown", mode]) == 0
     result = figures(capsys.readouterr().out)
-    assert result["pd_current_na"] == pytest.approx(9, abs=0.01)
-    assert result["pd_current_op_na"] == pytest.approx(8, abs=0.01)
-    assert result["wakeup_us"] == pytest.approx(max(starts[:2]) * 1e6 - 160 + 0.05, abs=0.2)
-    assert result["lp_wakeup_us"] == pytest.approx(max(starts[2:]) * 1e6 - 160 + 0.05, abs=0.2)
-    assert result["outputs_held"] == 1
+    assert result[f"{prefix}pd_current_na"] == pytest.approx(9, abs=0.01)
+    assert result[f"{prefix}pd_current_op_na"] == pytest.approx(8, abs=0.01)
+    assert result[f"{prefix}wakeup_us"] == pytest.approx(240 - 160 + 0.05, abs=0.2)
+    assert result[f"{prefix}outputs_held"] == 1
 
 
 def test_main_missing_file_fails(tmp_path, monkeypatch):
-    write_bench(tmp_path, [1e-9] * 4, [1e-9] * 4, [200e-6] * 4)
+    prefix, cases = powerdown.MODES["lp"]
+    write_bench(tmp_path, cases, [1e-9] * 2, [1e-9] * 2, [200e-6] * 2)
     (tmp_path / "powerdown_low.data").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert powerdown.main() == 1
+    assert powerdown.main(["powerdown", "lp"]) == 1
+
+
+def test_main_unknown_mode_fails():
+    assert powerdown.main(["powerdown", "sleep"]) == 2
