@@ -168,14 +168,15 @@ SINK_SWITCHES = [
     ("invn2", "trim2_bar", "trim2", "vss", [0.5], False),
 ]
 
-# power-down switches as name, drain, gate, source and width; vbp_dac and vbn_dac are the rows' gate bars
+# power-down switches as name, drain, gate, source, width and length; vbp_dac and vbn_dac are the
+# rows' gate bars
 POWER_DOWN_SOURCE = [
-    ("pdp", "vbp_dac", "pd_b", "vdd", 0.42),
-    ("ipdp", "pd_b", "pd", "vdd", 0.84),
+    ("pdp", "vbp_dac", "pd_b", "vdd", 0.42, 0.35),
+    ("ipdp", "pd_b", "pd", "vdd", 0.84, 0.35),
 ]
 POWER_DOWN_SINK = [
-    ("pdn", "vbn_dac", "pd", "vss", 0.42),
-    ("ipdn", "pd_b", "pd", "vss", 0.42),
+    ("pdn", "vbn_dac", "pd", "vss", 0.42, 0.15),
+    ("ipdn", "pd_b", "pd", "vss", 0.42, 0.15),
 ]
 
 
@@ -311,8 +312,11 @@ def adsm_dac(layout):
     bars = {"vbp_dac": vbp_x, "vbn_dac": vbn_x}
     for kind, switches, y, pad in [("p", POWER_DOWN_SOURCE, p_y, -1), ("n", POWER_DOWN_SINK, n_y, 1)]:
         x = power_down_x
-        for _, drain, gate, source, width in switches:
-            contacts, gates = mosfet(cell, x, y, width, [0.15], kind, gate_pad=pad)
+        for _, drain, gate, source, width, length in switches:
+            # a short gate takes wider contact spacing, so that every pin lines up with the pin
+            # of the 0.35 um switch across the bus; ipdp and ipdn then share their pd and pd_b vias
+            space = GATE_SPACE + (0.35 - length) / 2
+            contacts, gates = mosfet(cell, x, y, width, [length], kind, gate_pad=pad, gate_space=space)
             for net, (pin_x, pin_y) in zip([drain, gate, source], [contacts[0], gates[0], contacts[1]]):
                 if net in bars:
                     wire(cell, "met1", bars[net], pin_y, pin_x, pin_y)
@@ -406,19 +410,20 @@ COMPARATOR_DEVICES = {
     "msp1": ("p", "state_stack", "second", "vdd", 0.42, 0.5, False),
     "msp2": ("p", "state", "second", "state_stack", 0.42, 0.5, False),
     "mbn": ("n", "state_b", "state", "vss", 0.42, 0.15, False),
-    "mbp": ("p", "state_b", "state", "vdd", 0.84, 0.15, False),
+    "mbp": ("p", "state_b", "state", "vdd", 0.84, 0.35, False),
     "mgn": ("n", "pass", "vdd", "state_b", 0.42, 0.15, False),
-    "mgp": ("p", "pass", "vss", "state_b", 0.84, 0.15, False),
+    "mgp": ("p", "pass", "vss", "state_b", 0.84, 0.35, False),
     "mpn": ("n", "outp", "pass", "vss", 1, 0.15, False),
-    "mpp": ("p", "outp", "pass", "vdd", 2, 0.15, False),
+    "mpp": ("p", "outp", "pass", "vdd", 2, 0.35, False),
     "min": ("n", "split", "state_b", "vss", 0.42, 0.15, False),
-    "mip": ("p", "split", "state_b", "vdd", 0.84, 0.15, False),
+    "mip": ("p", "split", "state_b", "vdd", 0.84, 0.35, False),
     "mnn": ("n", "outn", "split", "vss", 1, 0.15, False),
-    "mnp": ("p", "outn", "split", "vdd", 2, 0.15, False),
-    "ipdp": ("p", "pd_b", "pd", "vdd", 0.84, 0.15, False),
+    "mnp": ("p", "outn", "split", "vdd", 2, 0.35, False),
+    "ipdp": ("p", "pd_b", "pd", "vdd", 0.84, 0.35, False),
     "ipdn": ("n", "pd_b", "pd", "vss", 0.42, 0.15, False),
-    "pdb": ("p", "vbp", "pd_b", "vdd", 0.42, 0.15, False),
-    "pds": ("p", "second", "pd_b", "vdd", 0.42, 0.15, False),
+    "pdb": ("p", "vbp", "pd_b", "vdd", 0.42, 0.35, False),
+    "pds": ("p", "second", "pd_b", "vdd", 0.42, 0.35, False),
+    "pdt": ("p", "top", "pd_b", "vdd", 0.42, 0.35, False),
 }
 
 # gap between slots, wide enough for the implants of two devices of one row side by side
@@ -431,8 +436,9 @@ FINGERS = {"mplh": 4, "mprh": 4, "mnlh": 2, "mnrh": 2}
 # left half from the edge inward, mirrored by the right half; the output paths sit at the edges
 LEFT_HALF = ["mpp", "mpn", "mgp", "mgn", "mplh", "mnlh", "mpls", "mnls", "mpl", "mnl", "mt1"]
 RIGHT_HALF = ["mnp", "mnn", "mip", "min", "mprh", "mnrh", "mprs", "mnrs", "mpr", "mnr", "mt2"]
+# pdt goes last in the middle, clear of second, whose wiring sets most of the extracted delay
 MIDDLE = ["ipdp", "ipdn", "m2l", "mk1", "m2m", "mb2", "msp1", "msn", "m2t", "msp2", "mbp", "mbn", "mb1", "mk2",
-          "m2o", "m2r", "pds", "pdb"]
+          "m2o", "m2r", "pds", "pdb", "pdt"]
 
 # bus tracks from the top down; outp and outn share one track, each on its own side, and the
 # power-down nets take the middle of the leg_pr and leg_nr tracks, which only the halves use
