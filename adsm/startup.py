@@ -1,7 +1,7 @@
 """Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
 
-    python3 -m adsm.startup    prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four
-                               normal-mode cases, and lp_startup_us, the slowest of the three low-power cases
+    python3 -m adsm.startup       prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four cases
+    python3 -m adsm.startup lp    prints lp_startup_us, the slowest of the three cases of the lp testbench
 """
 
 import os
@@ -55,12 +55,32 @@ def settle_within(time, value, ramp_end, tolerance=VX_TOLERANCE):
     return max(time[outside[-1] + 1] - ramp_end, 0.0)
 
 
-def main():
+def low_power(folder, vdd):
+    settles = []
+    try:
+        for name, ramp_end in LOW_POWER_RAMP_ENDS.items():
+            time, voltage = pwm.read_waveform(folder / name)
+            rising, _ = pwm.edges(time, voltage, vdd / 2)
+            settles.append(settle_time(rising, ramp_end))
+            print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp")
+    except (pwm.MeasurementError, OSError) as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        return 1
+    print(f"lp_startup_us = {max(settles) * 1e6:.3f}")
+    return 0
+
+
+def main(argv):
+    if argv[1:] not in ([], ["lp"]):
+        print("usage: python3 -m adsm.startup [lp]", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         print("startup: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
+    if argv[1:] == ["lp"]:
+        return low_power(folder, vdd)
     try:
         settles = []
         vx_settles = []
@@ -76,21 +96,14 @@ def main():
             print(f"{name}: settles {settles[-1] * 1e6:.2f} us after its ramp, "
                   f"v_x within 1 % of {vx[-1]:.4f} V after {vx_settles[-1] * 1e6:.2f} us, "
                   f"vbp_dac within 1 % of {vbp[-1]:.4f} V after {dac_settles[-1] * 1e6:.2f} us")
-        low_power_settles = []
-        for name, ramp_end in LOW_POWER_RAMP_ENDS.items():
-            time, voltage = pwm.read_waveform(folder / name)
-            rising, _ = pwm.edges(time, voltage, vdd / 2)
-            low_power_settles.append(settle_time(rising, ramp_end))
-            print(f"{name}: settles {low_power_settles[-1] * 1e6:.2f} us after its ramp")
     except (pwm.MeasurementError, OSError) as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
     print(f"settle_us = {max(settles) * 1e6:.3f}")
     print(f"vx_settle_us = {max(vx_settles) * 1e6:.3f}")
     print(f"vbp_dac_settle_us = {max(dac_settles) * 1e6:.3f}")
-    print(f"lp_startup_us = {max(low_power_settles) * 1e6:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -1,4 +1,4 @@
-camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input and codes 3 and 2, in normal and low-power mode
+camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input and codes 3 and 2
 .include cells/adsm.spice
 
 * fast ramp
@@ -33,30 +33,6 @@ xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimcodetwo 0 pd lp outcodetwop
 ccodetwop outcodetwop 0 100f
 ccodetwon outcodetwon 0 100f
 
-* low-power mode, fast ramp, zero input
-vddlow vddlow 0 pwl(0 0 10u 0 11u {vdd})
-ireflow vddlow ibiaslow pwl(0 0 10u 0 11u 500n)
-rreflow vddlow ibiaslow 1g
-xlow vddlow 0 inp inn ibiaslow trimlow trimlow 0 pd lplow outlowp outlown adsm
-clowp outlowp 0 100f
-clown outlown 0 100f
-
-* low-power mode, fast ramp, full scale
-vddlowfull vddlowfull 0 pwl(0 0 10u 0 11u {vdd})
-ireflowfull vddlowfull ibiaslowfull pwl(0 0 10u 0 11u 500n)
-rreflowfull vddlowfull ibiaslowfull 1g
-xlowfull vddlowfull 0 fullp fulln ibiaslowfull trimlowfull trimlowfull 0 pd lplowfull outlowfullp outlowfulln adsm
-clowfullp outlowfullp 0 100f
-clowfulln outlowfulln 0 100f
-
-* low-power mode, fast ramp, full scale, code 2
-vddlowcodetwo vddlowcodetwo 0 pwl(0 0 10u 0 11u {vdd})
-ireflowcodetwo vddlowcodetwo ibiaslowcodetwo pwl(0 0 10u 0 11u 500n)
-rreflowcodetwo vddlowcodetwo ibiaslowcodetwo 1g
-xlowcodetwo vddlowcodetwo 0 fullp fulln ibiaslowcodetwo 0 trimlowcodetwo 0 pd lplowcodetwo outlowcodetwop outlowcodetwon adsm
-clowcodetwop outlowcodetwop 0 100f
-clowcodetwon outlowcodetwon 0 100f
-
 * mode pins low through 1k
 vmodes modesource 0 0
 rpd modesource pd 1k
@@ -78,26 +54,15 @@ rtrimfast vddfast trimfast 1k
 rtrimslow vddslow trimslow 1k
 rtrimfastfull vddfastfull trimfastfull 1k
 rtrimcodetwo vddcodetwo trimcodetwo 1k
-rtrimlow vddlow trimlow 1k
-rtrimlowfull vddlowfull trimlowfull 1k
-rtrimlowcodetwo vddlowcodetwo trimlowcodetwo 1k
-
-* lp high through 1k from its own instance's ramped supply
-rlplow vddlow lplow 1k
-rlplowfull vddlowfull lplowfull 1k
-rlplowcodetwo vddlowcodetwo lplowcodetwo 1k
 
 .control
 option num_threads=1
-save outfastp outslowp outfastfullp outcodetwop outlowp outlowfullp outlowcodetwop xfast.xbias.vx xslow.xbias.vx xfastfull.xbias.vx xcodetwo.xbias.vx xfast.vbp_dac xslow.vbp_dac xfastfull.vbp_dac xcodetwo.vbp_dac
-tran 100n 1200u uic
+save outfastp outslowp outfastfullp outcodetwop xfast.xbias.vx xslow.xbias.vx xfastfull.xbias.vx xcodetwo.xbias.vx xfast.vbp_dac xslow.vbp_dac xfastfull.vbp_dac xcodetwo.vbp_dac
+tran 100n 700u uic
 wrdata startup_fast.data v(outfastp)
 wrdata startup_slow.data v(outslowp)
 wrdata startup_fast_full.data v(outfastfullp)
 wrdata startup_fast_full_code2.data v(outcodetwop)
-wrdata startup_low.data v(outlowp)
-wrdata startup_low_full.data v(outlowfullp)
-wrdata startup_low_full_code2.data v(outlowcodetwop)
 wrdata startup_fast.vx v(xfast.xbias.vx)
 wrdata startup_slow.vx v(xslow.xbias.vx)
 wrdata startup_fast_full.vx v(xfastfull.xbias.vx)

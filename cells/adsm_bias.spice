@@ -104,12 +104,8 @@ xrx19 rx18 vss vss sky130_fd_pr__res_high_po w=0.35 l=258
 * sits 1.1 V below vdd at ss_cold and leaves the follower no headroom
 xmx10 vx_sink vx_sink pl1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 xmx11 pl1 vx_sink vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
-* the copy in two equal halves, the second opened in lp, so the dac lines halve while i_x and v_x stay
-xmx12 pl3 vx_sink pl2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmx13 pl2 vx_sink vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmx12b copy_half vx_sink pl2b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmx13b pl2b vx_sink vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlpx pl3 lp copy_half vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmx12 pl3 vx_sink pl2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
+xmx13 pl2 vx_sink vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 * cascode on vbp_gm, a standard pmos v_sg below vdd, so the copy's drain sits one lvt v_sg
 * higher, near the diode's own drain, and follows vdd with it
 xmx14 vbn_dac vbp_gm pl3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -117,6 +113,11 @@ xmx14 vbn_dac vbp_gm pl3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45
 * dac lines, each diode is 16 dac units in one instance with m and mult, at the units' density
 xmd10 ndiode vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 xmd11 vbn_dac vbn_dac ndiode vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+* lp switches in a second diode equal to the first, so the dac lines halve while i_x and v_x stay;
+* two 16-unit diodes match far better than a split of the small lvt copy
+xlpd vbn_dac lp diode_lp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd10b ndiode_lp vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xmd11b diode_lp vbn_dac ndiode_lp vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 * nmos copy of the sink diode feeds the source diode
 xmd8 nmirror vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 xmd9 ncascode vbn_dac nmirror vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16

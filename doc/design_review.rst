@@ -292,3 +292,57 @@ The plan of the modulator was reviewed against the specification before any circ
 The reviewer also checked and found sound: no second operating point of the V_X loop at power-up (a 1 us ramp of supply and reference at ss and 0 C reached the operating point's V_X of 0.7665 V by 30 us), the loop-gain method of vx_loop.sp (a node-impedance ratio with the loop opened at the follower's gate, about 2 % off near crossover from the coupling into that node), the follower's 0.33 V of headroom at ss_cold and 80.8 degrees of margin, the trim's removal of any fixed R_X to R_D ratio error, the DAC noise figure as a bound (the held state weights the DAC's noise by 1, against 0.8 at full scale), and depth_drift's code and tests.
 
 The reviewer of the bias redesign also checked and found sound: the aids' standing current at ff_hot and 1.9 V (0.13 pA in xms6, both detector nodes at vdd, whose only junction pulls them toward vdd), no operating point with every line off, the gm aid firing on a ramp (vbp_gm from 1.741 V to 0.578 V by 14 us at tt), a reference that arrives 100 us after the supply (settling 141.6 us after it at ss_cold), the cascodes' headroom (the least is xmd13 at ff_hot and 1.9 V, 0.167 V against a saturation voltage of 0.066 V), I_DAC at the supply crossings (+0.18 % at ss_cold and +0.14 % at ff_hot from 1.7 to 1.9 V), the vx_loop margin at the four supply ends (68.7 to 69.7 degrees), I_DAC over 10 mismatch samples at tt (sigma 1.74 %, about 0.9 of a trim step at three sigma, inside the trim's range), and the power testbench's sums and failure path.
+
+Review of the power-down and low-power modes
+--------------------------------------------
+
+The change that adds pd and lp (the architecture's section Modes, and R38 to R42 above) was reviewed by one reviewer who had no part in it. The reviewer read the diff of the cells, testbenches, scripts and rows against the commit before the modes, checked the pd and lp paths of every leaf by hand, and made short runs of its own with the comparator and DAC as schematics. Those runs were scratch copies of decks and are not kept in the tree. They were an operating point and a 200 us transient of the five leaves in pd, each leaf on its own supply, at ff_hot and ss_cold, once with lp low and the reference present and once with lp high and the reference absent. A normal and an lp instance ran side by side at full-scale DC input and code 3 for 700 us from a 1 us supply ramp, at ss_cold and ff_hot. A block deck measured G_m and I_DAC on one die in both modes at the three corners and over 20 mismatch samples at tt. The cmfb, gm_thd, comparator, dac and gm_noise testbenches were run with lp high (cmfb at ss_cold and ff_hot, gm_thd and dac at both, the comparator at ff_hot, gm_noise at tt), and gm_noise as committed was run at tt. A wake-up with the reference switched off for the power-down and returning 5 us and 60 us after pd falls was run at tt and ss_cold. The mode_change deck was run with a full-scale input at tt and ss_cold, and pd pulses of 0.5 us and 5 us were applied to a running loop at tt. The powerdown, powerdown_lp, startup, loop_dc, loop_sine and model testbenches were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R59
+     - The trim code searched in normal mode holds in lp only as well as the two halves of the I_X copy match. lp opens xmx12b and xmx13b, so the DAC lines in lp are the share of one small lvt half (w=5, l=4, 20 um2 a device) in the pair. On one die, the depth's change from normal mode to lp (G_m ratio over I_DAC ratio) is +0.50 to +0.56 % at the three corners and has a sigma of 1.34 % over 20 samples at tt (-2.96 to +2.53 %). Nearly all of that sigma is I_DAC's ratio (a sigma of 0.0067 about a mean near 0.50), while G_m's ratio varies by 0.0002. The search may leave the normal depth up to half a step (about 0.024) from its target of 0.8, and from there the lp depth leaves 0.74 to 0.86 at about 2.9 sigma on the high side. lp_depth_mismatch's 10 samples reach about 1.5 sigma and will rarely show it.
+     - medium
+     - Halve the DAC lines in lp by switching in a second NMOS DAC diode equal to xmd10 and xmd11, as the PMOS master already does, so that the ratio comes from two diodes of 16 units at w=0.5, l=20 rather than from the lvt copy halves. Otherwise make each copy half several times larger, which narrows the ratio's sigma by the square root of the area.
+     - A block testbench that prints the ratio of G_m / I_DAC in lp to that in normal mode on one die, with a row of the project's own over 30 samples at tt. lp_depth_mismatch.
+   * - R60
+     - In power-down the IP sinks the reference's 500 nA, which is 0.9 uW at 1.8 V, 25 times the 36 nW budget for the IP. The saving only reaches the product if the system switches the reference off with pd, and wake-up is then tested only with the reference present throughout. With the reference off during pd and back 60 us after pd falls, the loop settled 144.0 us after pd fell at tt and 160.9 us at ss_cold (57.7 and 89.5 us when it returns after 5 us). Until the reference returned, the charge that the gm aid left on vbp_gm held it between 0.5 and 0.7 V, and the outputs already toggled. Neither run failed. By extrapolation, a reference that returns more than about 100 us after pd falls would exceed the 200 us budget counted from pd's fall.
+     - medium
+     - The datasheet states whether the reference may be switched off with pd and counts wake-up from the later of pd's fall and the reference's return. Alternatively, the specification's owner budgets the reference's current in power-down.
+     - powerdown and powerdown_lp with a third instance whose reference turns off with pd and returns with or after its fall, every corner.
+   * - R61
+     - In lp the vcm replica runs at half current, and the integrator's common mode falls with it. At full-scale DC input, at ss_cold and 1.7 V it moves from 1.063 to 0.908 V and at ff_hot from 1.167 to 0.945 V, with vcm going from 1.082 to 0.953 V and from 1.093 to 0.913 V. In the same runs intn falls to 0.851 V at ss_cold, which leaves 0.10 V above the 0.75 V that the DAC's lvt PMOS steering switch needs according to its cell comment, against 0.25 V in normal mode. At ff_hot the input device on intn keeps 0.14 V from drain to source (intn 0.887 V, sp 0.746 V), against 0.39 V in normal mode. No row fails. The lp depth stays within 0.005 of normal mode's, and gm_thd with lp high reads 0.030 % and 0.043 % at ss_cold and ff_hot.
+     - low
+     - Either keep the replica at its normal density in lp, or keep the common mode as it is and judge its margin with a row.
+     - A row of the project's own on the lowest integrator node at full-scale input in lp, printed by loop_dc beside lp_integrator_cm_v, every corner.
+   * - R62
+     - The block testbenches (cmfb, comparator, gm_thd, dac) run with lp low only, so no row watches the CMFB's margin, the hysteresis, the transconductor's distortion or I_DAC's supply drift in lp. Of the headrooms the reviewer measured, lp squeezes xmd13's the most. At ff_hot in lp it keeps 0.048 V from source to drain (pdrain 1.046 V, vbp_dac 0.998 V), against 0.167 V in normal mode, because vbn_cmfb falls and vbp_dac rises at half current. Copies of the testbenches with lp high still pass. The CMFB has 78.9 and 66.9 degrees of phase margin at ss_cold and ff_hot. The hysteresis is 102.8 mV rising and 103.6 mV falling at ff_hot. gm_thd is under 0.05 %. I_DAC changes by 0.100 % and 0.087 % from 1.7 to 1.9 V at ss_cold and ff_hot with the nodes held at 0.95 V.
+     - low
+     - Add an lp case to each block testbench, with the nodes held at the lp common mode where the testbench holds them.
+     - cmfb_stability, comparator hysteresis, gm_thd and dac_supply rows on the lp figures, every corner.
+   * - R63
+     - mode_change judges only the period, and only at zero input. At full-scale input an lp edge corrupts one carrier period that the demodulator reads as data. At ss_cold the period in which lp rises has a depth of 0.583 (steady 0.770 in normal mode and 0.774 in lp), and the period in which lp falls lasts 99.7 us (steady 25.3 us) at a depth of 0.838. At tt the two periods around the rise read 0.729 and 0.688 and the period of the fall 0.769, against a steady 0.781 in normal mode and 0.786 in lp. The period settles in 28.5 and 69.1 us at ss_cold and in 42.2 and 54.6 us at tt.
+     - low
+     - The datasheet states that the first carrier period after an lp edge is not valid, or the demodulator discards it. mode_change adds a full-scale instance and prints the settling of each period's depth.
+     - mode_change at zero and full-scale input.
+   * - R64
+     - As in R57, the model's noise holds the transconductor's density alone, and in lp the DAC's part grows further. At tt gm_noise reads 51.2 uVrms for the transconductor and 74.2 uVrms for the DAC referred to the input in lp, against 35.8 and 59.4 uVrms in normal mode. Together they make 90.1 uVrms. That still bounds the SNR of a full-scale sine near 70 dB, above the 56 dB of the lp SNDR row, so the row is not at risk on this account.
+     - low
+     - As R57, the model's noise fixture takes the DAC's density in lp as well, and the lp_noise row judges noise_with_dac_uvrms in lp.
+     - gm_noise in lp, the model testbench's lp record.
+   * - R65
+     - lp_limit_cycle_frequency gives the full-scale carrier as its reason but judges the carrier at zero input. No row judges the lp carrier at full scale, against which the architecture sets the lp window's 7.8 kHz. At code 3 the full-scale carrier in lp measured 20.4 kHz at ss_cold and 24.9 kHz at ff_hot (39.5 and 48.7 kHz in normal mode).
+     - low
+     - loop_dc prints the lp carrier of its full-scale runs, and a row of the project's own holds it above the lp window's limit.
+     - loop_dc at every corner and over the mismatch samples.
+
+The reviewer also checked and found sound the following. The power-down current of the leaves at ff_hot and 1.9 V is 3.15 nA (the comparator 2.57 nA, the bias 0.44 nA, the transconductor and the DAC 0.07 nA each). It is 2.97 nA with lp high and the reference absent and 0.13 nA at ss_cold. The operating point and the transient average over 150 to 200 us agree. In power-down outp is low and outn is at vdd, and every node the reviewer printed sits at a defined level. The nodes reached only through off devices settle at top2 1.857 V, mirror 0.29 V, aid_gm_off 1.43 V, aid_dac_off 0.70 V and diode_half 0.97 V at ff_hot. In normal mode and in lp at ff_hot, the new pull-downs do not hold the start-up detectors down, and ready_gm and ready_dac both sit within 0.2 mV of vdd. On a nominal die the code holds in lp. The depth moves from 0.7695 to 0.7737 at ss_cold, from 0.7915 to 0.7964 at ff_hot and from 0.781 to 0.786 at tt, and the G_m and I_DAC ratios are 0.5023 and 0.4997 at tt. In lp at ss_cold and 1.7 V there is enough headroom in the CMFB sense tails (sa 0.38 V), across the I_X copy (0.585 V) and its cascode (0.51 V), and in the DAC's NMOS copy (ncascode 0.22 V). gm_noise's lp_noise_uvrms (51.23 uVrms at tt) equals the noise of a copy of the testbench held in lp throughout, so the alter and the second noise analysis do measure lp. A running loop recovered from pd pulses of 0.5 and 5 us in 48.8 and 52.6 us at tt. The powerdown script's failure paths (a loop not running before pd, a pd pin that does not rise and fall once, an operating point with pd low, no steady limit cycle after wake-up) end in an error rather than a figure.
+
+R59 is fixed: lp no longer splits the lvt copy of I_X, and switches in a second NMOS DAC diode of 16 units equal to the first, so the ratio in lp comes from two diodes of 16 units. The block testbench with 30 samples that the finding asks for is not built, so the fix is judged only by lp_depth_mismatch over 10 samples at tt, which reaches about 1.5 sigma. R60 is answered in the datasheet, which states that the reference must stay on through power-down or that wake-up counts from its return; the third power-down instance with a gated reference is not built. R61 to R65 are open and stated in the datasheet where they bear on use (the lp common mode, the first carrier period after an lp edge, the model's lp noise without the DAC's part).

@@ -77,10 +77,13 @@ def test_lp_startup_is_the_slowest_low_power_case(tmp_path, monkeypatch, capsys,
     write_startup(tmp_path, starts)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert startup.main() == 0
+    assert startup.main(["startup", "lp"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["lp_startup_us"]) == pytest.approx(300, abs=0.2)
+    assert startup.main(["startup"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["settle_us"]) == pytest.approx(29, abs=0.2)
+    assert "lp_startup_us" not in figures
 
 
 def test_missing_low_power_record_fails(tmp_path, monkeypatch):
@@ -88,4 +91,8 @@ def test_missing_low_power_record_fails(tmp_path, monkeypatch):
     (tmp_path / "startup_low_full.data").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert startup.main() == 1
+    assert startup.main(["startup", "lp"]) == 1
+
+
+def test_unknown_startup_argument_fails():
+    assert startup.main(["startup", "sleep"]) == 2
