@@ -165,3 +165,24 @@ Charge carried across by the DAC's common nodes
    The same leak is expansive where the transconductor's cubic is compressive, so it takes back the cubic at tt and ff_hot, and there the model now reads above the loop. The same copies of the loop deck read 82.0 dB at tt (code 3, HD2 -82.6 dBc, HD3 -90.6 dBc) and 73.0 dB at ff_hot (code 4, HD2 -75.2 dBc, HD3 -76.9 dBc), against 85.2 dB and 77.8 dB for the model's noiseless record at those codes, so model_against_loop reads 3.2 and 4.9 dB there. The search on this tree picks code 3 at ff_hot, so the ff_hot pair was not run at the code that loop_sine would use. The model testbench itself passes its rows at every corner on commit 7e55f36 (signoff sim model at tt, ss_cold and ff_hot, codes 3, 3 and 3): sndr_db 78.3, 73.8 and 75.3 dB, sndr_noiseless_db 85.1, 76.1 and 77.0 dB, fc_error_pct 0.76, 0.02 and 0.73, and dac_switched_ff 41.9, 29.4 and 48.0 fF. The model's HD3 at ff_hot, -81.6 dBc, is below the loop's, and at ss_cold the model's static curvature is 5.4e-4 against the loop's 3.9e-4, so the measured charge may be about 40 % larger than the one the loop sees, which was not pursued further.
 
    The model's remaining optimism is the loop's second harmonic, which has no source in the model. The loop's static transfer at ss_cold holds an offset of -1.85e-4 in depth at zero input that shrinks with the toggle rate, a charge of about 0.27 fC a period, where the model holds +7.5e-5. The DAC driven by the extracted comparator from a triangle at 86 kHz, with its integrator nodes held, moved -0.06 fC a period beyond its static currents weighted by the measured duty, so the DAC's edges are not that source either.
+
+Modes
+-----
+
+lp switch of the PMOS master that never turned on
+   The first lp switch in the master was a pfet_01v8 in series with one half of the master's NMOS copy, gate on lp. vbp_gm sits near 0.6 V, so with its body at vdd the switch had no gate drive, the second half carried 15 nA in place of 51 nA and the master ran at 66 nA in normal mode (operating point of adsm_bias alone at tt). The switch is now an nfet_01v8 driven from lp_b, and then a second diode, as below.
+
+Master current moved by splitting its copy
+   Halves of w=0.5 for the master's copy carried 102.2 nA in place of 100.3 nA, and four-high halves of w=1 96.8 nA, which moved the transconductor's common-mode offset from -6 to +30 mV (cmfb testbench at tt, schematic). The copy now stays as it was, and lp switches in a second PMOS diode equal to the master's, so normal mode keeps its exact geometry and every line copied from vbp_gm halves in lp. The transconductor's tails are still split into two four-high stacks of 4 um, which carry 479 nA against 508 nA for the 8 um stacks, and the common-mode offset reads 20.6 mV at tt, which no row holds.
+
+Second stage fed through its own pair in power-down
+   With only second pulled up, left and right fell to about 0.29 V in power-down, the second stage's PMOS pair turned on, and the pull-up fed 27 uA into the mirror through it (powerdown testbench at tt, 23.2 uA averaged). top is now pulled to vdd as well, which holds left and right high and the pair off, and intp and intn are pulled to vss so that the comparator's NMOS inputs do not conduct from left into its tail.
+
+Leakage of 0.15 um PMOS devices
+   At ff_hot the power-down current read 164.7 nA in the transient and 157.1 nA at the operating point. The kit's pfet_01v8 model leaks about 27 nA per um at l=0.15 with its gate off at ff and 70 C, against 26 fA per um at l=0.35 (one device at 1.9 V, operating point). The mode inverters in every leaf and the comparator's output path carried it. Every pfet_01v8 is now 0.35 um long or more, and the power-down current at ff_hot fell to 4.7 nA (powerdown testbench, schematic). The comparator's output path carried the same leakage in normal mode before.
+
+A power-down testbench of 20 minutes a corner
+   With four instances on one 1.3 ms deck at reltol 1e-4, the powerdown testbench took 13 to 20 minutes a corner. It is now two testbenches, normal mode on 550 us and lp on 1.3 ms, each of two instances at reltol 4e-4, which ran in 83 and 173 s at ff_hot. The startup testbench's lp cases are a testbench of their own for the same reason.
+
+lp trim held by two small devices
+   The first lp halved the DAC lines by opening one of two halves of the lvt copy of I_X. The review of the modes (R59) measured the depth's change from normal mode to lp over 20 samples at tt with a sigma of 1.34 %, nearly all from the match of those two 20 um2 devices. lp now switches in a second NMOS DAC diode of 16 units equal to the first.
