@@ -16,6 +16,7 @@ camadsm is a first-order asynchronous delta-sigma modulator for the acquisition 
                           | |                      +----------+
                           +-+----------------------| adsm_dac |<---- trim0..2
                                                    +----------+
+   pd, lp ----> adsm_bias, adsm_gm (pd alone to adsm_comparator and adsm_dac)
 ```
 
 The full description, electrical characteristics by corner, the trim table, the demodulator's ports and timing, the layout and the comparison with the back-gated design are in the datasheet (doc/datasheet.md).

@@ -16,6 +16,7 @@ camadsm is a first-order asynchronous delta-sigma modulator for the acquisition 
                           | |                      +----------+
                           +-+----------------------| adsm_dac |<---- trim0..2
                                                    +----------+
+   pd, lp ----> adsm_bias, adsm_gm (pd alone to adsm_comparator and adsm_dac)
 ```
 
 ## Operation
@@ -36,11 +37,11 @@ The bias draws no standing current for start-up. Two aids pull vbp_gm down and v
 
 | Cell | Contents | Drawn |
 |---|---|---|
-| adsm_bias | 500 nA reference diode, long-channel mirrors from a PMOS master of about 100 nA, the vcm replica of the comparator's input stage, a V_X loop that forces the V_GS of a long NMOS across R_X (nineteen segments of R_D's geometry), cascoded copies of I_X into the DAC's 16-unit diodes, and two start-up aids | no |
-| adsm_gm | nfet_01v8_lvt pair with 2.6 MOhm of res_high_po between the sources, tails and loads in four-high stacks of 20 um devices, continuous CMFB | no |
+| adsm_bias | 500 nA reference diode, long-channel mirrors from a PMOS master of about 100 nA, the vcm replica of the comparator's input stage, a V_X loop that forces the V_GS of a long NMOS across R_X (nineteen segments of R_D's geometry), cascoded copies of I_X into the DAC's 16-unit diodes, two start-up aids, the power-down switches, and for lp a second PMOS master diode and a second 16-unit DAC diode, each equal to the first | no |
+| adsm_gm | nfet_01v8_lvt pair with 2.6 MOhm of res_high_po between the sources, tails and loads in four-high stacks of 20 um devices, continuous CMFB, for lp each tail in two equal stacks and a second degeneration string of ten segments behind two bypasses, and in power-down a switch from intp to intn | no |
 | adsm_cint | 2.1 pF floating and 2 x 2.0 pF grounded cap_mim_m3_1, 3.1 pF differential | no |
-| adsm_comparator | lvt inverter pair with switched legs at ten times the inverter's strength, tail from its own output, two matched output paths | yes |
-| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches drawn as a mirror image about their own axis | yes |
+| adsm_comparator | lvt inverter pair with switched legs at ten times the inverter's strength, tail from its own output, two matched output paths, pull-ups of top, its PMOS bias and the second-stage node in power-down | yes |
+| adsm_dac | 14 always-on and 1 + 2 + 4 trimmed units each way, two-device stacks of 20 um, four lvt steering switches drawn as a mirror image about their own axis, gate lines pulled to their off rails in power-down | yes |
 
 cells/adsm.spice joins the leaves, and the testbenches include it.
 
@@ -52,6 +53,8 @@ cells/adsm.spice joins the leaves, and the testbenches include it.
 | inp, inn | input | differential input, 1.0 V common mode, 0.8 Vpp differential full scale |
 | ibias | input | 500 nA reference current into the IP |
 | trim0, trim1, trim2 | input | DAC trim code, binary, CMOS levels, static |
+| pd | input | power-down, active high, CMOS levels, may change at any time: every internal current off, the reference sunk to vss inside the IP, outp low and outn high |
+| lp | input | low-power mode, active high, CMOS levels, may change at any time: the currents after the reference and V_X branches halved, G_m and I_DAC halved, the same trim code |
 | outp, outn | output | complementary PWM, for 100 fF each |
 
 ## Operating conditions
