@@ -35,16 +35,13 @@ def run_dc(bench, code=None):
     zero, rising, falling = zero
 
     # the same die and code in lp, with no second search
-    # the lp rows hold every corner's nominal die and the samples at tt alone, so a mismatch sample
-    # at another corner skips lp, which would add a third to the sign-off's loop time
-    lp = corner.name == "tt" or bench.same_draw() == 0
-    if lp:
-        with ThreadPoolExecutor(3) as pool:
-            lp_plus = pool.submit(bench.depth, "lp_plus", corner.temp, corner.vdd, code, FULL_SCALE, True)
-            lp_minus = pool.submit(bench.depth, "lp_minus", corner.temp, corner.vdd, code, -FULL_SCALE, True)
-            lp_zero = pool.submit(bench.transient, "lp_zero", corner.temp, corner.vdd, code, 0.0, LP_ZERO_STOP, lp=True)
-            lp_plus, lp_minus, lp_zero = lp_plus.result(), lp_minus.result(), lp_zero.result()
-        lp_zero, lp_rising, lp_falling = lp_zero
+    with ThreadPoolExecutor(3) as pool:
+        lp_plus = pool.submit(bench.depth, "lp_plus", corner.temp, corner.vdd, code, FULL_SCALE, True)
+        lp_minus = pool.submit(bench.depth, "lp_minus", corner.temp, corner.vdd, code, -FULL_SCALE, True)
+        lp_zero = pool.submit(bench.transient, "lp_zero", corner.temp, corner.vdd, code, 0.0, LP_ZERO_STOP, lp=True)
+        lp_plus, lp_minus, lp_zero = lp_plus.result(), lp_minus.result(), lp_zero.result()
+    lp_zero, lp_rising, lp_falling = lp_zero
+
     # the median period, because one numerical pulse pair from the 200 ns step adds a whole period
     # to the mean (6 % at ff with high passives); short_pulses counts such pulses
     frequency = pwm.median_frequency(rising, falling, SETTLE)
@@ -66,15 +63,12 @@ def run_dc(bench, code=None):
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
     print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")
-    if lp:
-        print(f"lp_depth = {trim.worst_depth(lp_plus, lp_minus):.5f}")
-        for name, signed in (("lp_depth_plus", lp_plus), ("lp_depth_minus", lp_minus)):
-            print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
-        print(f"lp_fc_khz = {pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE) / 1e3:.4f}")
-        print(f"lp_power_uw = {-spice.value(lp_zero, 'idd') * corner.vdd * 1e6:.4f}")
-        print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
-    else:
-        print(f"lp: not run on a mismatch sample at {corner.name}, where no lp row reads it")
+    print(f"lp_depth = {trim.worst_depth(lp_plus, lp_minus):.5f}")
+    for name, signed in (("lp_depth_plus", lp_plus), ("lp_depth_minus", lp_minus)):
+        print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
+    print(f"lp_fc_khz = {pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE) / 1e3:.4f}")
+    print(f"lp_power_uw = {-spice.value(lp_zero, 'idd') * corner.vdd * 1e6:.4f}")
+    print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
     print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
