@@ -23,52 +23,62 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 50b3d41 (2026-12-23) with shared/ beside it, as CI runs it, which ended in 1897 s (31.6 minutes) on 8 cores with SIGNOFF PASS for camadsm and for camadsm_core. Every locked row and every row of the project's own was met, nothing stood on the pending list, the comparison with the locked limits passed, and the four planted faults of camadsm and the one of camadsm_core were caught. The commits after 50b3d41 change documents, the datasheet's plots and the DAC symmetry measurement's line reader (tested by pytest and run once by hand, 0.0020 fF), and `.ci/run` on a fresh clone of commit f766988, which holds them, with shared/ copied beside it, an empty HOME and CI=true, ended the same way in 1883 s with SIGNOFF PASS for both configurations. "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise, and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
+The figures below are from `.ci/run` on a clean clone of commit b88ddc4 with shared/ beside it, an empty HOME and CI=true, on 8 cores, the last of three CI runs of this change. The first, on commit 8e47f60, ran 60 minutes and failed: loop_sine passed the 30-minute time-out of a run at two corners under the load of the new lp runs, and the half-degeneration fault's patch no longer applied to the transconductor with two degeneration strings. The second, on commit 1f07148, which gives the long command testbenches their own time-outs, was stopped when the patch failure was read. Commit b88ddc4 refreshes the patches. Its spec check took 2909 s and met 57 of 60 items. It missed model_against_loop at tt and ss_cold, and gave no value for lp_depth and lp_limit_cycle_frequency at ss_cold and ff_hot. The commits after it add the pending row of model_against_loop and run loop_dc's lp cases on every die again (b88ddc4 skipped them on dies with a nonzero delvto, which took the nominal dies at ss_cold and ff_hot as well, so the lp rows had no value there). Those commits were not run through CI in this session, so the lp rows at ss_cold and ff_hot below come from `signoff sim` runs named beside them. The whole CI now takes about an hour on 8 cores, over the 40 minutes that the modes were to fit in.
+
+"Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
-| Modulation depth after trim | 0.74 to 0.86 | 0.784 | 0.822 | 0.794 | 0.771 to 0.816 (10, tt), 0.773 to 0.835 (10, ss_cold), 0.778 to 0.823 (10, ff_hot) | core extracted |
+| Modulation depth after trim | 0.74 to 0.86 | 0.781 | 0.818 | 0.791 | 0.782 to 0.829 (10, tt), 0.776 to 0.825 (10, ss_cold), 0.786 to 0.823 (ff_hot) | core extracted |
 | Trim code chosen | | 3 | 2 | 3 | | core extracted |
-| Drift of the held code's gain depth from 27 C (own) | -0.010 to 0.010 | 0 | -0.0019 | +0.0021 | | core extracted |
-| Limit-cycle frequency after trim | 65 to 160 kHz | 102.8 | 84.2 | 117.2 | | core extracted |
-| Power at zero input | at most 15 uW (tt) | 6.45 | 5.83 | 7.20 | | core extracted |
-| Power at zero input (own) | at most 7.0 uW (tt) | 6.45 | | | | core extracted |
-| Bias current, reference excluded (own) | at most 1200 nA (tt) | 953 | 878 | 1027 | | core extracted, power testbench |
-| Sum of the leaves' power (own) | at most 15 uW | 6.47 | 5.83 | 7.43 | | core extracted, power testbench |
-| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 88.9 | 73.6 | 75.4 | | core extracted |
-| HD2 and HD3 of that record | | -98.8 and -91.8 dBc | -77.2 and -76.7 dBc | -82.3 and -76.4 dBc | | core extracted |
+| Drift of the held code's gain depth from 27 C (own) | -0.010 to 0.010 | 0 | -0.0020 | +0.0026 | | core extracted |
+| Limit-cycle frequency after trim | 65 to 160 kHz | 101.7 | 83.6 | 116.3 | | core extracted |
+| Power at zero input | at most 15 uW (tt) | 6.31 | 5.70 | 7.10 | | core extracted |
+| Power at zero input (own) | at most 7.0 uW (tt) | 6.31 | | | | core extracted |
+| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 77.4 | 76.0 | 73.1 | | core extracted |
+| HD2 and HD3 of that record | | -93.1 and -85.1 dBc | -78.3 and -79.8 dBc | -83.8 and -73.5 dBc | | core extracted |
 | Pulses under 1 us in that record (own) | 0 | 0 | 0 | 0 | | core extracted |
-| Start-up settling, slowest of four cases | at most 200 us | 65.1 | 99.5 | 72.3 | | core extracted |
-| Transconductor input noise, 1 Hz to 1 kHz | at most 150 uVrms | 36.9 | 40.6 | 33.0 | | schematic .noise |
-| DAC noise referred to the input, steering held | | 59.1 | 62.6 | 55.7 | | schematic .noise |
-| Transconductor and DAC noise together | | 69.7 | 74.6 | 64.8 | | schematic .noise |
-| Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0144 | 0.0057 | 0.0337 | 0.0139 to 0.0154 (10, tt) | schematic |
-| CMFB phase margin | at least 45 deg | 68.5 | 77.6 | 61.9 | | schematic |
-| V_X loop phase margin (own) | at least 45 deg | 69.1 | 69.0 | 69.6 | | schematic |
+| Model's noiseless SNDR minus the loop's (own, pending) | at most 3 dB | +6.6 | +9.4 | +0.5 | | model and core extracted |
+| Start-up settling, slowest of four cases | at most 200 us | 90.2 | 95.9 | 75.5 | | core extracted |
+| Transconductor input noise, 1 Hz to 1 kHz | at most 150 uVrms | 35.8 | 39.1 | 32.3 | | schematic .noise |
+| DAC noise referred to the input, steering held | | 59.4 | 62.9 | 55.9 | | schematic .noise |
+| Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0261 | 0.0211 | 0.0419 | 0.0254 to 0.0274 (10, tt) | schematic |
+| CMFB phase margin | at least 45 deg | 66.5 | 73.0 | 62.6 | | schematic |
+| V_X loop phase margin (own) | at least 45 deg | 69.2 | 69.0 | 69.6 | | schematic |
 | I_DAC change from 1.7 to 1.9 V (own) | -0.25 to 0.25 % | +0.19 | +0.18 | +0.14 | | extracted DAC, schematic bias |
-| Comparator trip point, rising | 80 to 120 mV | 100.2 | 95.9 | 107.5 | 95.2 to 105.6 (20, tt), 90.8 to 101.4 (20, ss_cold), 102.4 to 113.0 (20, ff_hot) | extracted |
-| Comparator trip point, falling | 80 to 120 mV | 100.2 | 95.7 | 107.6 | 94.4 to 104.5 (20, tt), 90.4 to 100.7 (20, ss_cold), 102.2 to 112.3 (20, ff_hot) | extracted |
-| Comparator outp to outn skew | at most 5 ns | 0.5 | 1.2 | 0.2 | 0.4 to 0.8 (20, tt) | extracted |
-| Comparator power, its tail line and vcm replica included | | 1.09 | 0.92 | 1.42 | | extracted |
+| Comparator trip point, rising | 80 to 120 mV | 100.1 | 96.1 | 107.3 | 95.1 to 105.4 (20, tt), 91.2 to 101.5 (20, ss_cold), 102.1 to 112.6 (20, ff_hot) | extracted |
+| Comparator trip point, falling | 80 to 120 mV | 99.9 | 95.7 | 107.3 | 92.6 to 108.5 (20, tt), 88.5 to 104.3 (20, ss_cold), 100.6 to 115.5 (20, ff_hot) | extracted |
+| Comparator outp to outn skew | at most 5 ns | 0.7 | 0.9 | 0.5 | 0.6 to 0.9 (20, tt) | extracted |
 | DAC trim step | 5 to 7 % | 5.88 | 5.88 | 5.88 | | extracted |
 | DAC coupling asymmetry between its p and n nets (own) | at most 0.2 fF | 0.002 | | | | extracted |
-| SNDR, model with noise, full-scale sine | at least 56 dB (60 dB stretch) | 77.9 | 72.9 | 75.4 | | model |
-| Model's noiseless SNDR minus the loop's (own) | at most 3 dB | -4.9 | +1.1 | +2.1 | | model and core extracted |
-| Model against transistors, zero-input frequency | at most 5 % | 0.25 | 0.65 | 0.49 | | model and core extracted |
+| SNDR, model with noise, full-scale sine | at least 56 dB (60 dB stretch) | 79.2 | 78.7 | 72.9 | | model |
+| Model against transistors, zero-input frequency | at most 5 % | 0.44 | 0.30 | 0.03 | | model and core extracted |
+| Power-down supply current, reference excluded, normal and lp (own) | at most 20 nA | 0.98 and 2.88 | 1.88 and 0.55 | 2.22 and 4.66 | | core extracted, powerdown testbenches |
+| The same from an operating point with pd high (own) | at most 20 nA | 0.19 and 0.19 | 0.13 and 0.13 | 3.15 and 3.15 | | core extracted, powerdown testbenches |
+| outp low and outn high through power-down (own) | 1 | 1 | 1 | 1 | | core extracted |
+| Wake-up after pd falls, normal mode (own) | at most 200 us | 73.0 | 111.8 | 54.6 | | core extracted |
+| Wake-up after pd falls, lp (own) | at most 400 us | 94.0 | 155.4 | 102.7 | | core extracted |
+| Depth in lp at the normal mode's code (own) | 0.74 to 0.86 | 0.786 | 0.823 (a) | 0.781 (a) | 0.784 to 0.831 (10, tt) | core extracted |
+| Limit-cycle frequency in lp (own) | 30 to 80 kHz | 53.2 | 43.9 (a) | 61.7 (a) | 49.2 to 53.8 (10, tt) | core extracted |
+| Power in lp, reference included (own) | at most 4.5 uW (tt) | 4.09 | 3.58 (a) | 4.81 (a) | 4.00 to 4.14 (10, tt) | core extracted |
+| Start-up in lp, slowest of three cases (own) | at most 400 us | 109.0 | 195.8 | 102.8 | | core extracted |
+| Transconductor input noise in lp (own) | at most 150 uVrms | 51.2 | 56.0 | 46.2 | | schematic .noise |
+| SNDR in lp, model with noise (own) | at least 56 dB | 77.3 | 74.1 | 73.1 | | model |
+| Settling after lp changes while running (own) | at most 200 us (tt) | 56.6 | | | | core extracted |
 | Demodulator codes that differ from the reference, and SNDR misses | 0 | 0 | | | | register-transfer logic, model at tt |
-| Demodulator unknown output bits after reset | 0 | 0 | | | | register-transfer logic |
 | Demodulator routing and antenna violations | 0 | 0 | | | | routed, sky130hd |
 | Demodulator setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 4.386 and 0.148 | | | | routed, sky130hd |
+| Demodulator power from its own sine record, slow and fast (own, printed) | | 924 and 1334 uW | | | | routed netlist in Icarus, OpenROAD, every pin annotated |
 
-The drawn core passes DRC and LVS (comparator 6926 um2, DAC 13558 um2), and the five planted faults (comparator leg on the wrong phase, degeneration at half length against the loop and against the model, trim gate on the wrong bit, CIC integrator out of reset) are each caught.
+(a) From `signoff sim signoff/camadsm.toml loop_dc` at that corner on the tree of commit 1af24a0, before lp's second DAC diode and the 0.35 um PMOS devices, because the CI run of b88ddc4 skipped lp there. (b) from `signoff sim signoff/camadsm.toml startup_lp --corner ss_cold` on the tree of commit b8b35a9.
 
-The bias draws 953 nA at tt beside the 500 nA reference, against 2577 nA before. Its PMOS master is one copy, the V_X branch runs an eighth of the reference, R_X is nineteen segments of R_D's geometry so that about 150 nA flows into DAC diodes of 16 units, and two start-up aids that carry only leakage once the bias is up take the place of standing current. The copies that carry I_X into the DAC lines are cascoded, and I_DAC moves by at most 0.19 % from 1.7 to 1.9 V. The smaller DAC diodes raise the DAC's noise referred to the input from 43.5 to 59.1 uVrms at tt. The model's SNDR does not hold it, and with it added by hand the model's SNDR falls by 3 to 5 dB, still above 56 dB at every corner (design review R57).
+The model against the loop's sine is the one row that misses. The loop's record reads 77.4 dB at tt, against 88.9 dB before the modes, and 76.0 dB at ss_cold, against 73.6 dB, while the model's noiseless record reads 83.9 and 85.4 dB. Its cause among the mode changes has not been found. The transconductor's tails, now two stacks of 4 um each, carry 5.8 % less current than the 8 um stacks, which moved its common-mode offset to 20.6 mV at tt and 70.3 mV at ff_hot and doubled its THD at tt (0.014 to 0.026 %), and this is the first suspect. The row stands in signoff/pending.
 
-The DAC's steering switches are drawn as a mirror image about their own axis, off the trim bus, so intp and intn, and ctlp and ctln, couple alike to every other net (worst difference 0.002 fF, against 2.1 fF before). The loop's HD2 at tt fell from -82.3 to -98.8 dBc, and the model's noiseless record now reads within its row at every corner. At ss_cold and ff_hot a second harmonic of -77.2 and -82.3 dBc remains, most likely from the comparator, whose second stage is one-sided and whose halves' extracted capacitances differ. The comparator is not redrawn and the model takes no per-edge net charge from it.
+The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches (243, 305 and 160 nA at tt, ff_hot and ss_cold in a schematic run of the powerdown testbench on a patched copy). The run's fault check had not ended when this was written.
 
-The trim search and loop_dc run at reltol 4e-4 with a 200 ns step. loop_sine runs its sine record at reltol 1e-4 with a 200 ns step, the coarsest setting of a recorded sweep that leaves no pulse under 1 us at any corner and reads within 1 dB of the same record at a 20 ns step (doc/failures.rst). The sine record took 26 to 37 s of CPU time per simulated millisecond.
+Power-down holds every leaf under 5 nA at ff_hot, because every pfet_01v8 is now 0.35 um long or more. At l=0.15 the kit's model leaks about 27 nA per um with the gate off at ff and 70 C, and the first cut drew 165 nA in power-down (doc/failures.rst). The trim search and loop_dc run at reltol 4e-4 with a 200 ns step, and loop_sine's record at reltol 1e-4.
 
-The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on a clean clone of commit 01c9c55, outside CI, on 8 cores. Every row held at each of them, and the held code's drift stayed within 0.0036 at every searched die. One mismatch sample at ss with low resistors and capacitors drifted -0.0187 (below).
+The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on a clean clone of commit 01c9c55, outside CI, on 8 cores, before the modes were built, and they were not rerun on the modes. Every row held at each of them, and the held code's drift stayed within 0.0036 at every searched die. One mismatch sample at ss with low resistors and capacitors drifted -0.0187 (below).
 
 | Testbench | ss_cold at 1.9 V | ff_hot at 1.7 V | ss, 0 C, 1.7 V, low R and C | ff, 70 C, 1.9 V, high R and C |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # camadsm datasheet
 
-camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The modulator draws 9.3 uW at the typical corner, its 500 nA reference included, and the demodulator about 1.7 to 2.5 mW at its 32.768 MHz clock.
+camadsm is a first-order asynchronous delta-sigma modulator for the acquisition channel of a wearable biopotential chip, in SKY130 at 1.8 V. It turns a 0.8 Vpp differential input in a 1 kHz band into a pulse-width-modulated output with no clock, and a decimating demodulator in SystemVerilog turns the duty cycle into 16-bit code at 8 kS/s. The modulator draws 6.31 uW at the typical corner, its 500 nA reference included, 4.09 uW in its low-power mode and under 5 nA in power-down, and the demodulator about 1.7 to 2.5 mW at its 32.768 MHz clock.
 
 ```
                  ibias (500 nA)
@@ -72,7 +72,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C, high resistor
 
 ## Electrical characteristics
 
-Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure is from the CI run on commit 50b3d41 (`.ci/run` on a clean clone, every row met), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's.
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure in this section is from the CI run on commit 50b3d41 (`.ci/run` on a clean clone, every row met), before the modes, unless its row names another run. The README's results table holds the figures of the CI run of commit b88ddc4 with the modes, which move the depth by under 0.005, the power at tt to 6.31 uW and the transistor loop's SNDR at tt to 77.4 dB. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -136,6 +136,46 @@ The figures are from the CI run on commit 50b3d41. The demodulator, routed on sk
 | ff_hot | 3 | 174.3 nA |
 
 Codes 0 to 7 give 133.2 to 199.8 nA at tt (dac testbench, same run). Because I_DAC follows R_D, the resistor corner does not move the code. The passive crossings have not been run on this bias (see the README).
+
+## Modes
+
+Two CMOS inputs set the mode, and either may change at any time. Each is fed through 1 kOhm with edges of a few ns in every testbench.
+
+| pd | lp | Mode | Function |
+|---|---|---|---|
+| 0 | 0 | normal | the limit cycle near 100 kHz, as in Electrical characteristics |
+| 0 | 1 | low power | every current after the reference and the V_X branch halved, G_m and I_DAC halved together, the same trim code, the limit cycle near 50 kHz |
+| 1 | x | power-down | every internal current off, outp low and outn high |
+
+In power-down the bias sinks the reference at ibias to vss, which takes vbn_gm and every NMOS copy of it to vss, and pulls the PMOS lines to vdd and the NMOS lines to vss. Both start-up aids are held off and their detectors reset, so that they fire again on wake-up. The comparator pulls its tail node, its PMOS bias and its second-stage node to vdd, which puts outp low and outn high with no crossover current in the state inverter. The transconductor shorts intp to intn and pulls both to vss, and the DAC pulls its gate lines to their off rails. The reference's own 500 nA still flows into ibias during power-down and is not counted in the power-down current. The reference must stay on through power-down, or wake-up counts from its return (design review R60).
+
+In lp a second PMOS master diode equal to the first is switched in, so every line copied from vbp_gm halves (the transconductor's loads, the CMFB tails, the comparator's tail line and the vcm replica). A second 16-unit DAC diode equal to the first halves the DAC, while V_X and I_X keep their current. One of the two equal stacks of each transconductor tail is opened at its foot, and bypasses open so that a second degeneration string of ten equal segments comes in series, which halves G_m. G_m / I_DAC and so the depth at the held code stay put to first order. The integrator's common mode falls by about 0.2 V with the halved vcm replica (design review R61), and the first carrier period after an lp edge is not valid data (R63).
+
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI run of commit b88ddc4 that the README names, unless a row names another run.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Power-down current into vdd, reference excluded, normal mode | 0.98 | 0.98 | 2.22 | nA | core extracted, transient |
+| Power-down current into vdd, reference excluded, lp | 0.55 | 2.88 | 4.66 | nA | core extracted, transient |
+| Power-down current at an operating point with pd high | 0.13 | 0.19 | 3.15 | nA | core extracted |
+| Wake-up after pd falls, zero and full scale, normal mode | 54.6 | 73.0 | 111.8 | us | core extracted |
+| Wake-up after pd falls, zero and full scale, lp | 94.0 | 94.0 | 155.4 | us | core extracted |
+| Depth in lp at the normal mode's code | 0.781 | 0.786 | 0.823 | | core extracted, ss_cold and ff_hot from the runs named in the README |
+| Depth in lp over 10 mismatch samples at tt | 0.784 | | 0.831 | | core extracted |
+| Limit-cycle frequency in lp | 43.9 | 53.2 | 61.7 | kHz | core extracted, as above |
+| Power in lp, reference included | 3.58 | 4.09 | 4.81 | uW | core extracted, as above |
+| Start-up in lp, slowest of three cases | 102.8 | 109.0 | 195.8 | us | core extracted |
+| Transconductor input noise in lp, 1 Hz to 1 kHz | 46.2 | 51.2 | 56.0 | uVrms | schematic .noise |
+| SNDR in lp, model with noise, full-scale sine | 73.1 | 77.3 | 74.1 | dB | model |
+| Settling after lp rises and after it falls, tt | | 46.5 and 56.6 | | us | core extracted |
+
+![Power-down and wake-up at tt](wakeup_tt.png)
+
+![Limit-cycle frequency as lp changes at tt](mode_change_tt.png)
+
+The lp record on the transistors was run once, outside CI, by `signoff sim crossings/camadsm_crossings.toml loop_sine_lp --corner tt --samples 0` on the tree of commit 1af24a0, whose comparator and DAC still had 0.15 um PMOS devices and whose lp halved the DAC lines by a split lvt copy of I_X, since replaced by a second DAC diode. It was not rerun on the final tree. It read 82.3 dB with HD2 at -91.9 dBc and HD3 at -83.2 dBc at code 3, against 84.7 dB for the model's noiseless lp record of the same run, 2.4 dB above the loop. The model's lp SNDR holds the transconductor's noise in lp and leaves out the DAC's, which in lp is 74.2 uVrms referred to the input at tt beside the transconductor's 51.2 uVrms (design review R64).
+
+The demodulator's power from the switching of its own testbench's full-scale sine record (the first 32 codes after the filter's support, Icarus on the routed netlist with the kit's cell models, every pin annotated in OpenROAD) is 924 uW at the slow corner and 1334 uW at the fast one at 32.768 MHz, about half the default-activity figures. It does not change with the modulator's mode, so beside the modulator's 6.31 uW in normal mode and 4.09 uW in lp at tt it stays about 150 and 230 times larger.
 
 ## Demodulator
 
@@ -234,7 +274,7 @@ In the same CI run loop_sine read the transistor loop at 88.9, 73.6 and 75.4 dB 
 
 ![Start-up at tt](startup_tt.png)
 
-The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, and the other two from the CI run on commit 50b3d41, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
+The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, the spectrum and start-up plots from the CI run on commit 50b3d41, and the wake-up and mode-change plots in Modes from the CI run on commit b88ddc4, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
 
 ## Layout
 
@@ -242,14 +282,14 @@ The drawn core is the comparator and the DAC with its trim units, drawn by layou
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
-| adsm_comparator | 6926 um2 | no error in KLayout's and Magic's decks | match |
-| adsm_dac | 13558 um2 | no error in KLayout's and Magic's decks | match |
+| adsm_comparator | 7579 um2 | no error in KLayout's and Magic's decks | match |
+| adsm_dac | 14367 um2 | no error in KLayout's and Magic's decks | match |
 
 ![DAC](adsm_dac.png)
 
 ![Comparator](adsm_comparator.png)
 
-The pictures are drawn by layout/picture.py from the GDS of `make layout`. The DAC that the loop simulates is Magic's extraction with each unit group merged back into one instance and every extracted capacitor kept.
+The pictures are drawn by layout/picture.py from the GDS of `make layout` on commit b88ddc4, with the power-down switches of both cells. The DAC that the loop simulates is Magic's extraction with each unit group merged back into one instance and every extracted capacitor kept.
 
 ## Against the back-gated design
 
