@@ -166,7 +166,7 @@ Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI 
 | Power in lp, reference included | 3.58 | 4.09 | 4.81 | uW | core extracted, as above |
 | Start-up in lp, slowest of three cases | 102.8 | 109.0 | 195.8 | us | core extracted |
 | Transconductor input noise in lp, 1 Hz to 1 kHz | 46.2 | 51.2 | 56.0 | uVrms | schematic .noise |
-| SNDR in lp, model with noise, full-scale sine | 73.1 | 77.3 | 74.1 | dB | model |
+| SNDR in lp, model with noise, full-scale sine | 73.1 | 77.3 | | dB | model |
 | Settling after lp rises and after it falls, tt | | 46.5 and 56.6 | | us | core extracted |
 
 ![Power-down and wake-up at tt](wakeup_tt.png)
