@@ -74,7 +74,7 @@ The figures below are from `.ci/run` on a clean clone of commit b88ddc4 with sha
 
 The model against the loop's sine is the one row that misses. The loop's record reads 77.4 dB at tt, against 88.9 dB before the modes, and 76.0 dB at ss_cold, against 73.6 dB, while the model's noiseless record reads 83.9 and 85.4 dB. Its cause among the mode changes has not been found. The transconductor's tails, now two stacks of 4 um each, carry 5.8 % less current than the 8 um stacks, which moved its common-mode offset to 20.6 mV at tt and 70.3 mV at ff_hot and doubled its THD at tt (0.014 to 0.026 %), and this is the first suspect. The row stands in signoff/pending.
 
-The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches (243, 305 and 160 nA at tt, ff_hot and ss_cold in a schematic run of the powerdown testbench on a patched copy). In the run of b88ddc4 the faults on the comparator leg (trip points 44.0 to 49.3 mV), the half degeneration against the loop (depth 1.5, no code in range), the CIC reset (772176) and the pd pull-up (160.2 to 353.7 nA from the operating point) were caught, and the camadsm_core configuration's LVS fault ran after them. The half degeneration against the model had not ended when this was written.
+The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches (243, 305 and 160 nA at tt, ff_hot and ss_cold in a schematic run of the powerdown testbench on a patched copy). In the run of b88ddc4 the faults on the comparator leg (trip points 44.0 to 49.3 mV), the half degeneration against the loop (depth 1.5, no code in range), the CIC reset (772176) and the pd pull-up (160.2 to 353.7 nA from the operating point) were caught. The half degeneration against the model, and the camadsm_core configuration with its LVS fault, had not ended when this was written.
 
 Power-down holds every leaf under 5 nA at ff_hot, because every pfet_01v8 is now 0.35 um long or more. At l=0.15 the kit's model leaks about 27 nA per um with the gate off at ff and 70 C, and the first cut drew 165 nA in power-down (doc/failures.rst). The trim search and loop_dc run at reltol 4e-4 with a 200 ns step, and loop_sine's record at reltol 1e-4.
 
