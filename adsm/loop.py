@@ -4,7 +4,7 @@
                                  lp_depth, lp_fc_khz and lp_power_uw at the same code in lp
     python3 -m adsm.loop dc --code 4 --reltol 1e-4
                                  the same with the code held instead of searched, every run at that reltol
-    python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 8 cycles at 312.5 Hz, beside the model's
+    python3 -m adsm.loop sine    sndr_db of a coherent full-scale sine, 4 cycles at 312.5 Hz, beside the model's
     python3 -m adsm.loop sine --lp
                                  the same in lp, at the code searched in normal mode
 """
@@ -18,10 +18,10 @@ from . import characterisation, model, pwm, sndr, spice, trim
 from .loop_runs import RELTOL, Bench
 from .record import COMMON_MODE, FULL_SCALE, LP_SETTLE, LP_ZERO_STOP, SETTLE, SINE_HZ, ZERO_RUN, ZERO_STOP
 
-SINE_CYCLES = 8
+SINE_CYCLES = 4
 AGREEMENT_DB = 85.0
 SINE_STEP = 200e-9
-SINE_RELTOL = 1e-4
+SINE_RELTOL = 2.5e-5
 
 
 def run_dc(bench, code=None):
@@ -35,12 +35,15 @@ def run_dc(bench, code=None):
     zero, rising, falling = zero
 
     # the same die and code in lp, with no second search
-    with ThreadPoolExecutor(3) as pool:
-        lp_plus = pool.submit(bench.depth, "lp_plus", corner.temp, corner.vdd, code, FULL_SCALE, True)
-        lp_minus = pool.submit(bench.depth, "lp_minus", corner.temp, corner.vdd, code, -FULL_SCALE, True)
-        lp_zero = pool.submit(bench.transient, "lp_zero", corner.temp, corner.vdd, code, 0.0, LP_ZERO_STOP, lp=True)
-        lp_plus, lp_minus, lp_zero = lp_plus.result(), lp_minus.result(), lp_zero.result()
-    lp_zero, lp_rising, lp_falling = lp_zero
+    # no lp row reads a mismatch sample away from tt, so those samples leave lp out
+    lp = corner.name == "tt" or not corner.sampled
+    if lp:
+        with ThreadPoolExecutor(3) as pool:
+            lp_plus = pool.submit(bench.depth, "lp_plus", corner.temp, corner.vdd, code, FULL_SCALE, True)
+            lp_minus = pool.submit(bench.depth, "lp_minus", corner.temp, corner.vdd, code, -FULL_SCALE, True)
+            lp_zero = pool.submit(bench.transient, "lp_zero", corner.temp, corner.vdd, code, 0.0, LP_ZERO_STOP, lp=True)
+            lp_plus, lp_minus, lp_zero = lp_plus.result(), lp_minus.result(), lp_zero.result()
+        lp_zero, lp_rising, lp_falling = lp_zero
 
     # the median period, because one numerical pulse pair from the 200 ns step adds a whole period
     # to the mean (6 % at ff with high passives); short_pulses counts such pulses
@@ -63,15 +66,33 @@ def run_dc(bench, code=None):
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"vcm_v = {spice.value(zero, 'vcm'):.4f}")
     print(f"integrator_cm_v = {spice.value(zero, 'integrator_cm'):.4f}")
-    print(f"lp_depth = {trim.worst_depth(lp_plus, lp_minus):.5f}")
-    for name, signed in (("lp_depth_plus", lp_plus), ("lp_depth_minus", lp_minus)):
-        print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
-    print(f"lp_fc_khz = {pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE) / 1e3:.4f}")
-    print(f"lp_power_uw = {-spice.value(lp_zero, 'idd') * corner.vdd * 1e6:.4f}")
-    print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
+    if lp:
+        print(f"lp_depth = {trim.worst_depth(lp_plus, lp_minus):.5f}")
+        for name, signed in (("lp_depth_plus", lp_plus), ("lp_depth_minus", lp_minus)):
+            print(f"{name}: no limit cycle" if signed is None else f"{name} = {signed:.5f}")
+        print(f"lp_fc_khz = {pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE) / 1e3:.4f}")
+        print(f"lp_power_uw = {-spice.value(lp_zero, 'idd') * corner.vdd * 1e6:.4f}")
+        print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
+    else:
+        print(f"lp: not run on a mismatch sample at {corner.name}")
+    full_scale = [("", ("corner_plus", "corner_minus"))] + ([("lp_", ("lp_plus", "lp_minus"))] if lp else [])
+    for prefix, runs in full_scale:
+        try:
+            print(f"{prefix}full_scale_fc_khz = {slowest_carrier(bench.carriers, runs) / 1e3:.4f}")
+        except pwm.MeasurementError as error:
+            print(f"{prefix}full_scale_fc_khz: {error}")
+        print(f"{prefix}integrator_low_v = {min(bench.lowest_nodes[run] for run in runs):.4f}")
     print(f"delvto_first_bias_device_v = {shift:.6e}")
     print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
+
+
+def slowest_carrier(carriers, runs):
+    """The lowest carrier frequency among the named full-scale runs, each of which must have one."""
+    missing = [run for run in runs if run not in carriers]
+    if missing:
+        raise pwm.MeasurementError(f"no limit cycle in {', '.join(missing)}")
+    return min(carriers[run] for run in runs)
 
 
 def run_sine(bench, lp=False):
@@ -84,8 +105,8 @@ def run_sine(bench, lp=False):
     positive = f"sin({COMMON_MODE:g} {amplitude:g} {SINE_HZ:g} {start:g})"
     negative = f"sin({COMMON_MODE:g} {-amplitude:g} {SINE_HZ:g} {start:g})"
 
-    # the search keeps reltol 4e-4, at which the sine record fills with numerical pulses and reads
-    # several dB low, and the record runs at 1e-4, the coarsest setting of the sweep in doc/failures.rst
+    # the search keeps reltol 4e-4, at which the sine record fills with numerical pulses; at 1e-4 single
+    # edges still land up to 100 ns early and raise a floor near -77 dB, so the record runs at 2.5e-5
     # the model's noiseless record runs beside the loop's, because benches share no results
     with ThreadPoolExecutor(2) as pool:
         record = pool.submit(model.noiseless_record, Bench(characterisation.lp_corner(corner)) if lp else bench, code)

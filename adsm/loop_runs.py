@@ -21,6 +21,8 @@ class Bench:
         self.short = {}
         self.cpu_per_ms = []
         self.search_runs = {}
+        self.carriers = {}
+        self.lowest_nodes = {}
 
     def transient(self, name, temp, vdd, code, differential, stop, step="200n", reltol=None, lp=False):
         """One run, in lp when asked: its printed values and the rising and falling edges of outp."""
@@ -43,19 +45,23 @@ class Bench:
         short = pwm.short_pulses(rising, falling, SHORTEST_PULSE, settle)
         self.shifts[name] = shift
         self.short[name] = short
+        self.lowest_nodes[name] = min(spice.value(result, "intp_low"), spice.value(result, "intn_low"))
         self.cpu_per_ms.append(result.seconds / (stop * 1e3))
         print(f"run {name}: code {code}, {temp:g} C, {vdd:g} V, delvto {shift:.6e}, "
               f"{short} pulses under 1 us after {settle * 1e6:g} us ({early - short} before), cpu {result.seconds:.1f} s", flush=True)
         return result, rising, falling
 
     def depth(self, name, temp, vdd, code, differential, lp=False):
-        """Signed depth, or None where the loop has no limit cycle."""
+        """Signed depth, or None where the loop has no limit cycle; the run's carrier is kept beside it."""
         _, rising, falling = self.transient(name, temp, vdd, code, differential, LP_DC_STOP if lp else DC_STOP, lp=lp)
+        settle = LP_SETTLE if lp else SETTLE
         try:
-            return pwm.depth(rising, falling, LP_SETTLE if lp else SETTLE)
+            signed = pwm.depth(rising, falling, settle)
         except pwm.MeasurementError as error:
             print(f"run {name}: {error}", flush=True)
             return None
+        self.carriers[name] = pwm.median_frequency(rising, falling, settle)
+        return signed
 
     def measure(self, code, prefix="search"):
         """Signed depths of one code at both signs of full scale, at the search's temperature and supply."""

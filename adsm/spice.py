@@ -38,6 +38,14 @@ class Corner:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this under signoff") from None
 
+    @property
+    def sampled(self):
+        """True for a mismatch sample, whose header switches the kit's mismatch on."""
+        found = re.search(r"(?m)^\.param\s+MC_MM_SWITCH\s*=\s*(\d)", self.header.read_text())
+        if not found:
+            raise SimulationError(f"{self.header} does not say whether mismatch is on")
+        return found[1] == "1"
+
 
 def header_at(corner, temp, vdd):
     """The corner's header with temperature and supply set explicitly."""

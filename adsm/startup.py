@@ -1,21 +1,62 @@
-"""Settling time of the limit cycle after a supply ramp, from the startup testbench's waveforms.
+"""Start-up of the loop from a supply ramp: one run of benches/startup.sp for each case, side by side.
 
     python3 -m adsm.startup       prints settle_us, vx_settle_us and vbp_dac_settle_us, the slowest of the four cases
-    python3 -m adsm.startup lp    prints lp_startup_us, the slowest of the three cases of the lp testbench
+    python3 -m adsm.startup lp    prints lp_startup_us, the slowest of the three cases in lp
 """
 
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import pwm
+from . import pwm, spice
 
 RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
              "startup_fast_full.data": 11e-6, "startup_fast_full_code2.data": 11e-6}
 LOW_POWER_RAMP_ENDS = {"startup_low.data": 11e-6, "startup_low_full.data": 11e-6,
                        "startup_low_full_code2.data": 11e-6}
+
+# differential input and trim code of each case; full scale (+0.4 V) starts slowest, and code 2
+# is the one a die at ss_cold can pick
+CASES = {"startup_fast": (0.0, 3), "startup_slow": (0.0, 3), "startup_fast_full": (0.4, 3),
+         "startup_fast_full_code2": (0.4, 2), "startup_low": (0.0, 3), "startup_low_full": (0.4, 3),
+         "startup_low_full_code2": (0.4, 2)}
+STOP = "700u"
+LOW_POWER_STOP = "1200u"
+COMMON_MODE = 1.0
+
+
+def deck(corner, name, ramp_end, stop, lp):
+    """benches/startup.sp for one case; lp runs at reltol 4e-4, normal mode at the corner's own."""
+    differential, code = CASES[name]
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    fields = {"header": corner.header, "netlist": corner.netlist, "cells": spice.ROOT / "cells" / "adsm.spice",
+              "name": name, "ramp_end": f"{ramp_end:g}", "stop": stop,
+              "input_positive": f"dc {COMMON_MODE + differential / 2:g}",
+              "input_negative": f"dc {COMMON_MODE - differential / 2:g}",
+              "trim0": "vdd" if bits[0] else "0", "trim1": "vdd" if bits[1] else "0", "trim2": "vdd" if bits[2] else "0",
+              "lp": "vdd" if lp else "0", "options": "reltol=4e-4" if lp else ""}
+    text = (spice.ROOT / "benches" / "startup.sp").read_text()
+    missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
+    if missing:
+        raise spice.SimulationError(f"benches/startup.sp asks for {sorted(missing)}, which the script does not set")
+    return re.sub(r"@(\w+)@", lambda found: str(fields[found[1]]), text)
+
+
+def simulate(lp):
+    """Every case of the mode at the signoff corner, each in its own ngspice run."""
+    corner = spice.Corner.from_environment()
+    ramp_ends = LOW_POWER_RAMP_ENDS if lp else RAMP_ENDS
+    stop = LOW_POWER_STOP if lp else STOP
+    names = [Path(record).stem for record in ramp_ends]
+    with ThreadPoolExecutor(len(names)) as pool:
+        runs = {name: pool.submit(spice.run, corner, name, deck(corner, name, ramp_end, stop, lp))
+                for name, ramp_end in zip(names, ramp_ends.values())}
+        for name, run in runs.items():
+            print(f"run {name}: cpu {run.result().seconds:.1f} s", flush=True)
 TOLERANCE = 0.10
 FINAL_PERIODS = 5
 VX_TOLERANCE = 0.01
@@ -78,6 +119,11 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         print("startup: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    try:
+        simulate(argv[1:] == ["lp"])
+    except spice.SimulationError as error:
+        print(f"startup failed: {error}", file=sys.stderr)
         return 1
     if argv[1:] == ["lp"]:
         return low_power(folder, vdd)

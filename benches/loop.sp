@@ -51,7 +51,9 @@ meas tran vcm avg v(xdut.vcm) from=@settle@ to=@stop@
 let integrator = (v(xdut.intp) + v(xdut.intn)) / 2
 meas tran integrator_cm avg integrator from=@settle@ to=@stop@
 meas tran idd avg i(vdd) from=@settle@ to=@stop@
-print vcm integrator_cm idd
+meas tran intp_low min v(xdut.intp) from=@settle@ to=@stop@
+meas tran intn_low min v(xdut.intn) from=@settle@ to=@stop@
+print vcm integrator_cm idd intp_low intn_low
 
 * a changed mismatch draw between runs shows here
 print @m.xdut.xbias.@device@[delvto]

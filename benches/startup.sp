@@ -1,75 +1,39 @@
-camadsm start-up from supply ramps of 1 us and 100 us, at zero and full-scale input and codes 3 and 2
-.include cells/adsm.spice
+camadsm start-up from a supply ramp, one case
+* adsm.startup fills in each @name@ and runs one copy of this deck for each case, side by side
+.include @header@
+.include @netlist@
+.include @cells@
 
-* fast ramp
-vddfast vddfast 0 pwl(0 0 10u 0 11u {vdd})
-ireffast vddfast ibiasfast pwl(0 0 10u 0 11u 500n)
-rreffast vddfast ibiasfast 1g
-xfast vddfast 0 inp inn ibiasfast trimfast trimfast 0 pd lp outfastp outfastn adsm
-cfastp outfastp 0 100f
-cfastn outfastn 0 100f
+* supply and reference ramp together
+vdd vdd 0 pwl(0 0 10u 0 @ramp_end@ {vdd})
+iref vdd ibias pwl(0 0 10u 0 @ramp_end@ 500n)
+rref vdd ibias 1g
 
-* slow ramp
-vddslow vddslow 0 pwl(0 0 10u 0 110u {vdd})
-irefslow vddslow ibiasslow pwl(0 0 10u 0 110u 500n)
-rrefslow vddslow ibiasslow 1g
-xslow vddslow 0 inp inn ibiasslow trimslow trimslow 0 pd lp outslowp outslown adsm
-cslowp outslowp 0 100f
-cslown outslown 0 100f
+* input through the source's 1k
+vinp sourcep 0 @input_positive@
+vinn sourcen 0 @input_negative@
+rinp sourcep inp 1k
+rinn sourcen inn 1k
 
-* fast ramp, full scale
-vddfastfull vddfastfull 0 pwl(0 0 10u 0 11u {vdd})
-ireffastfull vddfastfull ibiasfastfull pwl(0 0 10u 0 11u 500n)
-rreffastfull vddfastfull ibiasfastfull 1g
-xfastfull vddfastfull 0 fullp fulln ibiasfastfull trimfastfull trimfastfull 0 pd lp outfastfullp outfastfulln adsm
-cfastfullp outfastfullp 0 100f
-cfastfulln outfastfulln 0 100f
+* trim pins through 1k, a high bit from the ramped supply
+rtrim0 @trim0@ trim0 1k
+rtrim1 @trim1@ trim1 1k
+rtrim2 @trim2@ trim2 1k
 
-* fast ramp, full scale, code 2, which a die at ss_cold can pick and which starts slowest
-vddcodetwo vddcodetwo 0 pwl(0 0 10u 0 11u {vdd})
-irefcodetwo vddcodetwo ibiascodetwo pwl(0 0 10u 0 11u 500n)
-rrefcodetwo vddcodetwo ibiascodetwo 1g
-xcodetwo vddcodetwo 0 fullp fulln ibiascodetwo 0 trimcodetwo 0 pd lp outcodetwop outcodetwon adsm
-ccodetwop outcodetwop 0 100f
-ccodetwon outcodetwon 0 100f
+* pd low through 1k, lp through 1k from its level
+rpd 0 pd 1k
+rlp @lp@ lp 1k
 
-* mode pins low through 1k
-vmodes modesource 0 0
-rpd modesource pd 1k
-rlp modesource lp 1k
-
-* zero input, code 3
-vin source 0 1.0
-rinp source inp 1k
-rinn source inn 1k
-
-* full scale, +0.4 V differential, the slowest start in the loop runs
-vfullp sourcefullp 0 1.2
-vfulln sourcefulln 0 0.8
-rfullp sourcefullp fullp 1k
-rfulln sourcefulln fulln 1k
-
-* trim pins high through 1k from their own instance's ramped supply
-rtrimfast vddfast trimfast 1k
-rtrimslow vddslow trimslow 1k
-rtrimfastfull vddfastfull trimfastfull 1k
-rtrimcodetwo vddcodetwo trimcodetwo 1k
+xdut vdd 0 inp inn ibias trim0 trim1 trim2 pd lp outp outn adsm
+cloadp outp 0 100f
+cloadn outn 0 100f
 
 .control
-option num_threads=1
-save outfastp outslowp outfastfullp outcodetwop xfast.xbias.vx xslow.xbias.vx xfastfull.xbias.vx xcodetwo.xbias.vx xfast.vbp_dac xslow.vbp_dac xfastfull.vbp_dac xcodetwo.vbp_dac
-tran 100n 700u uic
-wrdata startup_fast.data v(outfastp)
-wrdata startup_slow.data v(outslowp)
-wrdata startup_fast_full.data v(outfastfullp)
-wrdata startup_fast_full_code2.data v(outcodetwop)
-wrdata startup_fast.vx v(xfast.xbias.vx)
-wrdata startup_slow.vx v(xslow.xbias.vx)
-wrdata startup_fast_full.vx v(xfastfull.xbias.vx)
-wrdata startup_fast_full_code2.vx v(xcodetwo.xbias.vx)
-wrdata startup_fast.vbp v(xfast.vbp_dac)
-wrdata startup_slow.vbp v(xslow.vbp_dac)
-wrdata startup_fast_full.vbp v(xfastfull.vbp_dac)
-wrdata startup_fast_full_code2.vbp v(xcodetwo.vbp_dac)
+option num_threads=1 @options@
+save outp xdut.xbias.vx xdut.vbp_dac
+tran 100n @stop@ uic
+wrdata @name@.data v(outp)
+wrdata @name@.vx v(xdut.xbias.vx)
+wrdata @name@.vbp v(xdut.vbp_dac)
 .endc
 .end

@@ -54,3 +54,14 @@ def test_held_code_runs_only_itself_at_27_c(monkeypatch):
 def test_sine_in_lp():
     assert loop.arguments(["sine", "--lp"]).lp
     assert not loop.arguments(["sine"]).lp
+
+
+@pytest.mark.parametrize("plus, minus", [(18.2e3, 24.9e3), (24.9e3, 18.2e3)])
+def test_slowest_carrier_in_both_orders(plus, minus):
+    carriers = {"lp_plus": plus, "lp_minus": minus, "corner_plus": 9e3}
+    assert loop.slowest_carrier(carriers, ("lp_plus", "lp_minus")) == pytest.approx(18.2e3)
+
+
+def test_slowest_carrier_needs_every_run():
+    with pytest.raises(loop.pwm.MeasurementError, match="lp_minus"):
+        loop.slowest_carrier({"lp_plus": 18.2e3}, ("lp_plus", "lp_minus"))

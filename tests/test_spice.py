@@ -40,3 +40,14 @@ def test_deck_without_the_bias_cell_fails(corner):
     corner.netlist.write_text(".subckt adsm_gm a b\n.ends\n")
     with pytest.raises(spice.SimulationError):
         spice.deck(corner, "case", 27.0, 1.8, 3, "dc 1.2", "dc 0.8", "500u")
+
+
+@pytest.mark.parametrize("switch, sampled", [("0", False), ("1", True)])
+def test_mismatch_sample_from_the_header(corner, switch, sampled):
+    corner.header.write_text(f"* tt\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n.temp 27\n")
+    assert corner.sampled is sampled
+
+
+def test_header_without_the_mismatch_switch_fails(corner):
+    with pytest.raises(spice.SimulationError, match="mismatch"):
+        corner.sampled

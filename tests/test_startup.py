@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from adsm import pwm, startup
+from adsm import pwm, spice, startup
 
 
 def test_settles_after_the_slow_periods():
@@ -75,6 +75,7 @@ def write_startup(folder, low_power_starts):
 @pytest.mark.parametrize("starts", [(100e-6, 311e-6, 200e-6), (311e-6, 200e-6, 100e-6)])
 def test_lp_startup_is_the_slowest_low_power_case(tmp_path, monkeypatch, capsys, starts):
     write_startup(tmp_path, starts)
+    monkeypatch.setattr(startup, "simulate", lambda lp: None)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert startup.main(["startup", "lp"]) == 0
@@ -89,6 +90,7 @@ def test_lp_startup_is_the_slowest_low_power_case(tmp_path, monkeypatch, capsys,
 def test_missing_low_power_record_fails(tmp_path, monkeypatch):
     write_startup(tmp_path, (100e-6, 200e-6, 300e-6))
     (tmp_path / "startup_low_full.data").unlink()
+    monkeypatch.setattr(startup, "simulate", lambda lp: None)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert startup.main(["startup", "lp"]) == 1
@@ -96,3 +98,35 @@ def test_missing_low_power_record_fails(tmp_path, monkeypatch):
 
 def test_unknown_startup_argument_fails():
     assert startup.main(["startup", "sleep"]) == 2
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    return spice.Corner("tt", 27.0, 1.8, header, tmp_path / "netlist.spice", tmp_path, "")
+
+
+def test_code_two_case_sets_only_its_middle_bit(corner):
+    text = startup.deck(corner, "startup_fast_full_code2", 11e-6, "700u", False)
+    assert "rtrim0 0 trim0" in text and "rtrim1 vdd trim1" in text and "rtrim2 0 trim2" in text
+    assert "vinp sourcep 0 dc 1.2" in text and "vinn sourcen 0 dc 0.8" in text
+    assert "rlp 0 lp" in text and "reltol" not in text
+
+
+def test_low_power_case_holds_lp_high_at_its_tolerance(corner):
+    text = startup.deck(corner, "startup_low", 11e-6, "1200u", True)
+    assert "rtrim0 vdd trim0" in text and "rtrim1 vdd trim1" in text and "rtrim2 0 trim2" in text
+    assert "rlp vdd lp" in text and "reltol=4e-4" in text and "tran 100n 1200u uic" in text
+    assert "@" not in text
+
+
+def test_simulation_failure_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    def broken(lp):
+        raise spice.SimulationError("startup_fast: ngspice exit 1")
+
+    monkeypatch.setattr(startup, "simulate", broken)
+    assert startup.main(["startup"]) == 1
