@@ -179,45 +179,41 @@ def dac_switching(corner, code, common_mode, frequency):
     untoggle = f"pulse({high:g} 0 0 5n 5n {period / 2 - 5e-9:.6g} {period:.6g})"
     cases = [(difference, state) for state in ("toggled", "high", "low") for difference in (-SWITCH_SWING, SWITCH_SWING)]
     levels = [code & 1, code >> 1 & 1, code >> 2 & 1]
-    copies = []
-    for index, (difference, state) in enumerate(cases):
-        positive, negative = {"toggled": (toggle, untoggle), "high": (f"dc {high:g}", "dc 0"),
-                              "low": ("dc 0", f"dc {high:g}")}[state]
-        trims = "\n".join(f"rtrim{bit}_{index} {'vdd' if level else 'vss'} trim{bit}_{index} 1k"
-                           for bit, level in enumerate(levels))
-        copies.append(f"""\
-ibias{index} vdd ibias{index} 500n
-rbias{index} vdd ibias{index} 1g
-xbias{index} vdd vss ibias{index} vbn_gm{index} vbp_gm{index} vbn_cmfb{index} vcm{index} vbn_comp{index} vbp_dac{index} vbn_dac{index} pd lp adsm_bias
-xdac{index} vdd vss ctlp{index} ctln{index} intp{index} intn{index} trim0_{index} trim1_{index} trim2_{index} vbp_dac{index} vbn_dac{index} pd adsm_dac
-vintp{index} intp{index} 0 {common_mode + difference / 2:.5f}
-vintn{index} intn{index} 0 {common_mode - difference / 2:.5f}
-vctlp{index} ctlpsource{index} 0 {positive}
-vctln{index} ctlnsource{index} 0 {negative}
-rctlp{index} ctlpsource{index} ctlp{index} 1k
-rctln{index} ctlnsource{index} ctln{index} 1k
-{trims}
-""")
+    trims = "\n".join(f"rtrim{bit} {'vdd' if level else 'vss'} trim{bit} 1k" for bit, level in enumerate(levels))
     start = np.ceil(SWITCH_SETTLE * frequency) * period
     stop = start + SWITCH_PERIODS * period
-    measures = "\n".join(f"meas tran currentp{index} avg i(vintp{index}) from={start:.6g} to={stop:.6g}\n"
-                         f"meas tran currentn{index} avg i(vintn{index}) from={start:.6g} to={stop:.6g}\n"
-                         f"let current{index} = (currentp{index} - currentn{index}) / 2\n"
-                         f"echo \"switch_current_{index} = $&current{index}\""
-                         for index in range(len(cases)))
-    # the averaged current is a few hundred pA on a 150 nA DAC, so this deck runs tighter than the others
-    body = f"""\
+
+    def case(index):
+        difference, state = cases[index]
+        positive, negative = {"toggled": (toggle, untoggle), "high": (f"dc {high:g}", "dc 0"),
+                              "low": ("dc 0", f"dc {high:g}")}[state]
+        # the averaged current is a few hundred pA on a 150 nA DAC, so this deck runs tighter than the others
+        body = f"""\
 .option reltol=1e-5
-{"".join(copies)}
+xdac vdd vss ctlp ctln intp intn trim0 trim1 trim2 vbp_dac vbn_dac pd adsm_dac
+vintp intp 0 {common_mode + difference / 2:.5f}
+vintn intn 0 {common_mode - difference / 2:.5f}
+vctlp ctlpsource 0 {positive}
+vctln ctlnsource 0 {negative}
+rctlp ctlpsource ctlp 1k
+rctln ctlnsource ctln 1k
+{trims}
 .control
 set numdgt=15
 tran 5n {stop:.6g}
-{measures}
+meas tran currentp avg i(vintp) from={start:.6g} to={stop:.6g}
+meas tran currentn avg i(vintn) from={start:.6g} to={stop:.6g}
+let current = (currentp - currentn) / 2
+echo "switch_current = $&current"
 .endc
 .end
 """
-    result = spice.run(corner, "dac_switching", block_deck(corner, "dac_switching", body))
-    current = [spice.value(result, f"switch_current_{index}") for index in range(len(cases))]
+        name = f"dac_switching_{index}"
+        return spice.value(spice.run(corner, name, block_deck(corner, name, body)), "switch_current")
+
+    # one run a case, side by side
+    with ThreadPoolExecutor(len(cases)) as pool:
+        current = list(pool.map(case, range(len(cases))))
     difference = np.array([-SWITCH_SWING, SWITCH_SWING])
     held = 0.5 * (np.array(current[2:4]) + np.array(current[4:6]))
     return fits.switched_charge(difference, np.array(current[0:2]), held, frequency)

@@ -38,9 +38,10 @@ cloadn outn vss 100f
 
 .control
 * at the default trtol an output edge falls inside one 10 ns step, and the skew read up to 8.6 ns
+* the ramps between edges take steps of up to 50 ns, which moves the trip points by 0.4 mV at most
 option num_threads=1 trtol=1
 save v(vdd) v(intp) v(intn) v(outp) v(outn) v(half) v(vcm) i(vddcomp) @m.xbias.xmk2.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmv2.msky130_fd_pr__pfet_01v8[id]
-tran 10n 421u
+tran 10n 421u 0 50n
 let vd = v(intp) - v(intn)
 
 * trip points on the slow ramp
