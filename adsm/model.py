@@ -103,30 +103,37 @@ def run(bench):
     gain, tau, tau_out, common_mode = model.gain, model.tau, model.tau_out, model.common_mode
     transistor_fc, transistor_mean_fc = model.transistor_fc, model.transistor_mean_fc
 
-    # model runs: zero input, and the sine with and without noise
     start = SETTLE
     stop = start + SINE_CYCLES / SINE_HZ
-    with ThreadPoolExecutor(3) as pool:
-        zero_run = pool.submit(model_edges, corner, "model_zero", parameters, f"dc {COMMON_MODE:g}",
-                               f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
-        quiet = pool.submit(sine_edges, corner, "model_sine_noiseless", model, SINE_HZ, start, stop + 1e-6, False)
-        noisy = pool.submit(sine_edges, corner, "model_sine", model, SINE_HZ, start, stop + 1e-6)
-        model_fc = pwm.median_frequency(*zero_run.result(), SETTLE)
-        noiseless = sndr.sndr_db(*quiet.result(), start, stop, signal_hz=SINE_HZ)
-        hd2, hd3 = sndr.harmonics_dbc(*quiet.result(), start, stop, SINE_HZ)
-        value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=SINE_HZ)
 
-    # lp at the same code, its parameters from block simulations in lp
-    lp_bench = Bench(characterisation.lp_corner(corner))
-    lp_model = prepare(lp_bench, code)
-    with ThreadPoolExecutor(3) as pool:
-        lp_zero = pool.submit(model_edges, lp_bench.corner, "model_zero", lp_model.parameters, f"dc {COMMON_MODE:g}",
-                              f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
-        lp_quiet = pool.submit(sine_edges, lp_bench.corner, "model_sine_noiseless", lp_model, SINE_HZ, start, stop + 1e-6, False)
-        lp_noisy = pool.submit(sine_edges, lp_bench.corner, "model_sine", lp_model, SINE_HZ, start, stop + 1e-6)
-        lp_fc = pwm.median_frequency(*lp_zero.result(), LP_SETTLE)
-        lp_noiseless = sndr.sndr_db(*lp_quiet.result(), start, stop, signal_hz=SINE_HZ)
-        lp_value = sndr.sndr_db(*lp_noisy.result(), start, stop, signal_hz=SINE_HZ)
+    # lp at the same code, its parameters from block simulations in lp, beside the normal model runs
+    def low_power():
+        lp_bench = Bench(characterisation.lp_corner(corner))
+        lp_model = prepare(lp_bench, code)
+        with ThreadPoolExecutor(3) as pool:
+            lp_zero = pool.submit(model_edges, lp_bench.corner, "model_zero", lp_model.parameters, f"dc {COMMON_MODE:g}",
+                                  f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
+            lp_quiet = pool.submit(sine_edges, lp_bench.corner, "model_sine_noiseless", lp_model, SINE_HZ, start,
+                                   stop + 1e-6, False)
+            lp_noisy = pool.submit(sine_edges, lp_bench.corner, "model_sine", lp_model, SINE_HZ, start, stop + 1e-6)
+            lp_fc = pwm.median_frequency(*lp_zero.result(), LP_SETTLE)
+            lp_noiseless = sndr.sndr_db(*lp_quiet.result(), start, stop, signal_hz=SINE_HZ)
+            lp_value = sndr.sndr_db(*lp_noisy.result(), start, stop, signal_hz=SINE_HZ)
+        return lp_bench, lp_model, lp_fc, lp_noiseless, lp_value
+
+    # model runs: zero input, and the sine with and without noise
+    with ThreadPoolExecutor(1) as outer:
+        lp_runs = outer.submit(low_power)
+        with ThreadPoolExecutor(3) as pool:
+            zero_run = pool.submit(model_edges, corner, "model_zero", parameters, f"dc {COMMON_MODE:g}",
+                                   f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
+            quiet = pool.submit(sine_edges, corner, "model_sine_noiseless", model, SINE_HZ, start, stop + 1e-6, False)
+            noisy = pool.submit(sine_edges, corner, "model_sine", model, SINE_HZ, start, stop + 1e-6)
+            model_fc = pwm.median_frequency(*zero_run.result(), SETTLE)
+            noiseless = sndr.sndr_db(*quiet.result(), start, stop, signal_hz=SINE_HZ)
+            hd2, hd3 = sndr.harmonics_dbc(*quiet.result(), start, stop, SINE_HZ)
+            value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=SINE_HZ)
+        lp_bench, lp_model, lp_fc, lp_noiseless, lp_value = lp_runs.result()
     if lp_bench.same_draw() != bench.same_draw():
         raise spice.SimulationError("the lp runs drew another mismatch than the normal ones")
 

@@ -320,8 +320,8 @@ The change that adds pd and lp (the architecture's section Modes, and R38 to R42
    * - R61
      - In lp the vcm replica runs at half current, and the integrator's common mode falls with it. At full-scale DC input, at ss_cold and 1.7 V it moves from 1.063 to 0.908 V and at ff_hot from 1.167 to 0.945 V, with vcm going from 1.082 to 0.953 V and from 1.093 to 0.913 V. In the same runs intn falls to 0.851 V at ss_cold, which leaves 0.10 V above the 0.75 V that the DAC's lvt PMOS steering switch needs according to its cell comment, against 0.25 V in normal mode. At ff_hot the input device on intn keeps 0.14 V from drain to source (intn 0.887 V, sp 0.746 V), against 0.39 V in normal mode. No row fails. The lp depth stays within 0.005 of normal mode's, and gm_thd with lp high reads 0.030 % and 0.043 % at ss_cold and ff_hot.
      - low
-     - Either keep the replica at its normal density in lp, or keep the common mode as it is and judge its margin with a row.
-     - A row of the project's own on the lowest integrator node at full-scale input in lp, printed by loop_dc beside lp_integrator_cm_v, every corner.
+     - The common mode is kept, and its margin is judged by a row. loop_dc prints lp_integrator_low_v, the lowest of intp and intn after settling in its two full-scale runs in lp, and the row lp_integrator_low holds it at 0.75 V or more at every corner (0.851 V at tt in ``signoff sim loop_dc`` on the tree of that change).
+     - lp_integrator_low, every corner.
    * - R62
      - The block testbenches (cmfb, comparator, gm_thd, dac) run with lp low only, so no row watches the CMFB's margin, the hysteresis, the transconductor's distortion or I_DAC's supply drift in lp. Of the headrooms the reviewer measured, lp squeezes xmd13's the most. At ff_hot in lp it keeps 0.048 V from source to drain (pdrain 1.046 V, vbp_dac 0.998 V), against 0.167 V in normal mode, because vbn_cmfb falls and vbp_dac rises at half current. Copies of the testbenches with lp high still pass. The CMFB has 78.9 and 66.9 degrees of phase margin at ss_cold and ff_hot. The hysteresis is 102.8 mV rising and 103.6 mV falling at ff_hot. gm_thd is under 0.05 %. I_DAC changes by 0.100 % and 0.087 % from 1.7 to 1.9 V at ss_cold and ff_hot with the nodes held at 0.95 V.
      - low
@@ -340,9 +340,9 @@ The change that adds pd and lp (the architecture's section Modes, and R38 to R42
    * - R65
      - lp_limit_cycle_frequency gives the full-scale carrier as its reason but judges the carrier at zero input. No row judges the lp carrier at full scale, against which the architecture sets the lp window's 7.8 kHz. At code 3 the full-scale carrier in lp measured 20.4 kHz at ss_cold and 24.9 kHz at ff_hot (39.5 and 48.7 kHz in normal mode).
      - low
-     - loop_dc prints the lp carrier of its full-scale runs, and a row of the project's own holds it above the lp window's limit.
-     - loop_dc at every corner and over the mismatch samples.
+     - loop_dc prints lp_full_scale_fc_khz, the slower carrier of its two full-scale runs in lp, and the rows lp_full_scale_carrier and lp_full_scale_carrier_mismatch hold it at 7.8 kHz or more at every corner and over the 10 samples at tt (20.5 kHz at tt in ``signoff sim loop_dc`` on the tree of that change). lp_limit_cycle_frequency's reason now names the zero-input carrier.
+     - lp_full_scale_carrier and lp_full_scale_carrier_mismatch.
 
 The reviewer also checked and found sound the following. The power-down current of the leaves at ff_hot and 1.9 V is 3.15 nA (the comparator 2.57 nA, the bias 0.44 nA, the transconductor and the DAC 0.07 nA each). It is 2.97 nA with lp high and the reference absent and 0.13 nA at ss_cold. The operating point and the transient average over 150 to 200 us agree. In power-down outp is low and outn is at vdd, and every node the reviewer printed sits at a defined level. The nodes reached only through off devices settle at top2 1.857 V, mirror 0.29 V, aid_gm_off 1.43 V, aid_dac_off 0.70 V and diode_half 0.97 V at ff_hot. In normal mode and in lp at ff_hot, the new pull-downs do not hold the start-up detectors down, and ready_gm and ready_dac both sit within 0.2 mV of vdd. On a nominal die the code holds in lp. The depth moves from 0.7695 to 0.7737 at ss_cold, from 0.7915 to 0.7964 at ff_hot and from 0.781 to 0.786 at tt, and the G_m and I_DAC ratios are 0.5023 and 0.4997 at tt. In lp at ss_cold and 1.7 V there is enough headroom in the CMFB sense tails (sa 0.38 V), across the I_X copy (0.585 V) and its cascode (0.51 V), and in the DAC's NMOS copy (ncascode 0.22 V). gm_noise's lp_noise_uvrms (51.23 uVrms at tt) equals the noise of a copy of the testbench held in lp throughout, so the alter and the second noise analysis do measure lp. A running loop recovered from pd pulses of 0.5 and 5 us in 48.8 and 52.6 us at tt. The powerdown script's failure paths (a loop not running before pd, a pd pin that does not rise and fall once, an operating point with pd low, no steady limit cycle after wake-up) end in an error rather than a figure.
 
-R59 is fixed: lp no longer splits the lvt copy of I_X, and switches in a second NMOS DAC diode of 16 units equal to the first, so the ratio in lp comes from two diodes of 16 units. The block testbench with 30 samples that the finding asks for is not built, so the fix is judged only by lp_depth_mismatch over 10 samples at tt, which reaches about 1.5 sigma. R60 is answered in the datasheet, which states that the reference must stay on through power-down or that wake-up counts from its return; the third power-down instance with a gated reference is not built. R61 to R65 are open and stated in the datasheet where they bear on use (the lp common mode, the first carrier period after an lp edge, the model's lp noise without the DAC's part).
+R59 is fixed: lp no longer splits the lvt copy of I_X, and switches in a second NMOS DAC diode of 16 units equal to the first, so the ratio in lp comes from two diodes of 16 units. The block testbench with 30 samples that the finding asks for is not built, so the fix is judged only by lp_depth_mismatch over 10 samples at tt, which reaches about 1.5 sigma. R60 is answered in the datasheet, which states that the reference must stay on through power-down or that wake-up counts from its return; the third power-down instance with a gated reference is not built. R61 and R65 are answered by rows on loop_dc's full-scale runs in lp. R62 to R64 are open and stated in the datasheet where they bear on use (the first carrier period after an lp edge, the model's lp noise without the DAC's part).

@@ -129,6 +129,9 @@ Numerical pulses in the full-scale sine record
 
    The tolerance, not the step, sets both the pulses and the reading. At 2e-4 no pulse is left (the shortest pulses after 100 us are the full-scale low times of 2.3 to 3.2 us), but the record reads 1.9 dB below the 20 ns record at tt and 8.0 dB below at ss_cold. At 1e-4 every step from 200 to 20 ns leaves no pulse and reads within 1 dB of the 20 ns record at every corner (at tt 80.7 against 81.7 dB, also above 80 dB). The 200 ns and 1e-4 runs were made six at a time and the others three to six at a time, so their CPU times are loaded ones. The sine record now runs at reltol 1e-4 with a 200 ns step, the coarsest setting that meets both conditions, at about half the CPU time of 20 ns. The trim search keeps 4e-4 and 200 ns. loop_sine prints the setting (sine_step_ns, sine_reltol), its short_pulses counts the sine record alone and is held at 0 at every corner by the row loop_sine_short_pulses, and the search's own count is printed as search_short_pulses.
 
+Single edges moved at reltol 1e-4
+   On the tree with the power-down and low-power modes, loop_sine read 77.4 dB at tt against the model's noiseless 83.9 dB, with HD2 at -93.1 dBc and HD3 at -85.1 dBc, so a floor of about -88 dBc a bin set the figure (CI run on commit b88ddc4, the same in a ``signoff sim loop_sine`` on commit d0ab6cc). A sine and its first three harmonics fitted to the depth of each period left a residual of 4.5e-4 rms, against 6.0e-5 for the model's record. The residual came in isolated periods, each with one edge up to about 100 ns early and nearly all with the depth below the fit. Copies of the record's deck cut to its first 4.7 ms, still at a 200 ns step, left 4.9e-4 rms with five such periods at reltol 1e-4, at other times than the full deck, and 4.8e-5 rms with none at reltol 2.5e-5, for about a fifth more run time. The edges are the simulator's. The record now runs at reltol 2.5e-5 and over 4 cycles at 312.5 Hz (12.8 ms) in place of 8, so that loop_sine fits in the sign-off's time. The second and third harmonics stay in the band. At ss_cold the same change moved the loop from 76.0 to 77.3 dB, with HD2 at -78.9 dBc and HD3 at -81.6 dBc and a residual of 2.9e-5 rms, so there the harmonics are the circuit's own (``signoff sim loop_sine --corner ss_cold`` on the tree of this change).
+
 Measurements
 ------------
 
