@@ -23,31 +23,31 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit b88ddc4 with shared/ beside it, an empty HOME and CI=true, on 8 cores, the last of three CI runs of this change. The first, on commit 8e47f60, ran 60 minutes and failed: loop_sine passed the 30-minute time-out of a run at two corners under the load of the new lp runs, and the half-degeneration fault's patch no longer applied to the transconductor with two degeneration strings. The second, on commit 1f07148, which gives the long command testbenches their own time-outs, was stopped when the patch failure was read. Commit b88ddc4 refreshes the patches. Its spec check took 2909 s and met 57 of 60 items. It missed model_against_loop at tt and ss_cold, and gave no value for lp_depth and lp_limit_cycle_frequency at ss_cold and ff_hot. The commits after it add the pending row of model_against_loop and run loop_dc's lp cases on every die again (b88ddc4 skipped them on dies with a nonzero delvto, which took the nominal dies at ss_cold and ff_hot as well, so the lp rows had no value there). Those commits were not run through CI in this session, so the lp rows at ss_cold and ff_hot below come from `signoff sim` runs named beside them. The whole CI now takes about an hour on 8 cores, over the 40 minutes that the modes were to fit in.
+The figures below are from `.ci/run` on a clean clone of commit 2d3e3c4 with shared/ beside it, an empty HOME and CI=true, on 8 cores. It exited 0 in 2882 s (48 minutes) with pytest 216 passed. camadsm ended SIGNOFF OPEN, with 62 of 63 spec items met in 1773 s and the five faults caught in 962 s, and camadsm_core ended SIGNOFF PASS. The one open item is model_against_loop at ss_cold, which stands in signoff/pending. The CI run of the previous commit, d0ab6cc, took 6351 s. The start-up cases and the DAC switching cases now run as one-instance decks side by side, the model testbench runs its lp characterisation beside its normal runs, loop_dc leaves lp out on mismatch samples away from tt, where no lp row reads them, the comparator testbench takes steps of up to 50 ns between edges, and loop_sine's record is 4 cycles long at reltol 2.5e-5. The whole CI is still over the 40 minutes that the modes were to fit in. The spec check is bounded by loop_sine, about 23 minutes a corner under the sign-off's load, and the faults by the half-degeneration fault against the model, which reruns the model testbench at three corners in about 12 minutes. The commits after 2d3e3c4 change documents, plots and the pending row's reason only.
 
 "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Over mismatch samples | Source |
 |---|---|---|---|---|---|---|
-| Modulation depth after trim | 0.74 to 0.86 | 0.781 | 0.818 | 0.791 | 0.782 to 0.829 (10, tt), 0.776 to 0.825 (10, ss_cold), 0.786 to 0.823 (ff_hot) | core extracted |
+| Modulation depth after trim | 0.74 to 0.86 | 0.781 | 0.818 | 0.791 | 0.782 to 0.829 (10, tt), 0.776 to 0.825 (10, ss_cold), 0.775 to 0.831 (10, ff_hot) | core extracted |
 | Trim code chosen | | 3 | 2 | 3 | | core extracted |
 | Drift of the held code's gain depth from 27 C (own) | -0.010 to 0.010 | 0 | -0.0020 | +0.0026 | | core extracted |
 | Limit-cycle frequency after trim | 65 to 160 kHz | 101.7 | 83.6 | 116.3 | | core extracted |
 | Power at zero input | at most 15 uW (tt) | 6.31 | 5.70 | 7.10 | | core extracted |
 | Power at zero input (own) | at most 7.0 uW (tt) | 6.31 | | | | core extracted |
-| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 77.4 | 76.0 | 73.1 | | core extracted |
-| HD2 and HD3 of that record | | -93.1 and -85.1 dBc | -78.3 and -79.8 dBc | -83.8 and -73.5 dBc | | core extracted |
+| SNDR, full-scale 312.5 Hz sine, 1 kHz band | at least 56 dB | 83.8 | 77.3 | 75.2 | | core extracted |
+| HD2 and HD3 of that record | | -101.1 and -83.1 dBc | -78.9 and -81.6 dBc | -85.5 and -74.8 dBc | | core extracted |
 | Pulses under 1 us in that record (own) | 0 | 0 | 0 | 0 | | core extracted |
-| Model's noiseless SNDR minus the loop's (own, pending) | at most 3 dB | +6.6 | +9.4 | +0.5 | | model and core extracted |
-| Start-up settling, slowest of four cases | at most 200 us | 90.2 | 95.9 | 75.5 | | core extracted |
+| Model's noiseless SNDR minus the loop's (own, pending) | at most 3 dB | +0.1 | +8.1 | -1.6 | | model and core extracted |
+| Start-up settling, slowest of four cases | at most 200 us | 90.1 | 95.9 | 75.6 | | core extracted |
 | Transconductor input noise, 1 Hz to 1 kHz | at most 150 uVrms | 35.8 | 39.1 | 32.3 | | schematic .noise |
 | DAC noise referred to the input, steering held | | 59.4 | 62.9 | 55.9 | | schematic .noise |
 | Transconductor THD, 0.8 Vpp at 1 kHz | at most 0.1 % | 0.0261 | 0.0211 | 0.0419 | 0.0254 to 0.0274 (10, tt) | schematic |
 | CMFB phase margin | at least 45 deg | 66.5 | 73.0 | 62.6 | | schematic |
 | V_X loop phase margin (own) | at least 45 deg | 69.2 | 69.0 | 69.6 | | schematic |
 | I_DAC change from 1.7 to 1.9 V (own) | -0.25 to 0.25 % | +0.19 | +0.18 | +0.14 | | extracted DAC, schematic bias |
-| Comparator trip point, rising | 80 to 120 mV | 100.1 | 96.1 | 107.3 | 95.1 to 105.4 (20, tt), 91.2 to 101.5 (20, ss_cold), 102.1 to 112.6 (20, ff_hot) | extracted |
-| Comparator trip point, falling | 80 to 120 mV | 99.9 | 95.7 | 107.3 | 92.6 to 108.5 (20, tt), 88.5 to 104.3 (20, ss_cold), 100.6 to 115.5 (20, ff_hot) | extracted |
+| Comparator trip point, rising | 80 to 120 mV | 100.0 | 96.1 | 107.3 | 95.1 to 105.4 (20, tt), 91.2 to 101.5 (20, ss_cold), 102.1 to 112.6 (20, ff_hot) | extracted |
+| Comparator trip point, falling | 80 to 120 mV | 100.2 | 95.7 | 107.0 | 92.6 to 108.3 (20, tt), 88.3 to 104.2 (20, ss_cold), 100.6 to 115.4 (20, ff_hot) | extracted |
 | Comparator outp to outn skew | at most 5 ns | 0.7 | 0.9 | 0.5 | 0.6 to 0.9 (20, tt) | extracted |
 | DAC trim step | 5 to 7 % | 5.88 | 5.88 | 5.88 | | extracted |
 | DAC coupling asymmetry between its p and n nets (own) | at most 0.2 fF | 0.002 | | | | extracted |
@@ -58,25 +58,25 @@ The figures below are from `.ci/run` on a clean clone of commit b88ddc4 with sha
 | outp low and outn high through power-down (own) | 1 | 1 | 1 | 1 | | core extracted |
 | Wake-up after pd falls, normal mode (own) | at most 200 us | 73.0 | 111.8 | 54.6 | | core extracted |
 | Wake-up after pd falls, lp (own) | at most 400 us | 94.0 | 155.4 | 102.7 | | core extracted |
-| Depth in lp at the normal mode's code (own) | 0.74 to 0.86 | 0.786 | 0.823 (a) | 0.781 (a) | 0.784 to 0.831 (10, tt) | core extracted |
-| Limit-cycle frequency in lp (own) | 30 to 80 kHz | 53.2 | 43.9 (a) | 61.7 (a) | 49.2 to 53.8 (10, tt) | core extracted |
-| Power in lp, reference included (own) | at most 4.5 uW (tt) | 4.09 | 3.58 (a) | 4.81 (a) | 4.00 to 4.14 (10, tt) | core extracted |
-| Start-up in lp, slowest of three cases (own) | at most 400 us | 109.0 | 195.8 | 102.8 | | core extracted |
+| Depth in lp at the normal mode's code (own) | 0.74 to 0.86 | 0.786 | 0.823 | 0.796 | 0.784 to 0.831 (10, tt) | core extracted |
+| Limit-cycle frequency in lp (own) | 30 to 80 kHz | 53.2 | 43.9 | 60.6 | 49.2 to 53.8 (10, tt) | core extracted |
+| Full-scale carrier in lp, slower sign (own) | at least 7.8 kHz | 20.5 | 14.4 | 22.0 | 15.6 to 18.9 (10, tt) | core extracted |
+| Lowest integrator node at full scale in lp (own) | at least 0.75 V | 0.851 | 0.839 | 0.869 | 0.843 to 0.869 (10, tt) | core extracted |
+| Power in lp, reference included (own) | at most 4.5 uW (tt) | 4.09 | 3.69 | 4.70 | 4.00 to 4.14 (10, tt) | core extracted |
+| Start-up in lp, slowest of three cases (own) | at most 400 us | 108.7 | 195.9 | 102.3 | | core extracted |
 | Transconductor input noise in lp (own) | at most 150 uVrms | 51.2 | 56.0 | 46.2 | | schematic .noise |
-| SNDR in lp, model with noise (own) | at least 56 dB | 77.3 | 74.1 | 73.1 | | model |
+| SNDR in lp, model with noise (own) | at least 56 dB | 77.2 | 74.1 | 73.2 | | model |
 | Settling after lp changes while running (own) | at most 200 us (tt) | 56.6 | | | | core extracted |
 | Demodulator codes that differ from the reference, and SNDR misses | 0 | 0 | | | | register-transfer logic, model at tt |
 | Demodulator routing and antenna violations | 0 | 0 | | | | routed, sky130hd |
 | Demodulator setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 4.386 and 0.148 | | | | routed, sky130hd |
 | Demodulator power from its own sine record, slow and fast (own, printed) | | 924 and 1334 uW | | | | routed netlist in Icarus, OpenROAD, every pin annotated |
 
-(a) From `signoff sim signoff/camadsm.toml loop_dc` at that corner on the tree of commit 1af24a0, before lp's second DAC diode and the 0.35 um PMOS devices, because the CI run of b88ddc4 skipped lp there. (b) from `signoff sim signoff/camadsm.toml startup_lp --corner ss_cold` on the tree of commit b8b35a9.
+The model against the loop's sine is the one row that misses, at ss_cold alone. At reltol 1e-4 the record held isolated edges up to about 100 ns early, which set a floor near -88 dBc a bin and read 77.4 dB at tt. At reltol 2.5e-5 they are gone, the loop reads 83.8 dB at tt against the model's 83.9 dB, and the row is met at tt and ff_hot. At ss_cold the loop reads 77.3 dB with HD2 at -78.9 dBc, and the model 85.4 dB with HD2 at -91.4 dBc. Both second harmonics move with the threshold at which the edges are read (doc/failures.rst, Second harmonic at ss_cold read at one threshold), and the source in the transistors is not found. The row stands in signoff/pending with one recorded attempt.
 
-The model against the loop's sine is the one row that misses. The loop's record reads 77.4 dB at tt, against 88.9 dB before the modes, and 76.0 dB at ss_cold, against 73.6 dB, while the model's noiseless record reads 83.9 and 85.4 dB. Its cause among the mode changes has not been found. The transconductor's tails, now two stacks of 4 um each, carry 5.8 % less current than the 8 um stacks, which moved its common-mode offset to 20.6 mV at tt and 70.3 mV at ff_hot and doubled its THD at tt (0.014 to 0.026 %), and this is the first suspect. The row stands in signoff/pending.
+The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches. In the CI run of 2d3e3c4 every one was caught: the comparator leg by trip points of 44.0 to 49.3 mV, the half degeneration by a depth of 1.5 (no code in range) against the loop and by a model SNDR of 20.9 to 21.4 dB against the model, the CIC reset by 772176 unknown output bits, the pd pull-up by 160.2 to 353.7 nA from the operating point, and the trim gate by LVS in camadsm_core.
 
-The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches (243, 305 and 160 nA at tt, ff_hot and ss_cold in a schematic run of the powerdown testbench on a patched copy). In the run of b88ddc4 the faults on the comparator leg (trip points 44.0 to 49.3 mV), the half degeneration against the loop (depth 1.5, no code in range), the CIC reset (772176) and the pd pull-up (160.2 to 353.7 nA from the operating point) were caught. The half degeneration against the model, and the camadsm_core configuration with its LVS fault, had not ended when this was written.
-
-Power-down holds every leaf under 5 nA at ff_hot, because every pfet_01v8 is now 0.35 um long or more. At l=0.15 the kit's model leaks about 27 nA per um with the gate off at ff and 70 C, and the first cut drew 165 nA in power-down (doc/failures.rst). The trim search and loop_dc run at reltol 4e-4 with a 200 ns step, and loop_sine's record at reltol 1e-4.
+Power-down holds every leaf under 5 nA at ff_hot, because every pfet_01v8 is now 0.35 um long or more. At l=0.15 the kit's model leaks about 27 nA per um with the gate off at ff and 70 C, and the first cut drew 165 nA in power-down (doc/failures.rst). The trim search and loop_dc run at reltol 4e-4 with a 200 ns step, and loop_sine's record, 4 cycles of 312.5 Hz, at reltol 2.5e-5 with the same step. The lowest integrator node in normal mode, which loop_dc prints beside the lp row's figure and no row holds, read 0.208 V on one mismatch sample at ss_cold, at 100.04 us, the first instant of the window over which it is taken, and that die's depth read 0.777.
 
 The crossings of the specification's ranges that no locked corner covers were run once by `make crossings` on a clean clone of commit 01c9c55, outside CI, on 8 cores, before the modes were built, and they were not rerun on the modes. Every row held at each of them, and the held code's drift stayed within 0.0036 at every searched die. One mismatch sample at ss with low resistors and capacitors drifted -0.0187 (below).
 

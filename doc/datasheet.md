@@ -72,43 +72,43 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C, high resistor
 
 ## Electrical characteristics
 
-Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure in this section is from the CI run on commit 50b3d41 (`.ci/run` on a clean clone, every row met), before the modes, unless its row names another run. The README's results table holds the figures of the CI run of commit b88ddc4 with the modes, which move the depth by under 0.005, the power at tt to 6.31 uW and the transistor loop's SNDR at tt to 77.4 dB. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's.
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt. Every figure in this section is from the CI run on commit 2d3e3c4 that the README names (`.ci/run` on a clean clone, every row met except the model against the loop at ss_cold), unless its row names another run. "Core extracted" is the whole modulator with the drawn comparator and DAC from their extracted netlists and the other blocks from their schematics with junction areas and estimated wire loads. The loop's devices are silent in transient, so the loop's SNDR holds no circuit noise, and the model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Modulation depth at +-0.4 V, after trim | 0.784 | 0.784 | 0.822 | | core extracted |
-| Modulation depth over 10 mismatch samples at each corner | 0.771 | | 0.835 | | core extracted |
-| Drift of the held code's gain depth from 27 C and 1.8 V | -0.0019 | 0 | +0.0021 | | core extracted |
-| Limit-cycle frequency at zero input | 84.2 | 102.8 | 117.2 | kHz | core extracted |
-| Carrier at full scale, 312.5 Hz sine, mean | | 71.5 | | kHz | model at tt, demodulator testbench |
-| Supply power at zero input, reference included | 5.83 | 6.45 | 7.20 | uW | core extracted |
-| SNDR, full-scale sine, 1 kHz band, transistors | 73.6 | 88.9 | | dB | core extracted, reltol 1e-4 |
-| HD2 and HD3 of that record | | -98.8 and -91.8 | | dBc | core extracted |
-| SNDR, full-scale sine, 1 kHz band, with the transconductor's noise | 72.9 | 77.9 | | dB | model |
-| SNDR, the same without input noise | 74.7 | 84.0 | | dB | model |
+| Modulation depth at +-0.4 V, after trim | 0.781 | 0.781 | 0.818 | | core extracted |
+| Modulation depth over 10 mismatch samples at each corner | 0.775 | | 0.831 | | core extracted |
+| Drift of the held code's gain depth from 27 C and 1.8 V | -0.0020 | 0 | +0.0026 | | core extracted |
+| Limit-cycle frequency at zero input | 83.6 | 101.7 | 116.3 | kHz | core extracted |
+| Carrier at full scale, 312.5 Hz sine, mean | | 71.1 | | kHz | model at tt, demodulator testbench |
+| Supply power at zero input, reference included | 5.70 | 6.31 | 7.10 | uW | core extracted |
+| SNDR, full-scale sine, 1 kHz band, transistors | 75.2 | 83.8 | | dB | core extracted, reltol 2.5e-5 |
+| HD2 and HD3 of that record | | -101.1 and -83.1 | | dBc | core extracted |
+| SNDR, full-scale sine, 1 kHz band, with the transconductor's noise | 72.9 | 79.2 | | dB | model |
+| SNDR, the same without input noise | 73.6 | 83.9 | | dB | model |
 | Peak SNDR and SNDR at -60 dB of full scale | | 75.8 and 19.9 | | dB | model, `make sweeps` at tt on commit 766ef9a |
 | Depth per volt and its deviation from a line over +-0.4 V | | 1.987 and 0.022 % | | 1/V | model, `make sweeps` at tt on commit 766ef9a |
-| Start-up after the supply ramp, slowest of four cases | 65.1 | 65.1 | 99.5 | us | core extracted |
-| V_X and vbp_dac within 1 % after the supply ramp | | 39.1 and 62.4 | 43.3 and 67.5 | us | core extracted |
-| Transconductor G_m | 294.5 | 317.4 | 346.3 | nA/V | schematic |
-| Transconductor THD, 0.8 Vpp at 1 kHz | 0.0057 | 0.0144 | 0.0337 | % | schematic |
-| Transconductor input noise, 1 Hz to 1 kHz | 33.0 | 36.9 | 40.6 | uVrms | schematic .noise |
-| DAC noise referred to the input, steering held in one state | 55.7 | 59.1 | 62.6 | uVrms | schematic .noise |
-| CMFB phase margin | 62.1 | 68.5 | 77.7 | deg | schematic |
+| Start-up after the supply ramp, slowest of four cases | 75.6 | 90.1 | 95.9 | us | core extracted |
+| V_X and vbp_dac within 1 % after the supply ramp | | 39.1 and 66.0 | 43.2 and 70.4 | us | core extracted |
+| Transconductor G_m | 293.0 | 316.0 | 345.1 | nA/V | schematic |
+| Transconductor THD, 0.8 Vpp at 1 kHz | 0.0211 | 0.0261 | 0.0419 | % | schematic |
+| Transconductor input noise, 1 Hz to 1 kHz | 32.3 | 35.8 | 39.1 | uVrms | schematic .noise |
+| DAC noise referred to the input, steering held in one state | 55.9 | 59.4 | 62.9 | uVrms | schematic .noise |
+| CMFB phase margin | 62.6 | 66.5 | 73.0 | deg | schematic |
 | V_X | 0.712 | 0.739 | 0.763 | V | schematic |
-| V_X loop phase margin | 69.0 | 69.1 | 69.6 | deg | schematic |
+| V_X loop phase margin | 69.0 | 69.2 | 69.6 | deg | schematic |
 | I_DAC change from 1.7 to 1.9 V at code 3 | +0.14 | +0.19 | +0.19 | % | extracted DAC, schematic bias |
-| Comparator trip points | 95.7 | 100.2 | 107.6 | mV | extracted |
-| Comparator trip points over 20 samples at each corner | 90.4 | | 113.0 | mV | extracted |
-| Comparator outp to outn skew | 0.2 | 0.5 | 1.2 | ns | extracted |
-| Comparator delay, 40 mV/us ramp | 483.8 | 521.7 | 614.1 | ns | extracted |
-| Comparator kick into the integrator, DAC switches on its nodes | 7.5 | 8.8 | 10.0 | mV | extracted |
-| Comparator current from its own supply | 0.365 | 0.406 | 0.528 | uA | extracted |
-| Comparator power, its tail line and vcm replica in adsm_bias included | 0.92 | 1.09 | 1.42 | uW | extracted |
-| I_DAC at code 3 | 152.2 | 161.8 | 174.3 | nA | extracted |
+| Comparator trip points | 95.7 | 100.0 and 100.2 | 107.3 | mV | extracted |
+| Comparator trip points over 20 samples at each corner | 88.3 | | 115.4 | mV | extracted |
+| Comparator outp to outn skew | 0.5 | 0.7 | 0.9 | ns | extracted |
+| Comparator delay, 40 mV/us ramp | 519.5 | 549.9 | 643.0 | ns | extracted |
+| Comparator kick into the integrator, DAC switches on its nodes | 7.4 | 8.8 | 10.0 | mV | extracted |
+| Comparator current from its own supply | 0.365 | 0.406 | 0.465 | uA | extracted |
+| Comparator power, its tail line and vcm replica in adsm_bias included | 0.92 | 1.09 | 1.30 | uW | extracted |
+| I_DAC at code 3 | 152.1 | 161.8 | 174.3 | nA | extracted |
 | DAC trim step | 5.88 | 5.88 | 5.88 | % | extracted |
-| Model against transistors, zero-input frequency | | 0.25 | 0.65 | % | model |
-| Model's noiseless SNDR minus the loop's | -4.9 | -4.9 | +2.1 | dB | model and core extracted |
+| Model against transistors, zero-input frequency | | 0.44 | 0.44 | % | model |
+| Model's noiseless SNDR minus the loop's | -1.6 | +0.1 | +8.1 | dB | model and core extracted |
 
 The DAC noise is the DAC's units and bias lines into nodes held at the integrator common mode, with the steering held in one state, referred to the input through twice G_m. At full scale the steering spends 90 % of the time in one of its states. The transconductor and the DAC together give 64.8 to 74.6 uVrms. The DAC's diodes of 16 units mirror their own noise into 21 units, twice the ratio of the former 32-unit diodes, which is why the DAC's part rose from 43.5 to 59.1 uVrms at tt.
 
@@ -120,12 +120,12 @@ The power testbench (benches/power.sp) gives each leaf its own supply and averag
 |---|---|---|---|---|
 | adsm_bias, reference excluded | 953 | 878 | 1027 | nA |
 | Reference into ibias | 501 | 501 | 501 | nA |
-| adsm_gm with its CMFB | 1479 | 1484 | 1471 | nA |
-| adsm_comparator, extracted | 499 | 414 | 739 | nA |
+| adsm_gm with its CMFB | 1419 | 1408 | 1429 | nA |
+| adsm_comparator, extracted | 476 | 407 | 584 | nA |
 | adsm_dac, extracted | 161 | 152 | 173 | nA |
-| Total power | 6.47 | 5.83 | 7.43 | uW |
+| Total power | 6.32 | 5.69 | 7.06 | uW |
 
-The figures are from the CI run on commit 50b3d41. The demodulator, routed on sky130hd, draws 1.70 mW at the slow corner and 2.47 mW at the fast one by the flow's default activity, far above the modulator.
+The figures are from the CI run on commit 2d3e3c4. The demodulator, routed on sky130hd, draws 1.70 mW at the slow corner and 2.47 mW at the fast one by the flow's default activity, far above the modulator.
 
 ## Trim
 
@@ -151,7 +151,7 @@ In power-down the bias sinks the reference at ibias to vss, which takes vbn_gm a
 
 In lp a second PMOS master diode equal to the first is switched in, so every line copied from vbp_gm halves (the transconductor's loads, the CMFB tails, the comparator's tail line and the vcm replica). A second 16-unit DAC diode equal to the first halves the DAC, while V_X and I_X keep their current. One of the two equal stacks of each transconductor tail is opened at its foot, and bypasses open so that a second degeneration string of ten equal segments comes in series, which halves G_m. G_m / I_DAC and so the depth at the held code stay put to first order. The integrator's common mode falls by about 0.2 V with the halved vcm replica (design review R61), and the first carrier period after an lp edge is not valid data (R63).
 
-Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI run of commit b88ddc4 that the README names, unless a row names another run.
+Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI run of commit 2d3e3c4 that the README names.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -160,13 +160,16 @@ Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI 
 | Power-down current at an operating point with pd high | 0.13 | 0.19 | 3.15 | nA | core extracted |
 | Wake-up after pd falls, zero and full scale, normal mode | 54.6 | 73.0 | 111.8 | us | core extracted |
 | Wake-up after pd falls, zero and full scale, lp | 94.0 | 94.0 | 155.4 | us | core extracted |
-| Depth in lp at the normal mode's code | 0.781 | 0.786 | 0.823 | | core extracted, ss_cold and ff_hot from the runs named in the README |
+| Depth in lp at the normal mode's code | 0.786 | 0.786 | 0.823 | | core extracted |
 | Depth in lp over 10 mismatch samples at tt | 0.784 | | 0.831 | | core extracted |
-| Limit-cycle frequency in lp | 43.9 | 53.2 | 61.7 | kHz | core extracted, as above |
-| Power in lp, reference included | 3.58 | 4.09 | 4.81 | uW | core extracted, as above |
-| Start-up in lp, slowest of three cases | 102.8 | 109.0 | 195.8 | us | core extracted |
+| Limit-cycle frequency in lp | 43.9 | 53.2 | 60.6 | kHz | core extracted |
+| Full-scale carrier in lp, slower sign | 14.4 | 20.5 | 22.0 | kHz | core extracted |
+| Full-scale carrier in lp over 10 mismatch samples at tt | 15.6 | | 18.9 | kHz | core extracted |
+| Lowest integrator node at full scale in lp | 0.839 | 0.851 | 0.869 | V | core extracted |
+| Power in lp, reference included | 3.69 | 4.09 | 4.70 | uW | core extracted |
+| Start-up in lp, slowest of three cases | 102.3 | 108.7 | 195.9 | us | core extracted |
 | Transconductor input noise in lp, 1 Hz to 1 kHz | 46.2 | 51.2 | 56.0 | uVrms | schematic .noise |
-| SNDR in lp, model with noise, full-scale sine | 73.1 | 77.3 | | dB | model |
+| SNDR in lp, model with noise, full-scale sine | 73.2 | 77.2 | | dB | model |
 | Settling after lp rises and after it falls, tt | | 46.5 and 56.6 | | us | core extracted |
 
 ![Power-down and wake-up at tt](wakeup_tt.png)
@@ -262,7 +265,7 @@ The noise is an estimate from the small-signal density, because the devices are 
 
 The figures are from the model testbench in the CI run on commit 50b3d41. The noise row is the transconductor's alone, and the DAC's noise (59.1 uVrms at tt) is not in the model's source. The even term a2 is nil because the schematic's pair has no mismatch in these runs.
 
-In the same CI run loop_sine read the transistor loop at 88.9, 73.6 and 75.4 dB at tt, ss_cold and ff_hot (codes 3, 2 and 3, HD2 -98.8, -77.2 and -82.3 dBc, HD3 -91.8, -76.7 and -76.4 dBc, reltol 1e-4 and a 200 ns step), and the model's noiseless record of the same corner and code 4.9 dB below the loop at tt, 1.1 dB above it at ss_cold and 2.1 dB above it at ff_hot, so the model_against_loop row is met at every corner. The loop's second harmonic at tt went when the DAC's steering was drawn as a mirror image. The second harmonic left at ss_cold and ff_hot has no source in the model. loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
+In the CI run on commit 2d3e3c4, loop_sine read the transistor loop at 83.8, 77.3 and 75.2 dB at tt, ss_cold and ff_hot (codes 3, 2 and 3, HD2 -101.1, -78.9 and -85.5 dBc, HD3 -83.1, -81.6 and -74.8 dBc, 4 cycles at reltol 2.5e-5 and a 200 ns step), and the model's noiseless record of the same corner and code 0.1 dB above the loop at tt, 8.1 dB above it at ss_cold and 1.6 dB below it at ff_hot. The model_against_loop row is therefore met at tt and ff_hot and missed at ss_cold, where the loop's second harmonic has no source in the model and both second harmonics move with the threshold at which the edges are read (doc/failures.rst). loop_sine characterises the model at its own corner and code beside the transistor sine, and prints the loop's hd2_dbc and hd3_dbc, the model's model_sndr_noiseless_db, model_hd2_dbc and model_hd3_dbc, and model_minus_loop_db, which that row holds at most 3 dB at every corner. Both records above 85 dB count as a difference of 0.
 
 ## Curves
 
@@ -274,7 +277,7 @@ In the same CI run loop_sine read the transistor loop at 88.9, 73.6 and 75.4 dB 
 
 ![Start-up at tt](startup_tt.png)
 
-The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, the spectrum and start-up plots from the CI run on commit 50b3d41, and the wake-up and mode-change plots in Modes from the CI run on commit b88ddc4, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
+The first two plots are from `make sweeps` on commit 766ef9a, with the model of that commit, and the spectrum and start-up plots and the wake-up and mode-change plots in Modes from the CI run on commit 2d3e3c4, all drawn by `python3 -m adsm.plots` (`make pictures`). The SNDR falls by 6 dB for every 6 dB of amplitude, so the dynamic range, to 0 dB SNDR, is about 80 dB by extrapolation.
 
 ## Layout
 
@@ -295,18 +298,18 @@ The pictures are drawn by layout/picture.py from the GDS of `make layout` on com
 
 The technique comes from "Asynchronous delta-sigma modulator in 28 nm FDSOI technology" (V. Kledrowetz, L. Fucik, R. Prokop, J. Haze, Engineering Science and Technology, an International Journal, 2024), which lowers its comparator's thresholds with an FD-SOI back gate at 1 V. SKY130 has no back gate, so camadsm's comparator uses nfet_01v8_lvt and pfet_01v8_lvt at 1.8 V, with its current capped so that its input devices work in weak inversion.
 
-| Figure | camadsm, tt | Back-gated design, its Tables 1, 2 and 5 |
+| Figure | camadsm, tt, CI run on commit 2d3e3c4 unless marked | Back-gated design, its Tables 1, 2 and 5 |
 |---|---|---|
 | Supply | 1.8 V | 1 V |
 | Comparator power | 1.09 uW, its tail line and vcm replica included (extracted) | 0.17 uW at 100 kHz |
-| Comparator delay | 531 ns at a 40 mV/us ramp (extracted) | about 3 ns for a 100 mV overdrive into 1 pF |
-| Hysteresis over corners | 95.7 to 107.4 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
-| Hysteresis over mismatch | 90.6 to 116.6 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
-| Comparator area | 6926 um2 drawn | 528 um2 |
-| Transconductor power | 2.66 uW with its CMFB (power testbench at tt) | 3.7 uW |
-| Transconductor THD | 0.014 % at 0.8 Vpp (schematic) | 0.047 % at 1 Vpp |
-| Transconductor noise | 36.9 uVrms, 1 Hz to 1 kHz (schematic) | 256 uVrms, 100 Hz to 10 kHz |
+| Comparator delay | 550 ns at a 40 mV/us ramp (extracted) | about 3 ns for a 100 mV overdrive into 1 pF |
+| Hysteresis over corners | 95.7 to 107.3 mV (extracted) | 83.4 to 121.6 mV over process, supply and temperature |
+| Hysteresis over mismatch | 88.3 to 115.4 mV, 20 samples at each corner (extracted) | 8.76 mV input offset, one sigma |
+| Comparator area | 7579 um2 drawn, with its power-down switches | 528 um2 |
+| Transconductor power | 2.56 uW with its CMFB (power testbench) | 3.7 uW |
+| Transconductor THD | 0.026 % at 0.8 Vpp (schematic) | 0.047 % at 1 Vpp |
+| Transconductor noise | 35.8 uVrms, 1 Hz to 1 kHz (schematic) | 256 uVrms, 100 Hz to 10 kHz |
 | Transconductor offset | 2.1 to 2.3 mV, one sigma over 20 samples at tt (schematic, runs on a copy of commit 64fa6a9 with the same transconductor) | 5.2 mV, one sigma |
-| Total power | 6.45 uW | 4.1 uW |
+| Total power | 6.31 uW | 4.1 uW |
 
 The lvt comparator costs about six times the back-gated comparator's power, because it must run from 1.8 V and its current is capped in weak inversion so that its hysteresis follows absolute temperature alone. Its delay is about 170 times longer, which adds about 25 mV of overshoot at 100 kHz, and the integrating capacitor was made smaller to keep the limit cycle near 100 kHz. Its hysteresis spreads less over the corners than the back-gated design's, but its input devices had to be doubled in area to hold the mismatch spread inside 80 to 120 mV at the hot corner, and it is drawn 13 times larger. The resistor-degenerated transconductor is more linear and quieter in its narrower band, but it makes G_m follow the poly corners (-7 % at ss_cold, +9 % at ff_hot), which the DAC current drawn from a copy of R_D takes up, so the trim picks code 3 at every corner, and its 2.6 MOhm of res_high_po and its long stacked current sources are large. The transconductor is not drawn, so its area is not compared.
