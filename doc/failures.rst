@@ -133,7 +133,7 @@ Single edges moved at reltol 1e-4
    On the tree with the power-down and low-power modes, loop_sine read 77.4 dB at tt against the model's noiseless 83.9 dB, with HD2 at -93.1 dBc and HD3 at -85.1 dBc, so a floor of about -88 dBc a bin set the figure (CI run on commit b88ddc4, the same in a ``signoff sim loop_sine`` on commit d0ab6cc). A sine and its first three harmonics fitted to the depth of each period left a residual of 4.5e-4 rms, against 6.0e-5 for the model's record. The residual came in isolated periods, each with one edge up to about 100 ns early and nearly all with the depth below the fit. Copies of the record's deck cut to its first 4.7 ms, still at a 200 ns step, left 4.9e-4 rms with five such periods at reltol 1e-4, at other times than the full deck, and 4.8e-5 rms with none at reltol 2.5e-5, for about a fifth more run time. The edges are the simulator's. The record now runs at reltol 2.5e-5 and over 4 cycles at 312.5 Hz (12.8 ms) in place of 8, so that loop_sine fits in the sign-off's time. The second and third harmonics stay in the band. At ss_cold the same change moved the loop from 76.0 to 77.3 dB, with HD2 at -78.9 dBc and HD3 at -81.6 dBc and a residual of 2.9e-5 rms, so there the harmonics are the circuit's own (``signoff sim loop_sine --corner ss_cold`` on the tree of this change).
 
 Second harmonic at ss_cold read at one threshold
-   With the record at reltol 2.5e-5, the model still reads 8.1 dB above the loop at ss_cold. Its noiseless record holds HD2 at -91.4 dBc against -78.9 dBc in the loop. Both are read from the crossings of vdd/2, and both move with that threshold. Reading the same records at 0.6, 0.8, 0.85, 0.9 and 1.1 V gave the loop's HD2 as -83.1, -79.6, -78.9, -78.3 and -76.2 dBc and the model's as -56.3, -70.0, -91.5, -71.7 and -56.7 dBc, while HD3 moved by less than 3 dB in either. The loop's edges take 3.1 ns rising and 1.2 ns falling (10 to 90 %), and the model's 74 and 85 ns. The second harmonic at this level is a signal-dependent shift of well under 1 ns in the edges, and the model's is small only where its output crossing is symmetric. The same loop_sine with the comparator and DAC as schematics (``signoff sim loop_sine --corner ss_cold --schematic`` on the tree of commit 8b8f5d4) read the loop at 75.6 dB with HD2 at -84.5 dBc and HD3 at -75.4 dBc, and the model of those schematics at 75.7 dB, 0.1 dB above it. The gap therefore comes with the drawn core's extraction, which moves the loop's HD2 up by 5.6 dB and its HD3 down by 6.2 dB, while the model follows the third harmonic and not the second. Its source in the extracted netlists is not found, and the row stays on the pending list. The threshold readings were taken by a script outside the tree from the records of ``signoff sim loop_sine --corner ss_cold`` on the tree of this change.
+   With the record at reltol 2.5e-5, the model still reads 8.1 dB above the loop at ss_cold. Its noiseless record holds HD2 at -91.4 dBc against -78.9 dBc in the loop. Both are read from the crossings of vdd/2, and both move with that threshold. Reading the same records at 0.6, 0.8, 0.85, 0.9 and 1.1 V gave the loop's HD2 as -83.1, -79.6, -78.9, -78.3 and -76.2 dBc and the model's as -56.3, -70.0, -91.5, -71.7 and -56.7 dBc, while HD3 moved by less than 3 dB in either. The loop's edges take 3.1 ns rising and 1.2 ns falling (10 to 90 %), and the model's 74 and 85 ns. The second harmonic at this level is a signal-dependent shift of well under 1 ns in the edges, and the model's is small only where its output crossing is symmetric. The same loop_sine with the comparator and DAC as schematics (``signoff sim loop_sine --corner ss_cold --schematic`` on the tree of commit 8b8f5d4) read the loop at 75.6 dB with HD2 at -84.5 dBc and HD3 at -75.4 dBc, and the model of those schematics at 75.7 dB, 0.1 dB above it. The gap therefore comes with the drawn core's extraction, which moves the loop's HD2 up by 5.6 dB and its HD3 down by 6.2 dB, while the model follows the third harmonic and not the second. With only the DAC extracted the loop read HD2 at -79.7 dBc against -106.7 dBc in the model, 4.4 dB apart in SNDR, and with only the comparator extracted HD2 at -92.0 dBc and 0.2 dB apart (the same command on copies of the configuration with the other cell's layout keys removed, outside the tree). The extracted DAC therefore carries the second harmonic that the model lacks. Which of its parasitics does is not found, and the row stays on the pending list. The threshold readings were taken by a script outside the tree from the records of ``signoff sim loop_sine --corner ss_cold`` on the tree of this change.
 
 Measurements
 ------------

@@ -72,7 +72,7 @@ The figures below are from `.ci/run` on a clean clone of commit 2d3e3c4 with sha
 | Demodulator setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 4.386 and 0.148 | | | | routed, sky130hd |
 | Demodulator power from its own sine record, slow and fast (own, printed) | | 924 and 1334 uW | | | | routed netlist in Icarus, OpenROAD, every pin annotated |
 
-The model against the loop's sine is the one row that misses, at ss_cold alone. At reltol 1e-4 the record held isolated edges up to about 100 ns early, which set a floor near -88 dBc a bin and read 77.4 dB at tt. At reltol 2.5e-5 they are gone, the loop reads 83.8 dB at tt against the model's 83.9 dB, and the row is met at tt and ff_hot. At ss_cold the loop reads 77.3 dB with HD2 at -78.9 dBc, and the model 85.4 dB with HD2 at -91.4 dBc. Both second harmonics move with the threshold at which the edges are read (doc/failures.rst, Second harmonic at ss_cold read at one threshold), and with the comparator and DAC as schematics the loop and the model agree at ss_cold within 0.1 dB (75.6 and 75.7 dB), so the gap comes with the drawn core's extraction, where its source is not found. The row stands in signoff/pending with two recorded attempts.
+The model against the loop's sine is the one row that misses, at ss_cold alone. At reltol 1e-4 the record held isolated edges up to about 100 ns early, which set a floor near -88 dBc a bin and read 77.4 dB at tt. At reltol 2.5e-5 they are gone, the loop reads 83.8 dB at tt against the model's 83.9 dB, and the row is met at tt and ff_hot. At ss_cold the loop reads 77.3 dB with HD2 at -78.9 dBc, and the model 85.4 dB with HD2 at -91.4 dBc. Both second harmonics move with the threshold at which the edges are read (doc/failures.rst, Second harmonic at ss_cold read at one threshold), and with the comparator and DAC as schematics the loop and the model agree at ss_cold within 0.1 dB (75.6 and 75.7 dB), so the gap comes with the drawn core's extraction. With only the DAC extracted the loop's HD2 reads -79.7 dBc against the model's -106.7 dBc, and with only the comparator extracted the two agree within 0.2 dB, so the extracted DAC carries the second harmonic that the model lacks. The row stands in signoff/pending with three recorded attempts.
 
 The drawn core passes DRC and LVS with its power-down switches (comparator 7579 um2, DAC 14367 um2). The six planted faults are the comparator leg on the wrong phase, the degeneration at half length against the loop and against the model, the CIC integrator out of reset, the trim gate on the wrong bit (caught by LVS), and the comparator's second-stage pull-up with its gate on vdd, which LVS cannot see and the power-down current from the operating point catches. In the CI run of 2d3e3c4 every one was caught: the comparator leg by trip points of 44.0 to 49.3 mV, the half degeneration by a depth of 1.5 (no code in range) against the loop and by a model SNDR of 20.9 to 21.4 dB against the model, the CIC reset by 772176 unknown output bits, the pd pull-up by 160.2 to 353.7 nA from the operating point, and the trim gate by LVS in camadsm_core.
 
