@@ -73,18 +73,22 @@ def run_dc(bench, code=None):
         print(f"lp_fc_khz = {pwm.median_frequency(lp_rising, lp_falling, LP_SETTLE) / 1e3:.4f}")
         print(f"lp_power_uw = {-spice.value(lp_zero, 'idd') * corner.vdd * 1e6:.4f}")
         print(f"lp_integrator_cm_v = {spice.value(lp_zero, 'integrator_cm'):.4f}")
+        print_full_scale(bench, "lp_", ("lp_plus", "lp_minus"))
     else:
         print(f"lp: not run on a mismatch sample at {corner.name}")
-    full_scale = [("", ("corner_plus", "corner_minus"))] + ([("lp_", ("lp_plus", "lp_minus"))] if lp else [])
-    for prefix, runs in full_scale:
-        try:
-            print(f"{prefix}full_scale_fc_khz = {slowest_carrier(bench.carriers, runs) / 1e3:.4f}")
-        except pwm.MeasurementError as error:
-            print(f"{prefix}full_scale_fc_khz: {error}")
-        print(f"{prefix}integrator_low_v = {min(bench.lowest_nodes[run] for run in runs):.4f}")
+    print_full_scale(bench, "", ("corner_plus", "corner_minus"))
     print(f"delvto_first_bias_device_v = {shift:.6e}")
     print(f"short_pulses = {sum(bench.short.values())}")
     print(f"cpu_s_per_ms = {max(bench.cpu_per_ms):.2f}")
+
+
+def print_full_scale(bench, prefix, runs):
+    """The slower carrier and the lowest integrator node of the two full-scale runs."""
+    try:
+        print(f"{prefix}full_scale_fc_khz = {slowest_carrier(bench.carriers, runs) / 1e3:.4f}")
+    except pwm.MeasurementError as error:
+        print(f"{prefix}full_scale_fc_khz: {error}")
+    print(f"{prefix}integrator_low_v = {min(bench.lowest_nodes[run] for run in runs):.4f}")
 
 
 def slowest_carrier(carriers, runs):

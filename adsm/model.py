@@ -93,10 +93,22 @@ def noiseless_record(bench, code):
     return rising, falling, start, stop, model
 
 
+def records(corner, model, settle, start, stop):
+    """The model's zero-input frequency, and the SNDR and harmonics of its sine without noise and with it."""
+    with ThreadPoolExecutor(3) as pool:
+        zero = pool.submit(model_edges, corner, "model_zero", model.parameters, f"dc {COMMON_MODE:g}",
+                           f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
+        quiet = pool.submit(sine_edges, corner, "model_sine_noiseless", model, SINE_HZ, start, stop + 1e-6, False)
+        noisy = pool.submit(sine_edges, corner, "model_sine", model, SINE_HZ, start, stop + 1e-6)
+        quiet = quiet.result()
+        return (pwm.median_frequency(*zero.result(), settle), sndr.sndr_db(*quiet, start, stop, signal_hz=SINE_HZ),
+                sndr.harmonics_dbc(*quiet, start, stop, SINE_HZ), sndr.sndr_db(*noisy.result(), start, stop, signal_hz=SINE_HZ))
+
+
 def run(bench):
     corner = bench.corner
     model = prepare(bench)
-    code, parameters = model.code, model.parameters
+    code = model.code
     offset, gm, a3, cint, idac = model.offset, model.gm, model.a3, model.cint, model.idac
     flicker, white, noise_total = model.flicker, model.white, model.noise_total
     trips, kicks, slopes, delays, fitted = model.trips, model.kicks, model.slopes, model.delays, model.fitted
@@ -110,30 +122,12 @@ def run(bench):
     def low_power():
         lp_bench = Bench(characterisation.lp_corner(corner))
         lp_model = prepare(lp_bench, code)
-        with ThreadPoolExecutor(3) as pool:
-            lp_zero = pool.submit(model_edges, lp_bench.corner, "model_zero", lp_model.parameters, f"dc {COMMON_MODE:g}",
-                                  f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
-            lp_quiet = pool.submit(sine_edges, lp_bench.corner, "model_sine_noiseless", lp_model, SINE_HZ, start,
-                                   stop + 1e-6, False)
-            lp_noisy = pool.submit(sine_edges, lp_bench.corner, "model_sine", lp_model, SINE_HZ, start, stop + 1e-6)
-            lp_fc = pwm.median_frequency(*lp_zero.result(), LP_SETTLE)
-            lp_noiseless = sndr.sndr_db(*lp_quiet.result(), start, stop, signal_hz=SINE_HZ)
-            lp_value = sndr.sndr_db(*lp_noisy.result(), start, stop, signal_hz=SINE_HZ)
-        return lp_bench, lp_model, lp_fc, lp_noiseless, lp_value
+        return lp_bench, lp_model, records(lp_bench.corner, lp_model, LP_SETTLE, start, stop)
 
-    # model runs: zero input, and the sine with and without noise
     with ThreadPoolExecutor(1) as outer:
         lp_runs = outer.submit(low_power)
-        with ThreadPoolExecutor(3) as pool:
-            zero_run = pool.submit(model_edges, corner, "model_zero", parameters, f"dc {COMMON_MODE:g}",
-                                   f"dc {COMMON_MODE:g}", MODEL_ZERO_STOP)
-            quiet = pool.submit(sine_edges, corner, "model_sine_noiseless", model, SINE_HZ, start, stop + 1e-6, False)
-            noisy = pool.submit(sine_edges, corner, "model_sine", model, SINE_HZ, start, stop + 1e-6)
-            model_fc = pwm.median_frequency(*zero_run.result(), SETTLE)
-            noiseless = sndr.sndr_db(*quiet.result(), start, stop, signal_hz=SINE_HZ)
-            hd2, hd3 = sndr.harmonics_dbc(*quiet.result(), start, stop, SINE_HZ)
-            value = sndr.sndr_db(*noisy.result(), start, stop, signal_hz=SINE_HZ)
-        lp_bench, lp_model, lp_fc, lp_noiseless, lp_value = lp_runs.result()
+        model_fc, noiseless, (hd2, hd3), value = records(corner, model, SETTLE, start, stop)
+        lp_bench, lp_model, (lp_fc, lp_noiseless, _, lp_value) = lp_runs.result()
     if lp_bench.same_draw() != bench.same_draw():
         raise spice.SimulationError("the lp runs drew another mismatch than the normal ones")
 

@@ -76,10 +76,15 @@ def deck(corner, name, temp, vdd, code, positive, negative, stop, step="200n", r
               "code": code, "input_positive": positive, "input_negative": negative,
               "step": step, "reltol": reltol, "stop": stop, "name": name, "device": f"{instance}.m{model}",
               "pd": pd, "lp": lp, "settle": settle}
-    text = (ROOT / "benches" / "loop.sp").read_text()
+    return fill("loop.sp", fields)
+
+
+def fill(bench, fields):
+    """A deck of benches/ with each @name@ replaced by its field."""
+    text = (ROOT / "benches" / bench).read_text()
     missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
     if missing:
-        raise SimulationError(f"benches/loop.sp asks for {sorted(missing)}, which the script does not set")
+        raise SimulationError(f"benches/{bench} asks for {sorted(missing)}, which the script does not set")
     return re.sub(r"@(\w+)@", lambda found: str(fields[found[1]]), text)
 
 

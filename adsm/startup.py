@@ -5,7 +5,6 @@
 """
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pwm, spice
+from .record import COMMON_MODE
 
 RAMP_ENDS = {"startup_fast.data": 11e-6, "startup_slow.data": 110e-6,
              "startup_fast_full.data": 11e-6, "startup_fast_full_code2.data": 11e-6}
@@ -26,7 +26,9 @@ CASES = {"startup_fast": (0.0, 3), "startup_slow": (0.0, 3), "startup_fast_full"
          "startup_low_full_code2": (0.4, 2)}
 STOP = "700u"
 LOW_POWER_STOP = "1200u"
-COMMON_MODE = 1.0
+TOLERANCE = 0.10
+FINAL_PERIODS = 5
+VX_TOLERANCE = 0.01
 
 
 def deck(corner, name, ramp_end, stop, lp):
@@ -39,11 +41,7 @@ def deck(corner, name, ramp_end, stop, lp):
               "input_negative": f"dc {COMMON_MODE - differential / 2:g}",
               "trim0": "vdd" if bits[0] else "0", "trim1": "vdd" if bits[1] else "0", "trim2": "vdd" if bits[2] else "0",
               "lp": "vdd" if lp else "0", "options": "reltol=4e-4" if lp else ""}
-    text = (spice.ROOT / "benches" / "startup.sp").read_text()
-    missing = set(re.findall(r"@(\w+)@", text)) - set(fields)
-    if missing:
-        raise spice.SimulationError(f"benches/startup.sp asks for {sorted(missing)}, which the script does not set")
-    return re.sub(r"@(\w+)@", lambda found: str(fields[found[1]]), text)
+    return spice.fill("startup.sp", fields)
 
 
 def simulate(lp):
@@ -57,9 +55,6 @@ def simulate(lp):
                 for name, ramp_end in zip(names, ramp_ends.values())}
         for name, run in runs.items():
             print(f"run {name}: cpu {run.result().seconds:.1f} s", flush=True)
-TOLERANCE = 0.10
-FINAL_PERIODS = 5
-VX_TOLERANCE = 0.01
 
 
 def settle_time(rising, ramp_end):
