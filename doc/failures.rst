@@ -191,7 +191,7 @@ A power-down testbench of 20 minutes a corner
    With four instances on one 1.3 ms deck at reltol 1e-4, the powerdown testbench took 13 to 20 minutes a corner. It is now two testbenches, normal mode on 550 us and lp on 1.3 ms, each of two instances at reltol 4e-4, which ran in 83 and 173 s at ff_hot. The startup testbench's lp cases are a testbench of their own for the same reason.
 
 A sign-off of 106 minutes
-   CI on commit d0ab6cc passed in 6351 s. A sign-off run of the same tree here took 3387 s for its spec check alone, with the faults after it. By their run folders, the startup testbench took 13.5 to 19.1 minutes a corner with its four instances on one deck at reltol 1e-4, loop_sine 27 to 30 minutes a corner for its 25.6 ms record, the model testbench 10.6 to 15.4 minutes a corner, of which the DAC switching deck of six copies took 3.5 minutes and the lp characterisation ran after the normal one, the comparator testbench about a minute a run for 63 runs at a 10 ns step, and loop_dc ran lp on all 30 mismatch samples although the lp rows read only the 10 at tt. The half-degeneration fault against the model reran the model testbench at three corners for about 30 minutes after the spec check. Each start-up case and each DAC switching case now runs as its own deck, side by side, with the same figures (settle_us 95.909 against 95.895 us at ss_cold, dac_switched_ff 42.9225 against 42.9257 fF at tt). The model's lp characterisation runs beside its normal runs, loop_dc leaves lp out on mismatch samples away from tt, the comparator testbench takes steps of up to 50 ns between edges, which moved its trip points by at most 0.36 mV and its delay by at most 6.5 ns and left its skew and kick as they were, and loop_sine's record is 4 cycles long. The CI run on commit 2d3e3c4 passed in 2882 s, with 1773 s for the spec check and 962 s for the faults, which is still over the 40 minutes that the modes were to fit in.
+   CI on commit d0ab6cc passed in 6351 s. A sign-off run of the same tree here took 3387 s for its spec check alone, with the faults after it. By their run folders, the startup testbench took 13.5 to 19.1 minutes a corner with its four instances on one deck at reltol 1e-4, loop_sine 27 to 30 minutes a corner for its 25.6 ms record, the model testbench 10.6 to 15.4 minutes a corner, of which the DAC switching deck of six copies took 3.5 minutes and the lp characterisation ran after the normal one, the comparator testbench about a minute a run for 63 runs at a 10 ns step, and loop_dc ran lp on all 30 mismatch samples although the lp rows read only the 10 at tt. The half-degeneration fault against the model reran the model testbench at three corners for about 30 minutes after the spec check. Each start-up case and each DAC switching case now runs as its own deck, side by side, with the same figures (settle_us 95.909 against 95.895 us at ss_cold, dac_switched_ff 42.9225 against 42.9257 fF at tt). The model's lp characterisation runs beside its normal runs, loop_dc leaves lp out on mismatch samples away from tt, the comparator testbench takes steps of up to 50 ns between edges, which moved its trip points by at most 0.36 mV and its delay by at most 6.5 ns and left its skew and kick as they were, and loop_sine's record is 4 cycles long. The CI run on commit 2d3e3c4 passed in 2882 s, with 1773 s for the spec check and 962 s for the faults, and the one on commit 2e3ff86 in 2606 s, with 1529 s and 943 s. Both are over the 40 minutes that the modes were to fit in.
 
 lp trim held by two small devices
    The first lp halved the DAC lines by opening one of two halves of the lvt copy of I_X. The review of the modes (R59) measured the depth's change from normal mode to lp over 20 samples at tt with a sigma of 1.34 %, nearly all from the match of those two 20 um2 devices. lp now switches in a second NMOS DAC diode of 16 units equal to the first.
