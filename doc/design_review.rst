@@ -328,9 +328,9 @@ The change that adds pd and lp (the architecture's section Modes, and R38 to R42
      - Add an lp case to each block testbench, with the nodes held at the lp common mode where the testbench holds them.
      - cmfb_stability, comparator hysteresis, gm_thd and dac_supply rows on the lp figures, every corner.
    * - R63
-     - mode_change judges only the period, and only at zero input. At full-scale input an lp edge corrupts one carrier period that the demodulator reads as data. At ss_cold the period in which lp rises has a depth of 0.583 (steady 0.770 in normal mode and 0.774 in lp), and the period in which lp falls lasts 99.7 us (steady 25.3 us) at a depth of 0.838. At tt the two periods around the rise read 0.729 and 0.688 and the period of the fall 0.769, against a steady 0.781 in normal mode and 0.786 in lp. The period settles in 28.5 and 69.1 us at ss_cold and in 42.2 and 54.6 us at tt.
+     - mode_change judges only the period, and only at zero input. At full-scale input an lp edge corrupts more than one carrier period, and the demodulator reads them as data. At ss_cold the period in which lp rises has a depth of 0.583 (steady 0.770 in normal mode and 0.774 in lp), and the period in which lp falls lasts 99.7 us (steady 25.3 us) at a depth of 0.838. At tt the two periods around the rise read 0.729 and 0.688 and the period of the fall 0.769, against a steady 0.781 in normal mode and 0.786 in lp. The period settles in 28.5 and 69.1 us at ss_cold and in 42.2 and 54.6 us at tt.
      - low
-     - The datasheet states that the first carrier period after an lp edge is not valid, or the demodulator discards it. mode_change adds a full-scale instance and prints the settling of each period's depth.
+     - The datasheet states that the output after an lp edge is not valid data until the loop has settled, or the demodulator discards it. mode_change adds a full-scale instance and prints the settling of each period's depth.
      - mode_change at zero and full-scale input.
    * - R64
      - As in R57, the model's noise holds the transconductor's density alone, and in lp the DAC's part grows further. At tt gm_noise reads 51.2 uVrms for the transconductor and 74.2 uVrms for the DAC referred to the input in lp, against 35.8 and 59.4 uVrms in normal mode. Together they make 90.1 uVrms. That still bounds the SNR of a full-scale sine near 70 dB, above the 56 dB of the lp SNDR row, so the row is not at risk on this account.
@@ -345,4 +345,4 @@ The change that adds pd and lp (the architecture's section Modes, and R38 to R42
 
 The reviewer also checked and found sound the following. The power-down current of the leaves at ff_hot and 1.9 V is 3.15 nA (the comparator 2.57 nA, the bias 0.44 nA, the transconductor and the DAC 0.07 nA each). It is 2.97 nA with lp high and the reference absent and 0.13 nA at ss_cold. The operating point and the transient average over 150 to 200 us agree. In power-down outp is low and outn is at vdd, and every node the reviewer printed sits at a defined level. The nodes reached only through off devices settle at top2 1.857 V, mirror 0.29 V, aid_gm_off 1.43 V, aid_dac_off 0.70 V and diode_half 0.97 V at ff_hot. In normal mode and in lp at ff_hot, the new pull-downs do not hold the start-up detectors down, and ready_gm and ready_dac both sit within 0.2 mV of vdd. On a nominal die the code holds in lp. The depth moves from 0.7695 to 0.7737 at ss_cold, from 0.7915 to 0.7964 at ff_hot and from 0.781 to 0.786 at tt, and the G_m and I_DAC ratios are 0.5023 and 0.4997 at tt. In lp at ss_cold and 1.7 V there is enough headroom in the CMFB sense tails (sa 0.38 V), across the I_X copy (0.585 V) and its cascode (0.51 V), and in the DAC's NMOS copy (ncascode 0.22 V). gm_noise's lp_noise_uvrms (51.23 uVrms at tt) equals the noise of a copy of the testbench held in lp throughout, so the alter and the second noise analysis do measure lp. A running loop recovered from pd pulses of 0.5 and 5 us in 48.8 and 52.6 us at tt. The powerdown script's failure paths (a loop not running before pd, a pd pin that does not rise and fall once, an operating point with pd low, no steady limit cycle after wake-up) end in an error rather than a figure.
 
-R59 is fixed: lp no longer splits the lvt copy of I_X, and switches in a second NMOS DAC diode of 16 units equal to the first, so the ratio in lp comes from two diodes of 16 units. The block testbench with 30 samples that the finding asks for is not built, so the fix is judged only by lp_depth_mismatch over 10 samples at tt, which reaches about 1.5 sigma. R60 is answered in the datasheet, which states that the reference must stay on through power-down or that wake-up counts from its return; the third power-down instance with a gated reference is not built. R61 and R65 are answered by rows on loop_dc's full-scale runs in lp. R62 to R64 are open and stated in the datasheet where they bear on use (the first carrier period after an lp edge, the model's lp noise without the DAC's part).
+R59 is fixed: lp no longer splits the lvt copy of I_X, and switches in a second NMOS DAC diode of 16 units equal to the first, so the ratio in lp comes from two diodes of 16 units. The block testbench with 30 samples that the finding asks for is not built, so the fix is judged only by lp_depth_mismatch over 10 samples at tt, which reaches about 1.5 sigma. R60 is answered in the datasheet, which states that the reference must stay on through power-down or that wake-up counts from its return; the third power-down instance with a gated reference is not built. R61 and R65 are answered by rows on loop_dc's full-scale runs in lp. R62 to R64 are open and stated in the datasheet where they bear on use (the output after an lp edge, not valid until the loop has settled, and the model's lp noise without the DAC's part).

@@ -66,7 +66,7 @@ The figures below are from `.ci/run` on a clean clone of commit 2d3e3c4 with sha
 | Start-up in lp, slowest of three cases (own) | at most 400 us | 108.7 | 195.9 | 102.3 | | core extracted |
 | Transconductor input noise in lp (own) | at most 150 uVrms | 51.2 | 56.0 | 46.2 | | schematic .noise |
 | SNDR in lp, model with noise (own) | at least 56 dB | 77.2 | 74.1 | 73.2 | | model |
-| Settling after lp changes while running (own) | at most 200 us (tt) | 56.6 | | | | core extracted |
+| Settling of the period after lp changes while running, zero input; the duty at a nonzero input takes longer (own) | at most 200 us (tt) | 56.6 | | | | core extracted |
 | Demodulator codes that differ from the reference, and SNDR misses | 0 | 0 | | | | register-transfer logic, model at tt |
 | Demodulator routing and antenna violations | 0 | 0 | | | | routed, sky130hd |
 | Demodulator setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 4.386 and 0.148 | | | | routed, sky130hd |

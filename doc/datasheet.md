@@ -149,7 +149,7 @@ Two CMOS inputs set the mode, and either may change at any time. Each is fed thr
 
 In power-down the bias sinks the reference at ibias to vss, which takes vbn_gm and every NMOS copy of it to vss, and pulls the PMOS lines to vdd and the NMOS lines to vss. Both start-up aids are held off and their detectors reset, so that they fire again on wake-up. The comparator pulls its tail node, its PMOS bias and its second-stage node to vdd, which puts outp low and outn high with no crossover current in the state inverter. The transconductor shorts intp to intn and pulls both to vss, and the DAC pulls its gate lines to their off rails. The reference's own 500 nA still flows into ibias during power-down and is not counted in the power-down current. The reference must stay on through power-down, or wake-up counts from its return (design review R60).
 
-In lp a second PMOS master diode equal to the first is switched in, so every line copied from vbp_gm halves (the transconductor's loads, the CMFB tails, the comparator's tail line and the vcm replica). A second 16-unit DAC diode equal to the first halves the DAC, while V_X and I_X keep their current. One of the two equal stacks of each transconductor tail is opened at its foot, and bypasses open so that a second degeneration string of ten equal segments comes in series, which halves G_m. G_m / I_DAC and so the depth at the held code stay put to first order. The integrator's common mode falls by about 0.2 V with the halved vcm replica (design review R61), and the first carrier period after an lp edge is not valid data (R63).
+In lp a second PMOS master diode equal to the first is switched in, so every line copied from vbp_gm halves (the transconductor's loads, the CMFB tails, the comparator's tail line and the vcm replica). A second 16-unit DAC diode equal to the first halves the DAC, while V_X and I_X keep their current. One of the two equal stacks of each transconductor tail is opened at its foot, and bypasses open so that a second degeneration string of ten equal segments comes in series, which halves G_m. G_m / I_DAC and so the depth at the held code stay put to first order. The integrator's common mode falls by about 0.2 V with the halved vcm replica (design review R61). After an lp edge the output is not valid data until the loop has settled (R63). The period in which lp changes and the one after it read far from the steady duty, and after lp falls that second period lasts several normal periods while the integrator's common mode dips and recovers.
 
 Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI run of commit 2d3e3c4 that the README names.
 
@@ -170,7 +170,7 @@ Min and Max are the worst of tt, ss_cold and ff_hot, and Typ is tt, from the CI 
 | Start-up in lp, slowest of three cases | 102.3 | 108.7 | 195.9 | us | core extracted |
 | Transconductor input noise in lp, 1 Hz to 1 kHz | 46.2 | 51.2 | 56.0 | uVrms | schematic .noise |
 | SNDR in lp, model with noise, full-scale sine | 73.2 | 77.2 | | dB | model |
-| Settling after lp rises and after it falls, tt | | 46.5 and 56.6 | | us | core extracted |
+| Settling of the period after lp rises and after it falls, zero input, tt (the duty at a nonzero input takes longer) | | 46.5 and 56.6 | | us | core extracted |
 
 ![Power-down and wake-up at tt](wakeup_tt.png)
 
