@@ -23,7 +23,7 @@ The full description, electrical characteristics by corner, the trim table, the 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 2d3e3c4 with shared/ beside it, an empty HOME and CI=true, on 8 cores. It exited 0 in 2882 s (48 minutes) with pytest 216 passed. camadsm ended SIGNOFF OPEN, with 62 of 63 spec items met in 1773 s and the five faults caught in 962 s, and camadsm_core ended SIGNOFF PASS. The one open item is model_against_loop at ss_cold, which stands in signoff/pending. The CI run of the previous commit, d0ab6cc, took 6351 s. The start-up cases and the DAC switching cases now run as one-instance decks side by side, the model testbench runs its lp characterisation beside its normal runs, loop_dc leaves lp out on mismatch samples away from tt, where no lp row reads them, the comparator testbench takes steps of up to 50 ns between edges, and loop_sine's record is 4 cycles long at reltol 2.5e-5. The whole CI is still over the 40 minutes that the modes were to fit in. The spec check is bounded by loop_sine, 20.5 to 25.4 minutes a corner under the sign-off's load, and the faults by the half-degeneration fault against the model, which reruns the model testbench at three corners in about 12 minutes. The commits after 2d3e3c4 change documents, plots and the pending row's reason, and commit 2e3ff86 folds repeated code in the start-up, model and loop_dc scripts. `.ci/run` on a fresh clone of 2e3ff86, run the same way, exited 0 in 2606 s (43 minutes) with pytest 216 passed, the spec check in 1529 s and the faults in 943 s, the same verdicts, the same five faults caught and the same figures in every row.
+The figures below are from `.ci/run` on a clean clone of commit 2d3e3c4 with shared/ beside it, an empty HOME and CI=true, on 8 cores. It exited 0 in 2882 s (48 minutes) with pytest 216 passed. camadsm ended SIGNOFF OPEN, with 62 of 63 spec items met in 1773 s and the five faults caught in 962 s, and camadsm_core ended SIGNOFF PASS. The one open item is model_against_loop at ss_cold, which stands in signoff/pending. The CI run of the previous commit, d0ab6cc, took 6351 s. The start-up cases and the DAC switching cases now run as one-instance decks side by side, the model testbench runs its lp characterisation beside its normal runs, loop_dc leaves lp out on mismatch samples away from tt, where no lp row reads them, the comparator testbench takes steps of up to 50 ns between edges, and loop_sine's record is 4 cycles long at reltol 2.5e-5. The whole CI is still over the 40 minutes that the modes were to fit in. The spec check is bounded by loop_sine, 20.5 to 25.4 minutes a corner under the sign-off's load, and the faults by the half-degeneration fault against the model, which reruns the model testbench at three corners in about 12 minutes. The commits after 2d3e3c4 change documents, plots and the pending row's reason, and commit 2e3ff86 folds repeated code in the start-up, model and loop_dc scripts. `.ci/run` on a fresh clone of 2e3ff86, run the same way, exited 0 in 2606 s (43 minutes) with pytest 216 passed, the spec check in 1529 s and the faults in 943 s, the same verdicts, the same five faults caught and the same figures in every row. `.ci/run` on a fresh clone of 9f16d5b, which changes documents only, run the same way with an empty HOME, exited 0 in 3505 s (58 minutes): pytest 216 passed in 30 s, camadsm's spec check took 2145 s and its faults 1149 s, camadsm_core's checks 78 s, and the install, layout and extraction the remaining 103 s. Its verdicts, caught faults and one miss are those of 2e3ff86. The 15 extra minutes over 2e3ff86 come from no change to what simulates, and their cause was not measured.
 
 "Core extracted" means the whole modulator with the drawn comparator and DAC simulated from their extracted netlists and the bias, transconductor and capacitor from their schematics with junction areas and estimated wire loads. Devices are silent in transient, so the loop's SNDR holds no circuit noise. The model's SNDR holds the transconductor's noise as an estimate from .noise and leaves out the DAC's. Rows marked "own" are the project's own rows, not limits of the specification.
 
